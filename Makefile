@@ -5,8 +5,12 @@ SHELL       := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 CONFIG      := signoff/cicada8.toml
 CORNER      ?= tt_25C_1v80
+CROSSED     := sweeps/crossed.toml
+CROSSED_CORNERS := sf_25C_1v80 fs_25C_1v80 ss_n40C_1v71 ff_125C_1v71
+CROSSED_BENCHES := driver_rl dcdl bbpd dll_sign retimer ring_dac ring_trim model
+JOBS        ?= $(shell nproc)
 
-.PHONY: lane bench test pytest signoff pending plots clean
+.PHONY: lane bench test pytest signoff pending plots crossed clean
 
 # lane at one corner
 lane:
@@ -37,6 +41,18 @@ plots:
 	cp build/signoff/cicada8.sim.channel/spec/channel/tt_25C_1v80/header.spice \
 	   build/headers/tt_25C_1v80.spice
 	python3 channel/plot_channel.py
+
+# each block's shortest bench once at the crossed corners, outside CI. One
+# worker a bench, since a bench's run folder is emptied by every run; a
+# failing run is kept in its log and listed, and does not stop the others.
+crossed:
+	mkdir -p build/crossed
+	printf '%s\n' $(CROSSED_BENCHES) | xargs -P $(JOBS) -I {} sh -c \
+	    'for corner in $(CROSSED_CORNERS); do \
+	        signoff sim $(CROSSED) {} --corner $$corner \
+	            > build/crossed/{}.$$corner.log 2>&1 || echo "{} $$corner failed"; \
+	    done'
+	grep -H "^row " build/crossed/*.log || true
 
 clean:
 	rm -rf build

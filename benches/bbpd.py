@@ -14,9 +14,12 @@ from spicerun import SpiceError  # noqa: E402
 PERIOD     = 4e-9
 START      = 1e-9
 STEP_MAX   = 0.5e-12
+SEARCH_MAX = 5e-12
 PRESET     = 100e-12
 SEARCH     = 20e-12
 BISECTIONS = 12
+SAMPLE_BISECTIONS = 8
+READ_AFTER = 1.9e-9
 RESOLVE    = 1e-12
 WIDE       = 500e-12
 HOLD_FROM  = 1e-9
@@ -64,6 +67,12 @@ def cycle_edges(skews):
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
+
+# raised-cosine edge of the stimulus, and the two skews of the offset runs
+SKEW_PARAMS = f"""
+.param pre=0 skw=0
+.func rc(x) {{0.5 - 0.5*cos({math.pi:.15f}*(min(max(x, {-EDGE / 2:.6e}), {EDGE / 2:.6e}) + {EDGE / 2:.6e})/{EDGE:.6e})}}
+"""
 
 CIRCUIT = """
 * supplies
@@ -127,7 +136,7 @@ def deck(skews, measures):
     return (circuit + "\n* measures\n" + "\n".join(measures) + "\n\n"
             ".control\nset num_threads=1\n"
             f"tran 0.1p {stop:.6e} 0 {STEP_MAX:.3e}\n"
-            ".endc\n")
+            "rusage all\n.endc\n")
 
 
 def decision_measures(n):
@@ -154,26 +163,6 @@ def decided_early(early, late, vdd):
     raise SpiceError(f"outputs early {early:.3g} V and late {late:.3g} V agree")
 
 
-def bisect_flip(decide, low, high, count):
-    """Skew where decide() flips from False (at low) to True (at high).
-
-    DECIDE(skew) returns (early, measured skew).  The bracket is halved COUNT
-    times; the answer is the mean of the measured skews at its two ends.
-    """
-    early_low, skew_low = decide(low)
-    early_high, skew_high = decide(high)
-    if early_low or not early_high:
-        raise SpiceError(f"no flip between {low * 1e12:.3g} and {high * 1e12:.3g} ps")
-    for _ in range(count):
-        middle = (low + high) / 2
-        early, skew = decide(middle)
-        if early:
-            high, skew_high = middle, skew
-        else:
-            low, skew_low = middle, skew
-    return (skew_low + skew_high) / 2
-
-
 def worst_magnitude(values):
     """The value of largest magnitude, returned as a magnitude."""
     if not values:
@@ -190,22 +179,131 @@ def hold_holds(winner_min, loser_max, vdd):
 # Runs
 # ------------------------------------------------------------------------------
 
-def offset_search(corner, preset):
-    """Flip skew with the hold stage preset by a cycle of skew PRESET."""
-    side = "early" if preset > 0 else "late"
-    runs = []
+def skew_pwl(net):
+    """PWL text of input NET over a preset cycle and a decision cycle.
 
-    def decide(skew):
-        name = f"bbpd_offset_{side}_{len(runs):02d}"
-        runs.append(name)
-        values = spicerun.run(corner, name, deck([preset, skew], decision_measures(0)
-                                                 + decision_measures(1)),
-                              ["skew1", "early1", "late1", "early0", "late0"])
-        if decided_early(values["early0"], values["late0"], corner.vdd) != (preset > 0):
-            raise SpiceError(f"{name}: preset cycle did not set {side}")
-        return decided_early(values["early1"], values["late1"], corner.vdd), values["skew1"]
+    The rising edges follow the parameters pre (cycle 0) and skw (cycle 1),
+    each the skew t_b - t_a, so that alterparam moves them without a new deck.
+    Every point lies on the GRID, wide enough for any preset or search skew.
+    """
+    late = "-" if net == "a" else ""
+    rises = [f"({START:.6e} + max(0, {late}pre))",
+             f"({START + PERIOD:.6e} + max(0, {late}skw))"]
+    centres = [START, START + PERIOD / 2, START + PERIOD]
+    reach = [PRESET, PRESET, SEARCH]
+    times = set()
+    for centre, skew in zip(centres, reach):
+        first = math.floor((centre - EDGE / 2) / GRID) - 1
+        last = math.ceil((centre + skew + EDGE / 2) / GRID) + 1
+        times.update(range(first, last + 1))
+    points = ["0 0"]
+    for index in sorted(times):
+        t = index * GRID
+        terms = [f"rc({t:.6e} - {rises[0]})", f"- rc({t:.6e} - {rises[0]} - {PERIOD / 2:.6e})"]
+        if t > START + PERIOD / 2 + PRESET + EDGE:
+            terms = [f"rc({t:.6e} - {rises[1]})"]
+        points.append(f"{t:.6e} {{vdd*({' '.join(terms)})}}")
+    return "PWL(" + " ".join(points) + ")"
 
-    return bisect_flip(decide, -SEARCH, SEARCH, BISECTIONS)
+
+def search_control(side, preset, vdd, bisections=BISECTIONS, ends=True):
+    """.control lines of one bisection.
+
+    The search state lives in shell variables (set), because every run makes
+    a new plot that hides the vectors of the one before.  A value passes from
+    a vector to a variable with six significant digits, far finer than the
+    last bisection step.
+    """
+    half = f"{vdd / 2:.6g}"
+    read_preset = START + PERIOD - 0.1e-9
+    read = START + PERIOD + READ_AFTER
+    stop = read + GRID
+    preset_ok = (f"(pe gt {half}) * (pl lt {half})" if preset > 0
+                 else f"(pe lt {half}) * (pl gt {half})")
+
+    def run(skew):
+        return [
+            f"alterparam skw = {skew}",
+            "reset",
+            f"tran 0.1p {stop:.6e} 0 {SEARCH_MAX:.3e}",
+            f"meas tran pe find v(early) at={read_preset:.6e}",
+            f"meas tran pl find v(late) at={read_preset:.6e}",
+            f"meas tran de find v(early) at={read:.6e}",
+            f"meas tran dl find v(late) at={read:.6e}",
+            f"meas tran sk trig v(a) val={half} rise=2 targ v(b) val={half} rise=2",
+            f"let is_early = (de gt {half}) * (dl lt {half})",
+            f"let is_late = (de lt {half}) * (dl gt {half})",
+            f"let missed = $fails + 2 - is_early - is_late - {preset_ok}",
+        ]
+
+    lines = [f"* search with the hold stage preset {side}",
+             f"alterparam pre = {preset:.6e}",
+             f"set lo = {-SEARCH:.6e}",
+             f"set hi = {SEARCH:.6e}",
+             "set fails = 0"]
+
+    # bracket ends, late at the low end and early at the high end
+    if ends:
+        lines += run("$lo") + ['let missed = missed + is_early', 'set fails = "$&missed"',
+                               'set sklo = "$&sk"']
+        lines += run("$hi") + ['let missed = missed + is_late', 'set fails = "$&missed"',
+                               'set skhi = "$&sk"']
+    else:
+        lines += ["set sklo = $lo", "set skhi = $hi"]
+
+    # bisection
+    lines += ["set n = 0", f"while $n lt {bisections}",
+              "let middle = ($lo + $hi) / 2", 'set mid = "$&middle"']
+    lines += run("$mid") + ['set fails = "$&missed"']
+    lines += ["if is_early", "set hi = $mid", 'set skhi = "$&sk"',
+              "else", "set lo = $mid", 'set sklo = "$&sk"', "end",
+              "let count = $n + 1", 'set n = "$&count"', "end"]
+    lines += [f"let flip_{side} = ($sklo + $skhi) / 2",
+              f"let fails_{side} = $fails",
+              f"print flip_{side} fails_{side}"]
+    return lines
+
+
+def offset_deck(vdd, bisections=BISECTIONS, ends=True):
+    """Deck body of both offset searches in one session.
+
+    The searches step at most 5 ps, the stimulus grid.  At tt_25C_1v80 the flip
+    skew moved by 0.0003 ps against steps of at most 0.5 ps, at a fifth of the
+    run time.
+    """
+    circuit = CIRCUIT.replace("{pwl_a}", skew_pwl("a")).replace("{pwl_b}", skew_pwl("b"))
+    control = [".control", "set num_threads=1", "save v(a) v(b) v(early) v(late)"]
+    control += search_control("from_late", -PRESET, vdd, bisections, ends)
+    control += search_control("from_early", PRESET, vdd, bisections, ends)
+    control += ["rusage all", ".endc"]
+    return (SKEW_PARAMS + circuit + "\n" + "\n".join(control) + "\n")
+
+
+def judge_search(flip, fails, side, bisections=BISECTIONS):
+    """Flip skew of one search, or an error if any of its runs went wrong.
+
+    A flip within the last step of either end of the bracket means every
+    decision went one way, so the true flip may lie outside.
+    """
+    if not (isinstance(fails, (int, float)) and math.isfinite(fails)) or fails != 0:
+        raise SpiceError(f"search {side}: {fails!r} runs missed their preset, "
+                         "decision or bracket")
+    if not (isinstance(flip, (int, float)) and math.isfinite(flip)):
+        raise SpiceError(f"search {side}: flip skew {flip!r} is not a number")
+    if abs(flip) >= SEARCH * (1 - 2.0 ** -bisections):
+        raise SpiceError(f"search {side}: flip skew {flip * 1e12:.4g} ps is at the bracket's end")
+    return flip
+
+
+def offsets(corner, bisections=BISECTIONS, ends=True):
+    """Flip skews (from late, from early) of one detector, both searches in one run."""
+    names = ["flip_from_late", "fails_from_late", "flip_from_early", "fails_from_early"]
+    values = spicerun.run(corner, "bbpd_offset", offset_deck(corner.vdd, bisections, ends),
+                          names)
+    return (judge_search(values["flip_from_late"], values["fails_from_late"], "from late",
+                         bisections),
+            judge_search(values["flip_from_early"], values["fails_from_early"], "from early",
+                         bisections))
 
 
 def resolve_measure(name, n, skew, output):
@@ -271,17 +369,29 @@ def response(corner, from_late, from_early):
     }
 
 
-def bench(corner):
-    from_late = offset_search(corner, -PRESET)
-    from_early = offset_search(corner, PRESET)
-    figures = {
+def offset_figures(from_late, from_early):
+    return {
         "offset_ps":            worst_magnitude([from_late, from_early]) * 1e12,
         "offset_from_late_ps":  from_late * 1e12,
         "offset_from_early_ps": from_early * 1e12,
     }
+
+
+def bench(corner):
+    from_late, from_early = offsets(corner)
+    figures = offset_figures(from_late, from_early)
     figures.update(response(corner, from_late, from_early))
     spicerun.emit(figures)
 
 
+def sample_bench(corner):
+    """Offset of one mismatch sample, eight bisections and no bracket runs.
+
+    The eight steps resolve 0.16 ps against a limit of 5 ps.  A flip outside
+    the bracket shows as one at its end, which fails the sample.
+    """
+    spicerun.emit(offset_figures(*offsets(corner, SAMPLE_BISECTIONS, ends=False)))
+
+
 if __name__ == "__main__":
-    spicerun.main(bench)
+    spicerun.main(sample_bench if sys.argv[1:] == ["mismatch"] else bench)

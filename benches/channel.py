@@ -91,6 +91,7 @@ wrdata {AC_FILE} s21_re s21_im
 tran {TSTEP:g} {TSTOP:g} 0 {TSTEP:g}
 linearize v(psrc) v(pdf) v(osrc) v(odf) v(xsrc) v(xcf) v(xdn) v(xdf)
 wrdata {TRAN_FILE} v(psrc) v(pdf) v(osrc) v(odf) v(xsrc) v(xcf) v(xdn) v(xdf)
+rusage all
 .endc
 """
 

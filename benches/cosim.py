@@ -15,10 +15,17 @@ SOURCES = [ROOT / "logic" / name for name in ("prbs7.sv", "ser2to1.sv", "lane_tx
 # ------------------------------------------------------------------------------
 # Clock-to-output of the logic, from ph0 at vdd/2 to the bridge output at
 # vdd/2, until the flow gives it.
+# The crossed corners of `make crossed` take the nearest locked corner's
+# figure: the slow one where the process is slow, the fast one where it is
+# fast, the typical one for a skewed process.
 CLOCK_TO_OUTPUT = {
     "ss_125C_1v71": 1.5e-9,
     "tt_25C_1v80":  1.0e-9,
     "ff_n40C_1v89": 0.7e-9,
+    "sf_25C_1v80":  1.0e-9,
+    "fs_25C_1v80":  1.0e-9,
+    "ss_n40C_1v71": 1.5e-9,
+    "ff_125C_1v71": 0.7e-9,
 }
 
 ADC_DELAY   = 10e-12    # adc_bridge rise and fall delay

@@ -87,7 +87,7 @@ def control():
     text += "let omega = 2*pi*frequency\n"
     text += "let off_load_ff = vecmax(-imag(i(voff))/omega)*1e15\n"
     text += "let pad_esd_ff = vecmax(-imag(i(vesd))/omega)*1e15\n"
-    text += "print off_load_ff\nprint pad_esd_ff\n.endc\n"
+    text += "print off_load_ff\nprint pad_esd_ff\nrusage all\n.endc\n"
     return text
 
 

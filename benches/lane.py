@@ -1,20 +1,23 @@
 # ------------------------------------------------------------------------------
 # lane.py   transistor lane, PRBS7 through pads and channel
 # ------------------------------------------------------------------------------
-"""Calibrate the ring on block runs, then run the whole transistor lane.
+"""Calibrate on the model, then run the whole transistor lane at those codes.
 
-The first calibration (firstcal.py) is a search on ring runs at this corner:
-the DAC code for 250 MHz with every trim at mid code, then the eight trims
-that equalise the spacings.  It stands in for the logic's calibration.  The lane then runs at that code and those trims, with the
-PRBS7 logic co-simulated, through both pads and the channel into 200 fF far
-ends, where the bench receiver samples the data on the forwarded clock.
+The model part (model.py) measures the blocks at this corner, runs the
+logic's calibration on the real-number model, checks the ring's frequency on
+transistors at the code found and corrects the model before a second search.
+The lane then runs at that code, p and trims with the calibration path
+parked, the PRBS7 logic co-simulated, through both pads and the channel into
+200 fF far ends, where the bench receiver samples the data on the forwarded
+clock.
 """
 import sys
 from pathlib import Path
 
+import blockparams
 import cosim
-import firstcal
 import measure
+import model
 import ringsim
 import spicerun
 
@@ -24,11 +27,20 @@ ROOT = spicerun.ROOT
 # Run plan
 # ------------------------------------------------------------------------------
 BIT_RATE    = 2e9
-TARGET_MHZ  = 250.0
 EN_NS       = 2.0      # ring enable
-RESET_NS    = 6.0      # logic reset released, ring running
-MEASURE_NS  = 64.0     # first far-end sample, PRBS7 on the line and the ring settled
-BITS        = 264      # bits after MEASURE_NS; the row asks for 254 compared
+# The logic's registers take their reset on a clock edge, so reset is held
+# over the first ph0 edge (about 3.3 ns) and released midway to the next.
+RESET_NS    = 5.4
+PERIOD_NS   = 4.0
+PERIODS     = 33       # clock periods in the record; the row asks for 254 bits
+# The first byte leaves the logic on the tenth ph0 edge with reset released,
+# is captured on the next and reaches the pad during the one after, so the
+# PRBS7 reaches the far end about 12 periods after reset. The record starts
+# at the first rise of the far-end data, found in the waveform.
+ARRIVAL_NS  = RESET_NS + 12 * PERIOD_NS + 2.0
+# The retimer holds whatever its flops powered up with until the logic's
+# reset zeros have passed it, three periods after reset.
+QUIET_NS    = RESET_NS + 3 * PERIOD_NS
 STEP_PS     = cosim.MAX_STEP * 1e12   # largest step, caps the bridge jitter
 DCDL_CODE   = 0        # delay line parked at its lightest code, mux on ph0
 FAR_END_FF  = 200.0
@@ -52,14 +64,14 @@ PHASE_NETS = " ".join(f"v(ph{k})" for k in range(8))
 
 
 def stop_ns():
-    return MEASURE_NS + BITS / BIT_RATE * 1e9 + 6.0
+    return ARRIVAL_NS + (PERIODS + 1) * PERIOD_NS
 
 
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 
-def netlist(corner, code, trims, logic):
+def netlist(corner, code, p, trims, logic):
     """Lane, logic, channel and far ends."""
     binary, unary = ringsim.dac_levels(code)
     trim_nets = []
@@ -100,16 +112,24 @@ def netlist(corner, code, trims, logic):
     add("")
     add(logic)
 
-    add(f"* lane at code {code}, trims {' '.join(str(t) for t in trims)}")
-    add("XLANE d0 d1 d2 d3 d4 d5 d6 d7 ref iref en vss")
+    add(f"* lane at code {code}, p {p}, trims {' '.join(str(t) for t in trims)}")
+    add(f"XLANE d0 d1 d2 d3 d4 d5 d6 d7 ref iref en {ringsim.level(p)}")
     add("+ " + " ".join(ringsim.level(b) for b in binary))
     add("+ " + " ".join(ringsim.level(u) for u in unary))
     for k in range(8):
         add("+ " + " ".join(trim_nets[6 * k:6 * k + 6]))
-    add("+ vss vss vss " + " ".join(dcdl))
+    # mux and delay line parked, as the logic leaves them after calibration
+    add("+ vss vss vss vdd_cal " + " ".join(dcdl))
     add("+ dpad cpad ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7")
     add("+ pll_early pll_late dll_early dll_late")
     add("+ " + " ".join(SUPPLIES) + " vss lane")
+    add("")
+
+    # The DAC's register is clocked by ph0, which is low at the operating
+    # point, so its flops would leave it in either state and the ring would
+    # take tens of ns to reach the code. It starts holding the lane's code.
+    add("* DAC register at the lane's code")
+    lines += blockparams.register_lines(code, p, dac="xlane.xdac")
     add("")
 
     add("* channel and far ends")
@@ -124,6 +144,9 @@ def control(wave):
     return "\n".join([
         ".control",
         "set num_threads=1",
+        # KLU takes a third off the lane's analysis time against the default
+        # sparse solver, with the same time points and edges.
+        "option klu",
         # ngspice drops trtol to 1 for the whole deck once a bridge is in it,
         # which multiplies the lane's time points. The bridges only launch data
         # that the retimer captures a full period later, so the default is kept.
@@ -134,6 +157,7 @@ def control(wave):
         "set numdgt=17",
         f"wrdata {wave} v(dfar) v(cfar) v(dpad) {PHASE_NETS} {currents}",
         "echo lane_done = 1",
+        "rusage all",
         ".endc",
     ])
 
@@ -143,19 +167,16 @@ def control(wave):
 # ------------------------------------------------------------------------------
 
 def bench(corner):
-    # first calibration
-    try:
-        cal = firstcal.calibrate(corner, TARGET_MHZ)
-    except measure.MeasureError as error:
-        raise spicerun.SpiceError(f"first calibration: {error}")
-    code, trims = cal.code, cal.trims
+    # codes from the logic's calibration on the model, frequency corrected
+    run = model.run_model(corner)
+    start = model.lane_start(corner, run)
+    code, p, trims = start.code, start.p, start.trims
     spicerun.emit({
+        "model_code": start.first_code,
         "dac_code": code,
-        "cal_mhz": cal.mhz,
-        "spread_before_ps": cal.spread_before * 1e12,
-        "spread_predicted_ps": cal.spread_model * 1e12,
-        "trim_lsb_min_ps": cal.lsb.min() * 1e12,
-        "trim_lsb_max_ps": cal.lsb.max() * 1e12,
+        "dac_p": p,
+        "check_mhz": start.check_mhz,
+        "start_model_mhz": start.model_mhz,
     })
     print("trims = " + " ".join(str(t) for t in trims), file=sys.stderr)
 
@@ -164,9 +185,10 @@ def bench(corner):
     logic = cosim.netlist(corner.name, clock="ph0", reset="rst_n", data="d",
                           step=STEP_PS * 1e-12)
     wave = corner.rundir / "lane.wave"
-    body = netlist(corner, code, trims, logic) + "\n" + control(wave.name)
+    body = netlist(corner, code, p, trims, logic) + "\n" + control(wave.name)
     spicerun.run(corner, "lane", body, ["lane_done"], timeout=LANE_TIMEOUT_S)
     cosim.check_run(corner.rundir, "lane")
+    blockparams.check_register(corner, "lane")
 
     # bench receiver
     phases = [f"v(ph{k})" for k in range(8)]
@@ -174,7 +196,11 @@ def bench(corner):
     try:
         data = measure.read_wrdata(wave, names)
         t = data["time"]
-        late = t >= MEASURE_NS * 1e-9
+        clock_edges = measure.crossings(t, data["v(cfar)"], corner.vdrv / 2, "rise")
+        settled = clock_edges[clock_edges >= ARRIVAL_NS * 1e-9 - 2 * PERIOD_NS * 1e-9]
+        begin = measure.prbs_start(t, data["v(dfar)"], corner.vdrv,
+                                   measure.clock_period(settled), after=QUIET_NS * 1e-9)
+        late = t >= begin
         tm, dfar, cfar = t[late], data["v(dfar)"][late], data["v(cfar)"][late]
         training = measure.train_offset(tm, cfar, dfar, corner.vdrv)
         bits = measure.receiver(tm, cfar, dfar, corner.vdrv, training.offset)
@@ -185,8 +211,8 @@ def bench(corner):
                               training.offset)
 
         # spacing after calibration, at the phase buffer outputs
-        late_edges = [measure.crossings(tm, data[p][late], corner.vdd / 2, "rise")
-                      for p in phases]
+        late_edges = [measure.crossings(tm, data[name][late], corner.vdd / 2, "rise")
+                      for name in phases]
         spaced = measure.spacing(late_edges)
 
         # energy over whole periods
@@ -198,6 +224,9 @@ def bench(corner):
     except measure.MeasureError as error:
         raise spicerun.SpiceError(f"lane measurement: {error}")
 
+    # model's eye against the transistor lane's
+    agreement = model.lane_agreement(run, start, corner.vdrv, opening.width_ui,
+                                     opening.height_mv)
     figures = {
         "bits": result.compared,
         "errors": result.errors,
@@ -205,9 +234,12 @@ def bench(corner):
         "eye_height_mv": opening.height_mv,
         "energy_pj_per_bit": used.pj_per_bit,
         "period_ns": period * 1e9,
+        "period_err_pct": abs(period - PERIOD_NS * 1e-9) / (PERIOD_NS * 1e-9) * 100,
         "spread_after_ps": spaced.spread * 1e12,
         "offset_ps": training.offset * 1e12,
+        "first_bit_ns": begin * 1e9,
     }
+    figures.update(agreement)
     for name, mw in used.power_mw.items():
         figures[f"power_{name}_mw"] = mw
     spicerun.emit(figures)

@@ -230,6 +230,25 @@ def receiver(t, clk, data, vdrv, offset, T=None):
     return (np.interp(times, t, data) > vdrv / 2).astype(np.uint8)
 
 
+def prbs_start(t, data, vdrv, T, after=None):
+    """Start of the PRBS7 record: t1 - T/32, t1 the first rise of data through vdrv/2 after AFTER.
+
+    The line carries zeros until the first word, whose first bits are ones
+    for a seed of 0x7F, so t1 ends the last zero bit. A record that starts a
+    quarter UI before t1 leaves out the centre of that bit and keeps the
+    centre of the first PRBS7 bit. AFTER leaves out what the line carries
+    before the logic's reset has reached it.
+    """
+    if not T > 0:
+        raise MeasureError(f"clock period {T} is not positive")
+    rises = crossings(t, data, vdrv / 2, "rise")
+    if after is not None:
+        rises = rises[rises >= after]
+    if rises.size == 0:
+        raise MeasureError("the data line never rises through vdrv/2")
+    return float(rises[0] - T / 32)
+
+
 def align(bits, seed=PRBS7_SEED):
     """Self-aligning compare: errors = min over s of sum_i bits[i] xor P[(i + s) mod 127].
 

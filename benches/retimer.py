@@ -3,71 +3,123 @@
 # retimer.py   setup and hold margins of the retimer and slice inputs
 # ------------------------------------------------------------------------------
 import math
+import os
+import re
+import select
+import subprocess
 import sys
+import time as clock
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cosim  # noqa: E402
 import measure  # noqa: E402
 import numpy as np  # noqa: E402
 import spicerun  # noqa: E402
-from stimulus import EDGE, GRID, edge_fraction  # noqa: E402
+from ringsim import PHASE_LOAD_FF  # noqa: E402
 from spicerun import SpiceError  # noqa: E402
+from stimulus import EDGE, GRID  # noqa: E402
 
 PERIOD     = 4e-9
 UI         = PERIOD / 8
 START      = 1e-9
-CYCLES     = 12
-SETTLE     = 3
+CYCLES     = 6
+SETTLE     = 2
 PUSHOUT    = 0.10
 GLITCH     = 0.10
-BISECTIONS = 9
+BISECTIONS = 8
+TIMEOUT    = 1200
+TOLERANCE  = 2e-12
+TICK       = 1e-12
+
+# The lane's step is finer because at 20 ps the fast corner's 30 ps edges
+# scatter the launch delay by 1 ps from period to period, half of what the
+# launch check allows.
 STEP_TRIAL = 20e-12
-STEP_LANE  = 20e-12
+STEP_LANE  = 15e-12
 
-# The logic's clock tree plus clock-to-output, from ph0 at the retimer to d at
-# its pins. These stand until the flow gives the figures of the routed logic.
-LAUNCH = {"ss": 1.5e-9, "tt": 1.0e-9, "ff": 0.7e-9}
+# Bit k sends PATTERN rotated by k. Within the CYCLES judged here, every hop
+# sees rising and falling changes both before and after its edges, and at the
+# first launch one bit rises and another falls.
+PATTERN    = [1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 1, 1]
 
-# bit k sends PATTERN rotated by k; LAUNCH_BIT changes at the first launch
-PATTERN    = [1, 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1]
-LAUNCH_BIT = 1
+# ------------------------------------------------------------------------------
+# Phase loads
+# ------------------------------------------------------------------------------
+# PHASE_LOAD_FF is what the lane hangs on each phase. The decks here hold part
+# of it as real devices (18 fF of wire, slice k's window gates at 14 fF, slice
+# k-1's window inverter at 2.5 fF, the retimer's flop clocks at 1.8 fF and, on
+# ph0, the clock slice's data gates at 9 fF); the rest is a lumped capacitor.
+# The DAC's code register is clocked by ph0 and lies outside PHASE_LOAD_FF, so
+# its 22 flop clocks and its 27 fF of clock wiring are added to ph0.
+WIRE_FF        = 18.0
+WINDOW_GATE_FF = 14.0
+WINDOW_INV_FF  = 2.5
+FLOP_CLOCK_FF  = 1.8
+CLOCK_SLICE_FF = 9.0
+RETIMER_FLOPS  = (9, 1, 1, 1, 5, 1, 1, 1)
+DAC_FLOPS      = 22
+DAC_WIRE_FF    = 27.0
+
+
+def dac_clock_ff():
+    """Load (fF) of the DAC's code register on ph0."""
+    return DAC_FLOPS * FLOP_CLOCK_FF + DAC_WIRE_FF
+
+
+def lane_extra_ff(k):
+    """Lumped load (fF) on ph(k) for the part of the lane outside the lane deck."""
+    held = WIRE_FF + WINDOW_GATE_FF + WINDOW_INV_FF + RETIMER_FLOPS[k] * FLOP_CLOCK_FF
+    if k == 0:
+        held += CLOCK_SLICE_FF
+    extra = PHASE_LOAD_FF[k] - held + (dac_clock_ff() if k == 0 else 0.0)
+    if extra < 0:
+        raise SpiceError(f"ph{k} holds {held:.1f} fF in the deck, more than the "
+                         f"{PHASE_LOAD_FF[k]:.1f} fF the lane hangs on it")
+    return extra
 
 
 # ------------------------------------------------------------------------------
 # Stimulus
 # ------------------------------------------------------------------------------
+# Edges are linear ramps of EDGE centred on their times. Each point of a PWL is
+# a breakpoint, and the sampled raised-cosine edges made over half the time
+# points of the lane; behind two kit inverters the shape does not show. Points
+# lie on a TICK grid, so that breakpoints of different sources are never a
+# rounding error apart.
 
-def pwl(initial, changes):
-    """PWL text of a logic wave: INITIAL level, then (time, level) CHANGES.
-
-    Each change is a raised-cosine edge of EDGE centred on its time.  Every
-    point lies on one GRID-spaced time grid, so that breakpoints of different
-    sources never come closer than GRID: ngspice stalls on breakpoints a small
-    skew apart.
-    """
-    changes = sorted(changes)
-    steps = []
+def ramp_points(initial, changes):
+    """(time, level) points of a logic wave: INITIAL, then (time, level) CHANGES."""
+    points = [(0.0, initial)]
     level = initial
-    for t, new in changes:
+    last = -math.inf
+    for t, new in sorted(changes):
         if new not in (0, 1):
             raise SpiceError(f"level {new} is not 0 or 1")
-        if new != level:
-            steps.append((t, new - level))
-            level = new
-    for (t0, _), (t1, _) in zip(steps, steps[1:]):
-        if t1 - t0 < EDGE + 2 * GRID:
-            raise SpiceError(f"edges at {t0:.6e} and {t1:.6e} s overlap")
-    indices = set()
-    for t, _ in steps:
-        first = math.floor((t - EDGE / 2) / GRID) - 1
-        last = math.ceil((t + EDGE / 2) / GRID) + 1
-        indices.update(range(max(first, 1), last + 1))
-    points = [f"0 {{{initial}*vdd}}"]
-    for index in sorted(indices):
-        t = index * GRID
-        value = initial + sum(sign * edge_fraction(t - at) for at, sign in steps)
-        points.append(f"{t:.6e} {{{value:.9f}*vdd}}")
-    return "PWL(" + " ".join(points) + ")"
+        if new == level:
+            continue
+        if t - last < EDGE + GRID:
+            raise SpiceError(f"edges at {last:.6e} and {t:.6e} s overlap")
+        if t - EDGE / 2 <= 0:
+            raise SpiceError(f"edge at {t:.6e} s starts before time zero")
+        points += [(round((t - EDGE / 2) / TICK) * TICK, level),
+                   (round((t + EDGE / 2) / TICK) * TICK, new)]
+        level, last = new, t
+    return points
+
+
+def pwl(initial, changes):
+    """PWL text of a logic wave for a deck, levels 0 and vdd."""
+    return "PWL(" + " ".join(f"{t:.6e} {'{vdd}' if v else 0}"
+                             for t, v in ramp_points(initial, changes)) + ")"
+
+
+def alter_pwl(source, initial, changes):
+    """Command that gives SOURCE a new logic wave; vsup is the deck's vdd."""
+    return (f"alter @{source}[pwl] = [ "
+            + " ".join(f"{t:.6e} {'$&vsup' if v else 0}"
+                       for t, v in ramp_points(initial, changes)) + " ]")
 
 
 def clock_changes(rises, width=PERIOD / 2):
@@ -76,6 +128,135 @@ def clock_changes(rises, width=PERIOD / 2):
     for t in rises:
         changes += [(t, 1), (t + width, 0)]
     return changes
+
+
+# ------------------------------------------------------------------------------
+# ngspice session
+# ------------------------------------------------------------------------------
+# One ngspice process reads a deck once and then takes commands on its input,
+# so every step of a search and every case of a run costs no second read-in.
+# Its output is checked after each batch for the messages that void a run,
+# including those of a command it did not take.
+
+SESSION_FATAL = re.compile(r"(no such command|undefined parameter|not a valid .* line|"
+                           r"too (few|many) parameters|interrupted due to error)",
+                           re.IGNORECASE)
+
+CONTROL = (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+           "set numdgt=17\n.endc\n")
+
+class Session:
+    """ngspice on deck TEXT, written to RUNDIR/NAME.sp; the log goes to NAME.log."""
+
+    def __init__(self, rundir, name, text, timeout=TIMEOUT):
+        rundir = Path(rundir)
+        self.name = name
+        self.log = rundir / f"{name}.log"
+        self.deadline = clock.monotonic() + timeout
+        self.output = []
+        self.count = 0
+        self.buffer = b""
+        deck = rundir / f"{name}.sp"
+        deck.write_text(text)
+        try:
+            self.proc = subprocess.Popen(
+                ["stdbuf", "-oL", "ngspice", "-p", str(deck)], cwd=rundir,
+                stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise SpiceError("ngspice or stdbuf is not installed")
+        self.send([])
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if self.proc.poll() is None:
+            self.proc.kill()
+            self.proc.wait()
+        self.log.write_text("".join(self.output))
+        return False
+
+    def fail(self, message):
+        if self.proc.poll() is None:
+            self.proc.kill()
+            self.proc.wait()
+        self.log.write_text("".join(self.output))
+        raise SpiceError(f"{self.name}: {message}, see {self.log}")
+
+    def read_until(self, mark):
+        text = []
+        while True:
+            while b"\n" in self.buffer:
+                line, self.buffer = self.buffer.split(b"\n", 1)
+                line = line.decode(errors="replace")
+                if line.strip() == mark:
+                    return "".join(text)
+                text.append(line + "\n")
+            left = self.deadline - clock.monotonic()
+            if left <= 0:
+                self.output += text
+                self.fail("ngspice did not finish in time")
+            ready, _, _ = select.select([self.proc.stdout], [], [], left)
+            if not ready:
+                continue
+            chunk = os.read(self.proc.stdout.fileno(), 65536)
+            if not chunk:
+                self.output += text
+                self.fail(f"ngspice stopped (exit {self.proc.wait()})")
+            self.buffer += chunk
+
+    def send(self, commands):
+        """Run COMMANDS and return what ngspice printed; an error fails."""
+        self.count += 1
+        mark = f"@@{self.name}.{self.count}"
+        try:
+            self.proc.stdin.write(("\n".join(list(commands) + [f"echo {mark}"]) + "\n").encode())
+            self.proc.stdin.flush()
+        except BrokenPipeError:
+            self.fail(f"ngspice stopped (exit {self.proc.wait()})")
+        text = self.read_until(mark)
+        self.output.append(text)
+        bad = spicerun.FATAL.search(text) or SESSION_FATAL.search(text)
+        if bad:
+            self.fail(f"'{bad.group(0).strip()}'")
+        return text
+
+    def tran(self, stop, step, record, nets, alters=(), until=None):
+        """Transient to STOP with steps of at most STEP after ALTERS, halted
+        past UNTIL if given.
+
+        Returns the nets as read from RECORD.  A halted run takes the same
+        time points as the whole one up to where it halts.
+        """
+        halt = [] if until is None else [f"stop when time > {until:.6e}"]
+        self.send(list(alters) + halt
+                  + [f"tran 1p {stop:.6e} 0 {step:.3e}",
+                     f"wrdata {record} {' '.join(nets)}", "destroy all"]
+                  + ([] if until is None else ["delete all"]))
+        try:
+            return measure.read_wrdata(record, ["time"] + list(nets))
+        except measure.MeasureError as error:
+            self.fail(str(error))
+
+    def close(self):
+        self.send(["rusage all"])
+        self.proc.stdin.write(b"quit\n")
+        self.proc.stdin.close()
+        try:
+            code = self.proc.wait(timeout=max(self.deadline - clock.monotonic(), 1))
+        except subprocess.TimeoutExpired:
+            self.fail("ngspice did not quit")
+        rest = self.buffer + self.proc.stdout.read()
+        self.output.append(rest.decode(errors="replace"))
+        self.log.write_text("".join(self.output))
+        if code != 0:
+            raise SpiceError(f"{self.name}: ngspice exit {code}, see {self.log}")
+
+
+def open_session(corner, name, body):
+    """Session on deck NAME of the corner's models and cells, BODY and the settings."""
+    text = f"{name}\n{corner.includes()}{body}\n{CONTROL}.end\n"
+    return Session(corner.rundir, name, text)
 
 
 # ------------------------------------------------------------------------------
@@ -88,6 +269,7 @@ Vdd    vdd  0    {vdd}
 Vss    vss  0    0
 Vdrv   vdrv 0    {vdrv}
 Vmid   vmid 0    {vdrv/2}
+.csparam vsup = {vdd}
 
 * phase driver, kit inv_2 then inv_8 sizes
 .subckt bench_clock in out vdd vss
@@ -100,18 +282,6 @@ XMN2   out  mid  vss  vss  sky130_fd_pr__nfet_01v8     W=5.2  L=0.15
 XMP2   out  mid  vdd  vdd  sky130_fd_pr__pfet_01v8_hvt W=8.0  L=0.15
 + ad=2.32   as=2.32   pd=16.58 ps=16.58
 .ends bench_clock
-
-* clock input stage of the kit flop, as the load of the other flops on ph0
-.subckt flop_clock_pin clk vdd vss
-XMN1   c1   clk  vss  vss  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15
-+ ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMP1   c1   clk  vdd  vdd  sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
-+ ad=0.1856 as=0.1856 pd=1.86  ps=1.86
-XMN2   c2   c1   vss  vss  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15
-+ ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMP2   c2   c1   vdd  vdd  sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
-+ ad=0.1856 as=0.1856 pd=1.86  ps=1.86
-.ends flop_clock_pin
 
 * logic output driver, kit inv_1 then inv_2 sizes
 .subckt bench_data in out vdd vss
@@ -139,35 +309,32 @@ def pad_load(net):
             f"Rline_{net} {net} vmid 50\n")
 
 
-def control(stop, step_max, extra=""):
-    return (".control\nset num_threads=1\n"
-            f"tran 1p {stop:.6e} 0 {step_max:.3e}\n{extra}.endc\n")
-
-
 # ------------------------------------------------------------------------------
 # Boundary search
 # ------------------------------------------------------------------------------
 
-def bisect_boundary(decide, good, bad, count):
-    """Boundary between a passing knob setting GOOD and a failing one BAD.
+def bisect_windows(decide, good, at_good, bad, count):
+    """Boundaries between passing knobs GOOD and failing knobs BAD, one a window.
 
-    DECIDE(knob) returns (passed, measured).  The bracket is halved COUNT
-    times; the answer is the mean of the measured values at its two ends.
+    DECIDE(knobs) returns (passed, measured) for every window at once, so that
+    one transient takes a step of every search.  GOOD has passed with the
+    measured values AT_GOOD.  Each bracket is halved COUNT times; the answer
+    is the mean of the measured values at its two ends.
     """
-    passed, at_good = decide(good)
-    if not passed:
-        raise SpiceError(f"the safe setting {good:.6e} s fails")
-    passed, at_bad = decide(bad)
-    if passed:
-        raise SpiceError(f"the unsafe setting {bad:.6e} s passes")
+    good, at_good, bad = list(good), list(at_good), list(bad)
+    at_bad = [None] * len(good)
     for _ in range(count):
-        middle = (good + bad) / 2
-        passed, value = decide(middle)
-        if passed:
-            good, at_good = middle, value
-        else:
-            bad, at_bad = middle, value
-    return (at_good + at_bad) / 2
+        middle = [(g + b) / 2 for g, b in zip(good, bad)]
+        for i, (passed, value) in enumerate(decide(middle)):
+            if passed:
+                good[i], at_good[i] = middle[i], value
+            else:
+                bad[i], at_bad[i] = middle[i], value
+    for i, value in enumerate(at_bad):
+        if value is None:
+            raise SpiceError(f"window {i} never failed: the unsafe setting "
+                             f"{bad[i]:.6e} s is not beyond the boundary")
+    return [(g + b) / 2 for g, b in zip(at_good, at_bad)]
 
 
 def pushout_ok(delay, nominal):
@@ -175,27 +342,124 @@ def pushout_ok(delay, nominal):
     return delay <= (1 + PUSHOUT) * nominal
 
 
+def first_crossing(time, wave, level, edge, after, before=math.inf):
+    """First crossing of LEVEL in direction EDGE within (AFTER, BEFORE), or None."""
+    times = measure.crossings(time, wave, level, edge)
+    times = times[(times > after) & (times < before)]
+    return float(times[0]) if times.size else None
+
+
+def extreme(time, wave, kind, start, stop):
+    """Least ('min') or greatest ('max') value of WAVE within [START, STOP]."""
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise SpiceError(f"no time point within {start:.6e} to {stop:.6e} s")
+    return float(wave[inside].min() if kind == "min" else wave[inside].max())
+
+
+def direction(level):
+    return "rise" if level else "fall"
+
+
 # ------------------------------------------------------------------------------
-# Flop boundaries
+# Trial runs
+# ------------------------------------------------------------------------------
+# A trial run holds four judged windows one after another. Each window has its
+# own knob, the time of the launch clock edge that sends its judged d change,
+# so one transient takes a step of four searches.
+
+@dataclass(frozen=True)
+class Window:
+    """One judged case of a trial run: KIND setup or hold, d moving OLD to NEW."""
+    kind: str
+    new: int
+    at: float
+
+    @property
+    def old(self):
+        return 1 - self.new
+
+    @property
+    def judged(self):
+        """Direction of the judged d change: toward NEW for setup, away for hold."""
+        return direction(self.new if self.kind == "setup" else self.old)
+
+
+def change_edge(kind, new):
+    return Window(kind, new, 0.0).judged
+
+
+LAUNCH_PULSE = 0.3e-9
+LAUNCH_INIT  = 0.1e-9
+
+# safe launch and unsafe d change, against the judged edge (closing for hold)
+SAFE_LAUNCH  = {"setup": -0.9e-9, "hold": 0.2e-9}
+UNSAFE_D     = {"setup": 0.1e-9, "hold": -0.2e-9}
+
+
+@dataclass(frozen=True)
+class Launch:
+    """Times of the launch flop's d against each window's edge."""
+    lead: float
+    early: float
+    back: float
+
+
+def launch_schedule(windows, knobs, launch):
+    """Launch clock rises and launch d changes of a trial run, d starting at 0.
+
+    Up to each window's edge d holds OLD for setup and NEW for hold, and the
+    knob launches the other level, which the launch flop's d takes at LEAD.
+    Where d does not hold the level already, an EARLY launch sends it first
+    and the launch flop's d goes BACK to the knob's level after it.
+    """
+    rises = [LAUNCH_INIT]
+    data = []
+    level = 0
+    for window, knob in zip(windows, knobs):
+        held = window.old if window.kind == "setup" else window.new
+        sent = 1 - held
+        if level != held:
+            data += [(window.at + launch.lead, held), (window.at + launch.back, sent)]
+            rises.append(window.at + launch.early)
+        else:
+            data.append((window.at + launch.lead, sent))
+        rises.append(knob)
+        level = sent
+    return rises, data
+
+
+# ------------------------------------------------------------------------------
+# Flop trials
 # ------------------------------------------------------------------------------
 # A launch flop on its own clock drives the flop under test, so d has a kit
-# flop's edge. The capture clock carries ph0's flops and wiring. Cycle 0 (2 ns)
-# sets q to the old level, cycle 1 (6 ns) is judged, and cycle 2 (10 ns)
-# captures the new level in any case, so that q's edge is always found.
+# flop's edge. The capture clock carries ph0's load. Four windows run in one
+# transient, each with a reset capture half a spacing before its judged edge,
+# so that q starts every window at the old level whatever the last one did.
+
+FLOP_SPACING = 4e-9
+FLOP_FIRST   = 3e-9
+FLOP_HIGH    = 1e-9
+FLOP_WINDOWS = tuple(Window(kind, new, FLOP_FIRST + i * FLOP_SPACING)
+                     for i, (kind, new) in enumerate([("setup", 1), ("hold", 0),
+                                                      ("setup", 0), ("hold", 1)]))
+FLOP_STOP    = FLOP_WINDOWS[-1].at + FLOP_SPACING / 2
+FLOP_NETS    = ["v(clk)", "v(d)", "v(q)"]
+
+# The hold window's early launch of NEW lands after its reset capture.
+FLOP_LAUNCH  = Launch(lead=-2.3e-9, early=-1.7e-9, back=-1.2e-9)
+
+
+def capture_load_ff():
+    """Lumped load of the flop trial's capture clock: ph0's less its two real flops."""
+    return PHASE_LOAD_FF[0] + dac_clock_ff() - 2 * FLOP_CLOCK_FF
+
 
 FLOP = """
 * capture clock, loaded as ph0
 Vsc    sc   0    {pwl_clk}
 XCK    sc   clk  vdd  vss  bench_clock
-Cw_clk clk  vss  30f
-XCP0   clk  vdd  vss  flop_clock_pin
-XCP1   clk  vdd  vss  flop_clock_pin
-XCP2   clk  vdd  vss  flop_clock_pin
-XCP3   clk  vdd  vss  flop_clock_pin
-XCP4   clk  vdd  vss  flop_clock_pin
-XCP5   clk  vdd  vss  flop_clock_pin
-XCP6   clk  vdd  vss  flop_clock_pin
-XCP7   clk  vdd  vss  flop_clock_pin
+Cl_clk clk  vss  {load_clk}f
 
 * launch flop
 Vsl    sl   0    {pwl_launch_clk}
@@ -211,117 +475,87 @@ Cw_q   q    vss  3f
 XNEXT  clk  q    vss  vss  vdd  vdd  qn   sky130_fd_sc_hd__dfxtp_1
 """
 
-TRIAL   = 2e-9
-CAPTURE = [TRIAL, TRIAL + PERIOD, TRIAL + 2 * PERIOD]
-JUDGED  = CAPTURE[1]
-PULSE   = 0.4e-9
+
+def flop_deck(knobs):
+    rises, data = launch_schedule(FLOP_WINDOWS, knobs, FLOP_LAUNCH)
+    captures = []
+    for window in FLOP_WINDOWS:
+        captures += [window.at - FLOP_SPACING / 2, window.at]
+    return DRIVERS + (FLOP
+                      .replace("{pwl_clk}", pwl(0, clock_changes(captures, FLOP_HIGH)))
+                      .replace("{load_clk}", f"{capture_load_ff():.1f}")
+                      .replace("{pwl_launch_clk}", pwl(0, clock_changes(rises, LAUNCH_PULSE)))
+                      .replace("{pwl_launch_d}", pwl(0, data)))
 
 
-def trial_launch(kind, new, knob):
-    """Launch clock rises and launch d changes of one trial, old level first.
+def flop_window(wave, window, vdd):
+    """(timing, change, tcq, q level) of one flop window.
 
-    Setup: d moves from the old level to NEW at KNOB.  Hold: d is NEW from
-    the second launch edge and returns to the old level at KNOB, then takes
-    NEW again in time for cycle 2.
+    Timing is the setup time (clock less d's change, at CHANGE) or the hold
+    time (d's change less the clock); tcq is None without q's edge.  The q
+    level is the extreme against NEW from a quarter spacing after the edge to
+    the next reset capture.
     """
-    old = 1 - new
-    if kind == "setup":
-        clock = [0.5e-9, knob]
-        data = [(JUDGED - 3e-9, new)]
-    elif kind == "hold":
-        clock = [0.5e-9, JUDGED - 2.5e-9, knob, JUDGED + 2.5e-9]
-        data = [(JUDGED - 3.5e-9, new), (JUDGED - 1.5e-9, old), (JUDGED + 1.5e-9, new)]
-    else:
-        raise SpiceError(f"trial kind {kind!r} is neither setup nor hold")
-    return clock, data
+    time = wave["time"]
+    level = vdd / 2
+    tclk = first_crossing(time, wave["v(clk)"], level, "rise",
+                          window.at - 0.5e-9, window.at + 0.5e-9)
+    if tclk is None:
+        raise SpiceError(f"no capture edge near {window.at:.4e} s")
+    end = window.at + FLOP_SPACING / 2 - 0.1e-9
+    change = first_crossing(time, wave["v(d)"], level, window.judged,
+                            window.at - FLOP_SPACING / 2 + 0.1e-9, end)
+    if change is None:
+        raise SpiceError(f"d makes no judged change near {window.at:.4e} s")
+    timing = tclk - change if window.kind == "setup" else change - tclk
+    q_edge = first_crossing(time, wave["v(q)"], level, direction(window.new), tclk, end)
+    tcq = None if q_edge is None else q_edge - tclk
+    q_level = extreme(time, wave["v(q)"], "min" if window.new else "max",
+                      window.at + FLOP_SPACING / 4, end)
+    return timing, change, tcq, q_level
 
 
-def trial_knobs(kind, closing=0.0):
-    """Safe and unsafe launch clock times of a trial.
-
-    CLOSING is the time from the judged clock edge to the edge that hold is
-    counted from (one UI for a slice window).
-    """
-    if kind == "setup":
-        return JUDGED - 1.2e-9, JUDGED + 0.3e-9
-    return JUDGED + closing + 0.6e-9, JUDGED + closing - 0.6e-9
-
-
-def flop_deck(kind, new, knob):
-    """Deck for a setup or hold trial of d moving to NEW, launch clock at KNOB."""
-    clock, data = trial_launch(kind, new, knob)
-    rise, fall = ("RISE", "FALL") if new else ("FALL", "RISE")
-    change, after = (rise, JUDGED - 2.8e-9) if kind == "setup" else (fall, JUDGED - 1.2e-9)
-    body = (FLOP
-            .replace("{pwl_clk}", pwl(0, clock_changes(CAPTURE)))
-            .replace("{pwl_launch_clk}", pwl(0, clock_changes(clock, PULSE)))
-            .replace("{pwl_launch_d}", pwl(1 - new, data)))
-    window = (JUDGED + 1.2e-9, CAPTURE[2] - 0.1e-9)
-    extreme = "MIN" if new else "MAX"
-    measures = [
-        f".meas tran tclk WHEN v(clk)='vdd/2' RISE=1 TD={JUDGED - 0.5e-9:.6e}",
-        f".meas tran tchange WHEN v(d)='vdd/2' {change}=1 TD={after:.6e}",
-        f".meas tran tcq TRIG v(clk) VAL='vdd/2' RISE=1 TD={JUDGED - 0.5e-9:.6e} "
-        f"TARG v(q) VAL='vdd/2' {rise}=1 TD={JUDGED - 0.5e-9:.6e}",
-        f".meas tran qhold {extreme} v(q) FROM={window[0]:.6e} TO={window[1]:.6e}",
-    ]
-    stop = CAPTURE[2] + 1.5e-9
-    return DRIVERS + body + "\n* measures\n" + "\n".join(measures) + "\n\n" + control(stop, STEP_TRIAL)
-
-
-def flop_trial(corner, kind, new, knob, nominal, tag):
-    """(passed, timing, tcq) of one trial; timing is the setup or hold time."""
-    values = spicerun.run(corner, tag, flop_deck(kind, new, knob),
-                          ["tclk", "tchange", "tcq", "qhold"])
-    timing = (values["tclk"] - values["tchange"] if kind == "setup"
-              else values["tchange"] - values["tclk"])
-    level_ok = (values["qhold"] > (1 - GLITCH) * corner.vdd if new
-                else values["qhold"] < GLITCH * corner.vdd)
-    passed = level_ok and (nominal is None or pushout_ok(values["tcq"], nominal))
-    return passed, timing, values["tcq"]
-
-
-def change_edge(kind, new):
-    """Direction of the judged d change: toward NEW for setup, away for hold."""
-    return "rise" if bool(new) == (kind == "setup") else "fall"
-
-
-def flop_boundary(corner, kind, new):
-    """Setup or hold time of the kit flop for the judged d change."""
-    safe, unsafe = trial_knobs(kind)
-    name = f"retimer_flop_{kind}_{change_edge(kind, new)}"
-    passed, at_safe, nominal = flop_trial(corner, kind, new, safe, None, f"{name}_00")
-    if not passed:
-        raise SpiceError(f"{name}: the flop fails with d far from the clock")
-    runs = [safe]
-
-    def decide(knob):
-        if knob == safe:
-            return True, at_safe
-        runs.append(knob)
-        passed, timing, _ = flop_trial(corner, kind, new, knob, nominal,
-                                       f"{name}_{len(runs) - 1:02d}")
-        return passed, timing
-
-    return bisect_boundary(decide, safe, unsafe, BISECTIONS)
+def flop_passed(window, tcq, q_level, nominal_tcq, vdd):
+    """q took NEW with its clock-to-output within PUSHOUT and held it."""
+    if tcq is None:
+        return False
+    held = q_level > (1 - GLITCH) * vdd if window.new else q_level < GLITCH * vdd
+    return held and (nominal_tcq is None or pushout_ok(tcq, nominal_tcq))
 
 
 # ------------------------------------------------------------------------------
-# Slice window boundaries
+# Slice trials
 # ------------------------------------------------------------------------------
 # The slice under test shares its pad with seven closed slices. Its window
-# opens on pha (ph(k)) and closes on phb (ph(k+1)); d comes from a kit flop.
-# Both are judged on the pad's edges, from pha and back from phb, and on its
-# dip against the bit until 1.1 ns after phb, against the undisturbed run.
+# opens on pha (ph0) and closes on phb (ph1); d comes from a kit flop. Both
+# are judged on the pad's edges, from pha and back from phb, and on its dip
+# against the bit until 1.1 ns after phb, against the undisturbed run. Each
+# window follows one that drove the pad to its old level, as in the lane after
+# a change of bit, and a window with d low starts the chain. The charge left
+# on the inner nodes of the NAND3 stacks by the last window moves the pad's
+# edge by about 15 ps, so a window with no such history reads a setup time
+# that much too short.
+
+SLICE_SPACING = 3e-9
+SLICE_FIRST   = 2e-9
+SLICE_HIGH    = 1.5e-9
+SLICE_AFTER   = 1.1e-9
+SLICE_LAUNCH  = Launch(lead=-2.0e-9, early=-1.3e-9, back=-0.8e-9)
+SLICE_WINDOWS = tuple(Window(kind, new, SLICE_FIRST + (i + 1) * SLICE_SPACING)
+                      for i, (kind, new) in enumerate([("setup", 1), ("setup", 0),
+                                                       ("hold", 1), ("hold", 0)]))
+SLICE_STOP    = SLICE_WINDOWS[-1].at + UI + SLICE_AFTER + 0.1e-9
+SLICE_NETS    = ["v(pha)", "v(phb)", "v(d)", "v(pad)"]
+PAD_LEVEL     = {1: 0.6, 0: 0.4}
 
 SLICE = """
-* window phases, with the lane's phase wiring
+* window phases, loaded as ph0 and ph1
 Vspa   spa  0    {pwl_pha}
 XPA    spa  pha  vdd  vss  bench_clock
-Cw_pha pha  vss  18f
+Cl_pha pha  vss  {load_pha}f
 Vspb   spb  0    {pwl_phb}
 XPB    spb  phb  vdd  vss  bench_clock
-Cw_phb phb  vss  18f
+Cl_phb phb  vss  {load_phb}f
 
 * launch flop
 Vsl    sl   0    {pwl_launch_clk}
@@ -342,35 +576,20 @@ XSI6   vss  vss  vdd  pad  vdrv vdd  vss  tx_slice
 XSI7   vss  vss  vdd  pad  vdrv vdd  vss  tx_slice
 """
 
-PAD_LEVEL = {1: 0.6, 0: 0.4}
 
-
-def slice_deck(kind, new, knob):
-    """Deck for a setup or hold trial of slice input d moving to NEW."""
-    clock, data = trial_launch(kind, new, knob)
-    rise, fall = ("RISE", "FALL") if new else ("FALL", "RISE")
-    change, after = (rise, JUDGED - 2.8e-9) if kind == "setup" else (fall, JUDGED - 1.2e-9)
-    body = (SLICE
-            .replace("{pwl_pha}", pwl(0, clock_changes(CAPTURE)))
-            .replace("{pwl_phb}", pwl(0, clock_changes([t + UI for t in CAPTURE])))
-            .replace("{pwl_launch_clk}", pwl(0, clock_changes(clock, PULSE)))
-            .replace("{pwl_launch_d}", pwl(1 - new, data)))
-    body += pad_load("pad")
-    peak, dip = ("MAX", "MIN") if new else ("MIN", "MAX")
-    window = (JUDGED - 0.3e-9, JUDGED + UI + 1.1e-9)
-    measures = [
-        f".meas tran topen WHEN v(pha)='vdd/2' RISE=1 TD={JUDGED - 0.5e-9:.6e}",
-        f".meas tran tclose WHEN v(phb)='vdd/2' RISE=1 TD={JUDGED - 0.5e-9:.6e}",
-        f".meas tran tchange WHEN v(d)='vdd/2' {change}=1 TD={after:.6e}",
-        f".meas tran delay TRIG v(pha) VAL='vdd/2' RISE=1 TD={JUDGED - 0.5e-9:.6e} "
-        f"TARG v(pad) VAL='{PAD_LEVEL[new]}*vdrv' {rise}=1 TD={JUDGED - 0.5e-9:.6e}",
-        f".meas tran release TRIG v(phb) VAL='vdd/2' RISE=1 TD={JUDGED - 0.5e-9:.6e} "
-        f"TARG v(pad) VAL='{PAD_LEVEL[new]}*vdrv' {fall}=1 TD={JUDGED - 0.5e-9:.6e}",
-        f".meas tran ppeak {peak} v(pad) FROM={window[0]:.6e} TO={window[1]:.6e}",
-        f".meas tran pdip {dip} v(pad) FROM={window[0]:.6e} TO={window[1]:.6e}",
-    ]
-    stop = CAPTURE[2] + 1.5e-9
-    return DRIVERS + body + "\n* measures\n" + "\n".join(measures) + "\n\n" + control(stop, STEP_TRIAL)
+def slice_deck(knobs):
+    rises, data = launch_schedule(SLICE_WINDOWS, knobs, SLICE_LAUNCH)
+    opens = [SLICE_FIRST] + [window.at for window in SLICE_WINDOWS]
+    load_pha = PHASE_LOAD_FF[0] + dac_clock_ff() - WINDOW_GATE_FF
+    load_phb = PHASE_LOAD_FF[1] - WINDOW_INV_FF
+    return DRIVERS + (SLICE
+                      .replace("{pwl_pha}", pwl(0, clock_changes(opens, SLICE_HIGH)))
+                      .replace("{pwl_phb}", pwl(0, clock_changes([t + UI for t in opens],
+                                                                 SLICE_HIGH)))
+                      .replace("{load_pha}", f"{load_pha:.1f}")
+                      .replace("{load_phb}", f"{load_phb:.1f}")
+                      .replace("{pwl_launch_clk}", pwl(0, clock_changes(rises, LAUNCH_PULSE)))
+                      .replace("{pwl_launch_d}", pwl(0, data))) + pad_load("pad")
 
 
 def pad_holds(new, peak, dip, nominal_dip, vdrv):
@@ -383,44 +602,147 @@ def pad_holds(new, peak, dip, nominal_dip, vdrv):
             else dip <= nominal_dip + GLITCH * excursion)
 
 
-def slice_trial(corner, kind, new, knob, nominal, tag):
-    """(passed, timing, (delay, release, dip)) of one slice trial.
+def slice_window(wave, window, vdd, vdrv):
+    """(timing, change, delay, release, peak, dip) of one slice window.
 
-    Delay runs from pha to the pad's edge and release from phb to its edge
-    back.  A trial passes when the edge comes at most PUSHOUT later, the
-    release at most PUSHOUT earlier and the dip no deeper than pad_holds()
-    allows, each against NOMINAL, the undisturbed run (None for that run).
+    Delay runs from pha to the pad's edge toward NEW and release from phb to
+    its first edge back; either is None when the pad makes no such edge.
+    Timing is the setup time before pha or the hold time after phb of d's
+    change at CHANGE.
     """
-    values = spicerun.run(corner, tag, slice_deck(kind, new, knob),
-                          ["topen", "tclose", "tchange", "delay", "release", "ppeak", "pdip"])
-    timing = (values["topen"] - values["tchange"] if kind == "setup"
-              else values["tchange"] - values["tclose"])
-    measured = (values["delay"], values["release"], values["pdip"])
-    delay, release, dip = nominal if nominal is not None else measured
-    passed = (pushout_ok(values["delay"], delay)
-              and values["release"] >= (1 - PUSHOUT) * release
-              and pad_holds(new, values["ppeak"], values["pdip"], dip, corner.vdrv))
-    return passed, timing, measured
+    time = wave["time"]
+    level = vdd / 2
+    topen = first_crossing(time, wave["v(pha)"], level, "rise",
+                           window.at - 0.5e-9, window.at + 0.5e-9)
+    tclose = first_crossing(time, wave["v(phb)"], level, "rise",
+                            window.at + UI - 0.5e-9, window.at + UI + 0.5e-9)
+    if topen is None or tclose is None:
+        raise SpiceError(f"no window edges near {window.at:.4e} s")
+    end = window.at + UI + SLICE_AFTER
+    change = first_crossing(time, wave["v(d)"], level, window.judged,
+                            window.at - SLICE_SPACING / 2, end)
+    if change is None:
+        raise SpiceError(f"d makes no judged change near {window.at:.4e} s")
+    timing = topen - change if window.kind == "setup" else change - tclose
+    pad = wave["v(pad)"]
+    target = PAD_LEVEL[window.new] * vdrv
+    edge = first_crossing(time, pad, target, direction(window.new), window.at - 0.5e-9, end)
+    back = first_crossing(time, pad, target, direction(window.old), window.at - 0.5e-9, end)
+    peak = extreme(time, pad, "max" if window.new else "min", window.at - 0.3e-9, end)
+    dip = extreme(time, pad, "min" if window.new else "max", window.at - 0.3e-9, end)
+    return (timing, change, None if edge is None else edge - topen,
+            None if back is None else back - tclose, peak, dip)
 
 
-def slice_boundary(corner, kind, new):
-    """Setup time before pha or hold time after phb of the slice's d."""
-    safe, unsafe = trial_knobs(kind, UI)
-    name = f"retimer_slice_{kind}_{change_edge(kind, new)}"
-    passed, at_safe, nominal = slice_trial(corner, kind, new, safe, None, f"{name}_00")
-    if not passed:
-        raise SpiceError(f"{name}: the slice fails with d far from its window")
-    runs = [safe]
+def slice_passed(window, delay, release, peak, dip, nominal, vdrv):
+    """The pad's edge came at most PUSHOUT later, its release at most PUSHOUT
+    earlier and its dip no deeper than pad_holds() allows, against NOMINAL
+    (delay, release, dip) of the undisturbed run."""
+    if delay is None or release is None:
+        return False
+    nominal_delay, nominal_release, nominal_dip = nominal
+    return (pushout_ok(delay, nominal_delay)
+            and release >= (1 - PUSHOUT) * nominal_release
+            and pad_holds(window.new, peak, dip, nominal_dip, vdrv))
 
-    def decide(knob):
-        if knob == safe:
-            return True, at_safe
-        runs.append(knob)
-        passed, timing, _ = slice_trial(corner, kind, new, knob, nominal,
-                                        f"{name}_{len(runs) - 1:02d}")
-        return passed, timing
 
-    return bisect_boundary(decide, safe, unsafe, BISECTIONS)
+# ------------------------------------------------------------------------------
+# Searches
+# ------------------------------------------------------------------------------
+# Each fixture takes one read-in. The first run places every window's launch
+# far on the safe side; it gives the undisturbed figures and the delay from
+# the launch clock to d, from which the unsafe end is placed. Every later
+# transient then takes one bisection step of all four windows.
+
+@dataclass(frozen=True)
+class Fixture:
+    """A trial circuit, its four windows and how each window is judged."""
+    name: str
+    windows: tuple
+    closing: float
+    launch: Launch
+    nets: tuple
+    stop: float
+    deck: object
+    judge: object
+    passed: object
+
+
+def judge_flop(wave, window, corner):
+    timing, change, tcq, q_level = flop_window(wave, window, corner.vdd)
+    return timing, change, (tcq, q_level)
+
+
+def passed_flop(window, figures, nominal, corner):
+    tcq, q_level = figures
+    return flop_passed(window, tcq, q_level, None if nominal is None else nominal[0],
+                       corner.vdd)
+
+
+def judge_slice(wave, window, corner):
+    timing, change, delay, release, peak, dip = slice_window(wave, window, corner.vdd,
+                                                             corner.vdrv)
+    return timing, change, (delay, release, peak, dip)
+
+
+def passed_slice(window, figures, nominal, corner):
+    delay, release, peak, dip = figures
+    reference = figures if nominal is None else nominal
+    return slice_passed(window, delay, release, peak, dip,
+                        (reference[0], reference[1], reference[3]), corner.vdrv)
+
+
+FLOP_FIXTURE = Fixture("retimer_flop", FLOP_WINDOWS, 0.0, FLOP_LAUNCH,
+                       tuple(FLOP_NETS), FLOP_STOP, flop_deck, judge_flop, passed_flop)
+SLICE_FIXTURE = Fixture("retimer_slice", SLICE_WINDOWS, UI, SLICE_LAUNCH,
+                        tuple(SLICE_NETS), SLICE_STOP, slice_deck, judge_slice, passed_slice)
+
+
+def safe_knob(fixture, window):
+    """Launch clock time far on the safe side of WINDOW's edge."""
+    closing = fixture.closing if window.kind == "hold" else 0.0
+    return window.at + closing + SAFE_LAUNCH[window.kind]
+
+
+def unsafe_knob(window, knob, timing, change):
+    """Launch clock time that moves d's change to UNSAFE_D from the judged edge.
+
+    KNOB gave a change at CHANGE with setup or hold TIMING, so the edge and
+    the launch delay follow from them.
+    """
+    edge = change + timing if window.kind == "setup" else change - timing
+    return knob + (edge + UNSAFE_D[window.kind] - change)
+
+
+def search(corner, fixture):
+    """Setup or hold boundary of every window of FIXTURE, in window order."""
+    record = corner.rundir / f"{fixture.name}.txt"
+    safe = [safe_knob(fixture, window) for window in fixture.windows]
+    with open_session(corner, fixture.name, fixture.deck(safe)) as session:
+        wave = session.tran(fixture.stop, STEP_TRIAL, record, fixture.nets)
+        nominal, at_safe, unsafe = [], [], []
+        for window, knob in zip(fixture.windows, safe):
+            timing, change, figures = fixture.judge(wave, window, corner)
+            if not fixture.passed(window, figures, None, corner):
+                raise SpiceError(f"{fixture.name}: the {window.kind} window at "
+                                 f"{window.at:.4e} s fails with d far from its edge")
+            nominal.append(figures)
+            at_safe.append(timing)
+            unsafe.append(unsafe_knob(window, knob, timing, change))
+
+        def decide(knobs):
+            rises, _ = launch_schedule(fixture.windows, knobs, fixture.launch)
+            wave = session.tran(fixture.stop, STEP_TRIAL, record, fixture.nets,
+                                [alter_pwl("vsl", 0, clock_changes(rises, LAUNCH_PULSE))])
+            results = []
+            for window, reference in zip(fixture.windows, nominal):
+                timing, _, figures = fixture.judge(wave, window, corner)
+                results.append((fixture.passed(window, figures, reference, corner), timing))
+            return results
+
+        boundaries = bisect_windows(decide, safe, at_safe, unsafe, BISECTIONS)
+        session.close()
+    return boundaries
 
 
 # ------------------------------------------------------------------------------
@@ -428,27 +750,53 @@ def slice_boundary(corner, kind, new):
 # ------------------------------------------------------------------------------
 # Eight phases and eight logic outputs drive the retimer, whose outputs drive
 # the eight data slices of one pad. The clock slice loads ph0 as in the lane.
+# Runs halted after the first launch measure the logic drivers' delay from
+# ph0 for each direction; the data sources are then moved so that every d
+# change lands the stated clock-to-output after its ph0 edge. A moved edge is
+# solved on other time points and can land a picosecond from where the move
+# aims, so the halted run is repeated until it lands within CALIBRATED; the
+# whole run then repeats it exactly up to the halt.
+
+CALIBRATION  = 0.6e-9
+CALIBRATIONS = 4
+CALIBRATED   = 1e-12
+DATA_NETS    = [f"v(d{k})" for k in range(8)]
+LANE_NETS    = ([f"v(ph{k})" for k in range(8)] + DATA_NETS
+                + [f"v(xret.a{k})" for k in range(8)] + [f"v(xret.c{k})" for k in range(4, 8)]
+                + [f"v(q{k})" for k in range(8)])
+
 
 def bit(k, n):
     """Bit that d(k) carries from the launch of period n."""
     return PATTERN[(n + k) % len(PATTERN)]
 
 
-def lane_deck(launch, shift, cycles, record):
-    """Retimer deck: d(k) leaves LAUNCH after ph0 at the pins (SHIFT corrects the drivers)."""
-    lines = []
+def data_changes(k, launch, shift, cycles):
+    """Changes of d(k)'s source: each launch LAUNCH after ph0, moved by SHIFT[direction]."""
+    changes = []
+    for n in range(cycles):
+        if bit(k, n) != bit(k, n - 1):
+            changes.append((START + n * PERIOD + launch + shift[direction(bit(k, n))],
+                            bit(k, n)))
+    return changes
+
+
+def lane_deck(launch, shift, cycles):
+    """Retimer deck with d(k) sources launching LAUNCH after ph0, moved by SHIFT."""
+    phases, data = [], []
     for k in range(8):
         rises = [START + n * PERIOD + k * UI for n in range(cycles)]
-        lines += [f"Vsp{k}   sp{k} 0 {pwl(0, clock_changes(rises))}",
-                  f"XP{k}    sp{k} ph{k} vdd vss bench_clock",
-                  f"Cw_ph{k} ph{k} vss 18f"]
-    for k in range(8):
-        changes = [(START + n * PERIOD + launch + shift, bit(k, n)) for n in range(cycles)]
-        lines += [f"Vsd{k}   sd{k} 0 {pwl(bit(k, -1), changes)}",
-                  f"XD{k}    sd{k} d{k} vdd vss bench_data",
-                  f"Cw_d{k}  d{k} vss 15f"]
-    body = ("\n* phases, with the lane's phase wiring\n" + "\n".join(lines[:24])
-            + "\n\n* logic outputs, about 100 um from the logic\n" + "\n".join(lines[24:])
+        phases += [f"Vsp{k}   sp{k} 0 {pwl(0, clock_changes(rises))}",
+                   f"XP{k}    sp{k} ph{k} vdd vss bench_clock",
+                   f"Cw_ph{k} ph{k} vss {WIRE_FF:g}f",
+                   f"Cl_ph{k} ph{k} vss {lane_extra_ff(k):.1f}f"]
+        data += [f"Vsd{k}   sd{k} 0 {pwl(bit(k, -1), data_changes(k, launch, shift, cycles))}",
+                 f"XD{k}    sd{k} d{k} vdd vss bench_data",
+                 f"Cw_d{k}  d{k} vss 15f"]
+    return (DRIVERS
+            + "\n* phases, with the lane's phase wiring and the rest of its load\n"
+            + "\n".join(phases)
+            + "\n\n* logic outputs, about 100 um from the logic\n" + "\n".join(data)
             + "\n\n* retimer\n"
             "XRET d0 d1 d2 d3 d4 d5 d6 d7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7\n"
             "+ q0 q1 q2 q3 q4 q5 q6 q7 vdd vss tx_retimer\n"
@@ -457,21 +805,48 @@ def lane_deck(launch, shift, cycles, record):
                         for k in range(8))
             + "\nXSC ph0 vdd vss cpad vdrv vdd vss tx_slice\n"
             + pad_load("dpad") + pad_load("cpad"))
-    measures = [
-        f".meas tran launch TRIG v(ph0) VAL='vdd/2' RISE=1 "
-        f"TARG v(d{LAUNCH_BIT}) VAL='vdd/2' CROSS=1 TD={START + 0.3e-9:.6e}",
-    ]
-    stop = START + cycles * PERIOD
-    names = " ".join(LANE_NETS)
-    extra = (f"set wr_singlescale\nset wr_vecnames\nset numdgt=17\nwrdata {record} {names}\n"
-             if record else "")
-    return (DRIVERS + body + "\n* measures\n" + "\n".join(measures) + "\n\n"
-            + control(stop, STEP_LANE, extra))
 
 
-LANE_NETS = ([f"v(ph{k})" for k in range(8)] + [f"v(d{k})" for k in range(8)]
-             + [f"v(xret.a{k})" for k in range(8)] + [f"v(xret.c{k})" for k in range(4, 8)]
-             + [f"v(q{k})" for k in range(8)])
+def launch_delays(wave, vdd, cycles):
+    """Delays from each of the first CYCLES ph0 rises to the d changes it launches."""
+    time = wave["time"]
+    level = vdd / 2
+    edges = measure.crossings(time, wave["v(ph0)"], level, "rise")
+    if len(edges) < cycles:
+        raise SpiceError(f"ph0 rises {len(edges)} times, not {cycles}")
+    delays = {"rise": [], "fall": []}
+    for k in range(8):
+        for n in range(cycles):
+            if bit(k, n) == bit(k, n - 1):
+                continue
+            way = direction(bit(k, n))
+            t = first_crossing(time, wave[f"v(d{k})"], level, way, edges[n], edges[n] + PERIOD)
+            if t is None:
+                raise SpiceError(f"d{k} makes no {way} after ph0 edge {n}")
+            delays[way].append(t - edges[n])
+    for way, values in delays.items():
+        if not values:
+            raise SpiceError(f"no d {way} to measure the launch by")
+    return delays
+
+
+def launch_shift(delays, launch, shift):
+    """SHIFT corrected so that the mean delay of each direction becomes LAUNCH."""
+    return {way: shift[way] + launch - float(np.mean(values)) for way, values in delays.items()}
+
+
+def launch_settled(delays, launch):
+    """Every d change lands within CALIBRATED of LAUNCH after its ph0 edge."""
+    return all(abs(v - launch) <= CALIBRATED for values in delays.values() for v in values)
+
+
+def check_launch(delays, launch):
+    """Every d change lands within TOLERANCE of LAUNCH after its ph0 edge."""
+    for way, values in delays.items():
+        worst = max(values, key=lambda v: abs(v - launch))
+        if abs(worst - launch) > TOLERANCE:
+            raise SpiceError(f"a d {way} lands {worst * 1e9:.4f} ns after ph0, "
+                             f"not {launch * 1e9:.4f} ns")
 
 
 def hops():
@@ -544,9 +919,9 @@ def lane_check(wave, vdd, boundaries, cycles):
     first = START + SETTLE * PERIOD
     last = START + (cycles - 1) * PERIOD
     worst = {"setup": (math.inf, None), "hold": (math.inf, None)}
-    for name, clock, data, closing in hops():
+    for name, clock_net, data, closing in hops():
         kind = "slice" if closing is not None else "flop"
-        setup, hold = hop_timing(time, wave[clock], wave[data],
+        setup, hold = hop_timing(time, wave[clock_net], wave[data],
                                  wave[closing] if closing else None, level, first, last)
         for side, samples in (("setup", setup), ("hold", hold)):
             margin = margins(samples, boundaries[kind][side])
@@ -560,34 +935,35 @@ def lane_check(wave, vdd, boundaries, cycles):
         opens = opens[(opens >= first) & (opens <= last)]
         got = window_bits(time, wave[f"v(q{k})"], opens, level)
         for t, value in zip(opens, got):
-            n = int((t - START) // PERIOD) - 2
+            n = round((t - START - k * UI) / PERIOD) - 2
             if value != bit(k, n):
                 raise SpiceError(f"q{k} carries {value} in the window at {t:.4e} s, "
                                  f"not the bit launched in period {n}")
             checked += 1
-    if checked < 8 * (cycles - SETTLE - 2):
+    if checked < 8 * (cycles - SETTLE - 1):
         raise SpiceError(f"only {checked} windows checked")
     return worst, checked
 
 
 def lane_run(corner, boundaries):
-    launch = LAUNCH.get(corner.process)
-    if launch is None:
-        raise SpiceError(f"no stated launch delay for process {corner.process}")
-
-    # driver delays, then the run at the stated launch
-    values = spicerun.run(corner, "retimer_launch", lane_deck(launch, 0.0, 2, None), ["launch"])
-    shift = launch - values["launch"]
+    launch = cosim.clock_to_output(corner.name)
     record = corner.rundir / "retimer_lane.txt"
-    values = spicerun.run(corner, "retimer_lane", lane_deck(launch, shift, CYCLES, record),
-                          ["launch"])
-    if abs(values["launch"] - launch) > 2e-12:
-        raise SpiceError(f"launch lands {values['launch'] * 1e9:.4f} ns after ph0, "
-                         f"not {launch * 1e9:.4f} ns")
-    try:
-        wave = measure.read_wrdata(record, ["time"] + LANE_NETS)
-    except measure.MeasureError as error:
-        raise SpiceError(str(error))
+    shift = {"rise": 0.0, "fall": 0.0}
+    with open_session(corner, "retimer_lane", lane_deck(launch, shift, CYCLES)) as session:
+        alters = []
+        for _ in range(CALIBRATIONS):
+            wave = session.tran(START + CYCLES * PERIOD, STEP_LANE, record,
+                                ["v(ph0)"] + DATA_NETS, alters,
+                                until=START + launch + CALIBRATION)
+            delays = launch_delays(wave, corner.vdd, 1)
+            if launch_settled(delays, launch):
+                break
+            shift = launch_shift(delays, launch, shift)
+            alters = [alter_pwl(f"vsd{k}", bit(k, -1), data_changes(k, launch, shift, CYCLES))
+                      for k in range(8)]
+        wave = session.tran(START + CYCLES * PERIOD, STEP_LANE, record, LANE_NETS, alters)
+        session.close()
+    check_launch(launch_delays(wave, corner.vdd, CYCLES), launch)
     return lane_check(wave, corner.vdd, boundaries, CYCLES)
 
 
@@ -597,11 +973,10 @@ def lane_run(corner, boundaries):
 
 def boundaries_of(corner):
     table = {}
-    for kind, search in (("flop", flop_boundary), ("slice", slice_boundary)):
+    for kind, fixture in (("flop", FLOP_FIXTURE), ("slice", SLICE_FIXTURE)):
         table[kind] = {"setup": {}, "hold": {}}
-        for side in ("setup", "hold"):
-            for new in (1, 0):
-                table[kind][side][change_edge(side, new)] = search(corner, side, new)
+        for window, value in zip(fixture.windows, search(corner, fixture)):
+            table[kind][window.kind][window.judged] = value
     return table
 
 
@@ -611,17 +986,17 @@ def bench(corner):
     boundaries = boundaries_of(corner)
     worst, checked = lane_run(corner, boundaries)
     figures = {
-        "setup_ps":          worst["setup"][0] * 1e12,
-        "hold_ps":           worst["hold"][0] * 1e12,
-        "flop_setup_rise_ps": boundaries["flop"]["setup"]["rise"] * 1e12,
-        "flop_setup_fall_ps": boundaries["flop"]["setup"]["fall"] * 1e12,
-        "flop_hold_rise_ps":  boundaries["flop"]["hold"]["rise"] * 1e12,
-        "flop_hold_fall_ps":  boundaries["flop"]["hold"]["fall"] * 1e12,
+        "setup_ps":            worst["setup"][0] * 1e12,
+        "hold_ps":             worst["hold"][0] * 1e12,
+        "flop_setup_rise_ps":  boundaries["flop"]["setup"]["rise"] * 1e12,
+        "flop_setup_fall_ps":  boundaries["flop"]["setup"]["fall"] * 1e12,
+        "flop_hold_rise_ps":   boundaries["flop"]["hold"]["rise"] * 1e12,
+        "flop_hold_fall_ps":   boundaries["flop"]["hold"]["fall"] * 1e12,
         "slice_setup_rise_ps": boundaries["slice"]["setup"]["rise"] * 1e12,
         "slice_setup_fall_ps": boundaries["slice"]["setup"]["fall"] * 1e12,
         "slice_hold_rise_ps":  boundaries["slice"]["hold"]["rise"] * 1e12,
         "slice_hold_fall_ps":  boundaries["slice"]["hold"]["fall"] * 1e12,
-        "windows_checked":   checked,
+        "windows_checked":     checked,
     }
     spicerun.emit(figures)
     print(f"worst setup hop: {worst['setup'][1]}, worst hold hop: {worst['hold'][1]}",

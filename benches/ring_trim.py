@@ -1,114 +1,353 @@
 # ------------------------------------------------------------------------------
-# ring_trim.py   ring frequency, trim banks, node load and start-up
+# ring_trim.py   trim bank weights, range and node load of the ring
 # ------------------------------------------------------------------------------
-"""Ring trim bench.
+import re
+import sys
+from pathlib import Path
 
-At the DAC code nearest 250 MHz with every trim at mid code, each bank in
-turn is set to 0 and to 63 while the others stay at mid code.  A bank's
-shift is the change of its own edge's phase error (edge less k*T/8, mean of
-the eight removed), so a change of period moves no bank's figure.
-"""
-from concurrent.futures import ThreadPoolExecutor
+import numpy as np
 
-import ringsim
-import spicerun
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import ringsim  # noqa: E402
+import spicerun  # noqa: E402
+from spicerun import SpiceError  # noqa: E402
 
-TARGET_MHZ = 250.0
-
-# start-up cases: slowest and fastest ring the DAC and trims can make
-START_CASES = ((0, ringsim.TRIM_MAX), (ringsim.CODE_MAX, 0))
-START_SWING = 0.8       # of vdd, peak to peak on every node after settling
-HOLD_MARGIN = 0.1       # of vdd, n0 low and n4 high while en is low
-BANK_PERIODS = 1.3      # room for a bank run, in periods at mid trims
-
+PHASES    = ringsim.PHASES
+TRIM_BITS = ringsim.TRIM_BITS
+TRIM_MID  = ringsim.TRIM_MID
+TRIM_MAX  = ringsim.TRIM_MAX
+CODE_MAX  = ringsim.CODE_MAX
 
 # ------------------------------------------------------------------------------
-# Trim banks
+# Operating point
+# ------------------------------------------------------------------------------
+# A DAC code step takes about 20 ns to settle within 0.05 %, so the code is
+# not searched inside the run. Each corner starts from a code near 250 MHz,
+# and a run whose base segment lands more than FREQ_TOL off is repeated once
+# at the code that the ring's current law gives: frequency proportional to
+# the code plus CURVE_UNITS, a fit of the typical corner.
+
+TARGET_HZ   = 250e6
+START_CODES = {"tt_25C_1v80": 842, "ss_125C_1v71": 869, "ff_n40C_1v89": 815}
+CODE_FIRST  = 842
+CURVE_UNITS = 744
+FREQ_TOL    = 0.01
+RUNS        = 2
+
+# ------------------------------------------------------------------------------
+# Segments
+# ------------------------------------------------------------------------------
+# Every segment sets one code on all eight banks at once, so the ring stays
+# symmetric and each change disturbs only the edges near it. Spacing k of a
+# segment is then the delay into node k+1 with every bank at that code.
+# When a switch opens, its lower plate is driven below ground and clamped by
+# the switch for about a period. The segments therefore climb from code 0
+# and set one bit more at each step (bit b is the step from 32 + 2^b - 1 to
+# 32 + 2^(b+1) - 1). A closing switch kicks its node, and with every bank
+# switching at once the spacings take about 2 ns to settle within 1 ps. The
+# carry follows bit 5 opening and the base follows bit 5 closing, the
+# largest kicks, and both settle a period longer. One period reads a
+# spacing within about 0.5 ps rms at tt and 1 ps at ff, so the base, which
+# most weights are taken against, and the carry, the bank's largest
+# systematic error, are measured over two.
+
+SEGMENTS = (("bottom", 0, 1, 0), ("base", 32, 2, 1), ("bit0", 33, 1, 0),
+            ("bit1", 35, 1, 0), ("bit2", 39, 1, 0), ("bit3", 47, 1, 0),
+            ("top", 63, 1, 0), ("carry", 31, 2, 1))
+
+FIRST_NS     = 12.0      # first segment starts, 10 ns after en
+PERIOD_NS    = 4.0       # at mid code
+PERIOD_SLOPE = 0.009     # per code, all banks at an LSB of 4.5 ps
+SETTLE_NS    = 2.0       # after a trim change, before edges count
+EDGE_PS      = ringsim.EN_EDGE_PS
+SPARE        = 0.2       # of a period, after the periods measured
+
+
+def period_bound(code):
+    """Longest period in ns at CODE; below mid code the mid period bounds it."""
+    return PERIOD_NS * (1 + PERIOD_SLOPE * max(0, code - TRIM_MID))
+
+
+def settle_ns(code, extra):
+    return SETTLE_NS + extra * period_bound(code)
+
+
+def segment_ns(code, periods, extra):
+    """Length of a segment: settling, then PERIODS periods and a spacing."""
+    return settle_ns(code, extra) + (periods + SPARE) * period_bound(code)
+
+
+def segment_starts():
+    """Start time in ns of each segment, and the end of the run."""
+    starts, t = [], FIRST_NS
+    for _, code, periods, extra in SEGMENTS:
+        starts.append(t)
+        t += segment_ns(code, periods, extra)
+    return starts, t
+
+
+# start-up
+HOLD_AT_NS  = ringsim.EN_NS - 0.1
+HOLD_MARGIN = 0.1            # of vdd, n0 low and n4 high while en is low
+START_SWING = 0.8            # of vdd, every node in the base segment
+
+# node load, with the ring held and an AC current into n0, then n4
+LOAD_HZ    = 100e6
+LOAD_NODES = (0, 4)
+
+WAVE = "ring_trim_wave.txt"
+
+# kit flop nodes that hold Q (at Q's level) and its complement
+FLOP_TRUE  = ("a_891_413#", "a_634_159#")
+FLOP_FALSE = ("a_1059_315#", "a_466_413#")
+CODE_LINES = (["p"] + [f"b{b}" for b in range(ringsim.DAC_BITS)]
+              + [f"u{u}" for u in range(ringsim.DAC_UNARY)])
+
+
+# ------------------------------------------------------------------------------
+# Deck
 # ------------------------------------------------------------------------------
 
-def bank_figures(corner, code, mid):
-    """LSB and range of each bank from runs at codes 0 and 63.
+def code_levels(code):
+    """Level of every DAC code line for CODE, p low."""
+    binary, unary = ringsim.dac_levels(code)
+    return dict(zip(CODE_LINES, [0] + binary + unary))
 
-    The sixteen runs go in two ngspice runs at once, banks 0-3 and 4-7.
+
+def initial_state(code):
+    """.ic lines that start every DAC flop holding its line's level.
+
+    Without them the operating point leaves the flops at full code, and the
+    ring needs over 20 ns to settle after the first capture.
     """
-    settings = []
-    for k in range(ringsim.PHASES):
-        for trim in (0, ringsim.TRIM_MAX):
-            trims = [ringsim.TRIM_MID] * ringsim.PHASES
-            trims[k] = trim
-            settings.append((code, 0, tuple(trims)))
-    half = len(settings) // 2
+    lines = []
+    for name, bit in code_levels(code).items():
+        high, low = ("{vdd}", "0") if bit else ("0", "{vdd}")
+        nodes = [f"v(xdac.q{name})={high}"]
+        nodes += [f"v(xdac.xf{name}.{n})={high}" for n in FLOP_TRUE]
+        nodes += [f"v(xdac.xf{name}.{n})={low}" for n in FLOP_FALSE]
+        lines.append(".ic " + " ".join(nodes))
+    return lines
 
-    def batch(part):
-        return ringsim.simulate_batch(
-            corner, f"ring_trim_banks{part}",
-            settings[part * half:(part + 1) * half],
-            period_ns=BANK_PERIODS * mid.period * 1e9)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [run for part in pool.map(batch, (0, 1)) for run in part]
-    reference = mid.phase_error()
-    figures = {}
-    for k in range(ringsim.PHASES):
-        down = reference[k] - runs[2 * k].phase_error()[k]
-        up = runs[2 * k + 1].phase_error()[k] - reference[k]
-        if not (up > 0 and down > 0):
-            raise spicerun.SpiceError(
-                f"bank {k} does not delay its edge: {down:.3g} s down, {up:.3g} s up")
-        figures[f"lsb_ps_{k}"] = (up + down) / ringsim.TRIM_MAX * 1e12
-        figures[f"range_ps_{k}"] = min(up, down) * 1e12
-    return figures
+def netlist(code):
+    """The ring deck of ringsim with every trim line behind a kit inverter.
+
+    Each trim line of each bank has its own inverter, as it would have its
+    own register, and the inverters of one bit share a level source, so each
+    segment sets one code in all eight banks. A single inverter for eight
+    banks' switches took about 1 ns to switch them and disturbed the edges
+    that followed.
+    """
+    body = ringsim.netlist(code=code)
+    sources = re.compile(r"^Vt\d_\d\s")
+    lines = [line for line in body.split("\n") if not sources.match(line)]
+    dropped = body.count("\n") + 1 - len(lines)
+    if dropped != PHASES * TRIM_BITS:
+        raise SpiceError(f"ring deck changed: {dropped} trim sources")
+
+    add = lines.append
+    add("* trim lines, one level source a bit for the eight banks")
+    for b in range(TRIM_BITS):
+        add(level_source(b))
+        for k in range(PHASES):
+            add(f"Xd_t{k}_{b} dx_tb{b} vss vss vdd vdd t{k}_{b} sky130_fd_sc_hd__inv_1")
+    add("")
+    add("* node load probes, off during the transient")
+    for k in LOAD_NODES:
+        add(f"Iprobe{k} vss    n{k}    dc 0 ac {1 if k == LOAD_NODES[0] else 0}")
+    add("")
+    add(".save " + " ".join(saved()))
+    lines += initial_state(code)
+    return "\n".join(lines)
+
+
+def level_source(b):
+    """The source ahead of bit B's inverters.
+
+    Its DC level sets mid code for the node load, and its PWL steps through
+    the segments' codes in the transient, with EDGE_PS ramps. Under
+    ngbehavior=hsa the transient's operating point also takes the DC level,
+    so the first segment's code is set at time zero, while en holds the ring.
+    """
+    def level(code):
+        return "0" if ringsim.trim_levels(code)[b] else "{vdd}"
+
+    starts, _ = segment_starts()
+    codes = [code for _, code, *_ in SEGMENTS]
+    points = ["0", level(codes[0])]
+    for start, before, after in zip(starts[1:], codes, codes[1:]):
+        if level(before) != level(after):
+            points += [f"{start:.4f}n", level(before),
+                       f"{start + EDGE_PS / 1000:.4f}n", level(after)]
+    return (f"Vd_tb{b}  dx_tb{b}  vss    dc {level(TRIM_MID)} "
+            f"pwl({' '.join(points)})")
+
+
+def saved():
+    return [f"v(ph{k})" for k in range(PHASES)] + [f"v(n{k})" for k in range(PHASES)]
+
+
+def control():
+    _, stop = segment_starts()
+    w = f"(2 * pi * {LOAD_HZ:g})"
+    first, second = LOAD_NODES
+    lines = [".control", "set num_threads=1"]
+
+    # node load at mid code
+    lines += [f"ac lin 1 {LOAD_HZ:g} {LOAD_HZ:g}",
+              f"let load_n{first} = imag(1 / v(n{first})) / {w}",
+              f"print load_n{first}",
+              f"alter Iprobe{first} acmag = 0",
+              f"alter Iprobe{second} acmag = 1",
+              f"ac lin 1 {LOAD_HZ:g} {LOAD_HZ:g}",
+              f"let load_n{second} = imag(1 / v(n{second})) / {w}",
+              f"print load_n{second}"]
+
+    # segments, in one transient
+    # Without the first plain Newton attempt, which fails under the flops'
+    # .ic, the operating point takes half the time.
+    lines += ["option noopiter",
+              f"tran 5p {stop:.4g}n 0 {ringsim.STEP_PS:g}p",
+              "set wr_singlescale", "set wr_vecnames", "set numdgt=17",
+              f"wrdata {WAVE} " + " ".join(saved()),
+              "rusage all", ".endc"]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+def segment_window(j):
+    """Time span in s where segment J's edges count."""
+    start = segment_starts()[0][j]
+    _, code, periods, extra = SEGMENTS[j]
+    return ((start + settle_ns(code, extra)) * 1e-9,
+            (start + segment_ns(code, periods, extra)) * 1e-9)
+
+
+def spacings(rises, start, stop):
+    """Mean spacing k (ph(k) to ph(k+1)) over a window, k = 0..7.
+
+    A spacing runs from a rise of ph(k) at or after START to the next rise
+    of ph(k+1), which must come before STOP. Every spacing that fits counts,
+    so one period and a spacing give each of the eight once.
+    """
+    if len(rises) != PHASES:
+        raise SpiceError(f"{len(rises)} phases, {PHASES} needed")
+    result = []
+    for k in range(PHASES):
+        mine = np.asarray(rises[k])
+        nxt = np.asarray(rises[(k + 1) % PHASES])
+        samples = []
+        for r in mine[(mine >= start) & (mine < stop)]:
+            later = nxt[nxt > r]
+            if later.size and later[0] <= stop:
+                samples.append(later[0] - r)
+        if not samples:
+            raise SpiceError(f"no spacing ph{k} to ph{(k + 1) % PHASES} "
+                             f"between {start:.4g} and {stop:.4g} s")
+        result.append(float(np.mean(samples)))
+    return result
+
+
+def segment_spacings(wave, vdd):
+    """{code: eight spacings in s} of every segment."""
+    rises = [measure.crossings(wave["time"], wave[f"v(ph{k})"], vdd / 2, "rise")
+             for k in range(PHASES)]
+    table = {}
+    for j, (_, code, *_) in enumerate(SEGMENTS):
+        table[code] = spacings(rises, *segment_window(j))
+    return table
+
+
+# ------------------------------------------------------------------------------
+# Banks
+# ------------------------------------------------------------------------------
+
+def bank_figures(table):
+    """Weights, LSB, range and DNL of every bank from the segment spacings.
+
+    Bank k sets the delay into node k, which is spacing k-1. Bit b's weight
+    is the change of that delay as bit b is set on top of bits 0 to b-1
+    (bit 5 from code 0 to 32), and its DNL is the weight less its binary
+    weight, in the bank's own LSB (one 63rd of its span). The carry is the
+    step from 31 to 32.
+    """
+    banks = []
+    for k in range(PHASES):
+        s = {code: table[code][(k - 1) % PHASES] for code in table}
+        span = s[TRIM_MAX] - s[0]
+        if not span > 0:
+            raise SpiceError(f"bank {k} does not delay its node: {span:.4g} s")
+        lsb = span / TRIM_MAX
+        weights = [s[TRIM_MID + 2 ** (b + 1) - 1] - s[TRIM_MID + 2 ** b - 1]
+                   for b in range(TRIM_BITS - 1)]
+        weights.append(s[TRIM_MID] - s[0])
+        carry = s[TRIM_MID] - s[TRIM_MID - 1]
+        dnl = [w / lsb - 2 ** b for b, w in enumerate(weights)]
+        dnl.append(carry / lsb - 1)
+        banks.append({"lsb": lsb, "up": s[TRIM_MAX] - s[TRIM_MID],
+                      "down": s[TRIM_MID] - s[0], "weights": weights,
+                      "carry": carry, "dnl": dnl,
+                      "step_min": step_min(weights, carry) / lsb})
+    return banks
+
+
+def step_min(weights, carry):
+    """Smallest delay step between neighbouring codes, in s.
+
+    A step from a code with b trailing ones sets bit b and clears the bits
+    below it. The steps are sums of the measured weights, except the mid
+    carry, which is measured itself.
+    """
+    steps = [weights[b] - sum(weights[:b]) for b in range(len(weights))]
+    return min(steps + [carry])
 
 
 def summary(banks):
-    """Worst figures over the eight banks."""
-    lsb = [banks[f"lsb_ps_{k}"] for k in range(ringsim.PHASES)]
-    span = [banks[f"range_ps_{k}"] for k in range(ringsim.PHASES)]
-    return {"trim_lsb_min_ps": min(lsb), "trim_lsb_max_ps": max(lsb),
-            "trim_range_min_ps": min(span)}
+    """Worst figures over the banks, times in ps."""
+    if len(banks) != PHASES:
+        raise SpiceError(f"{len(banks)} banks, {PHASES} needed")
+    lsb = [bank["lsb"] for bank in banks]
+    return {"lsb_min_ps": min(lsb) * 1e12,
+            "lsb_max_ps": max(lsb) * 1e12,
+            "range_min_ps": min(min(b["up"], b["down"]) for b in banks) * 1e12,
+            "range_up_min_ps": min(b["up"] for b in banks) * 1e12,
+            "range_down_min_ps": min(b["down"] for b in banks) * 1e12,
+            "dnl_max_lsb": max(abs(d) for b in banks for d in b["dnl"]),
+            "step_min_lsb": min(b["step_min"] for b in banks)}
+
+
+def bit_means(banks):
+    """Each bit's weight and the carry in LSB, mean of the banks."""
+    figures = {}
+    for b in range(TRIM_BITS):
+        figures[f"bit{b}_lsb"] = np.mean([k["weights"][b] / k["lsb"] for k in banks])
+    figures["carry_lsb"] = np.mean([k["carry"] / k["lsb"] for k in banks])
+    return figures
 
 
 # ------------------------------------------------------------------------------
 # Start-up
 # ------------------------------------------------------------------------------
 
-def start_measures(run, vdd, cycles, settle_ns):
-    """Hold levels before en and the swing of every node after settling."""
-    x = f"x{run}_"
-    hold_at = ringsim.EN_NS - 0.1
-    lines = [f"meas tran {x}hold_n0 find v(n0) at={hold_at:g}n",
-             f"meas tran {x}hold_n4 find v(n4) at={hold_at:g}n"]
-    for k in range(ringsim.PHASES):
-        lines.append(f"meas tran {x}top_{k} max v(n{k}) from={settle_ns:g}n")
-        lines.append(f"meas tran {x}bot_{k} min v(n{k}) from={settle_ns:g}n")
-    return lines
-
-
-def start_check(corner):
-    """1 when every START_CASES run holds while en is low and then starts."""
-    settings = [ringsim.line_levels(code, 0, (trim,) * ringsim.PHASES)
-                for code, trim in START_CASES]
-    code, trim = START_CASES[0]
-    body = ringsim.netlist(code=code, trims=(trim,) * ringsim.PHASES)
-    body += "\n" + ringsim.control(corner.vdd, settings,
-                                   period_ns=ringsim.PERIOD_MAX_NS,
-                                   measure=start_measures)
-    names = []
-    for run in range(len(settings)):
-        names += [f"x{run}_hold_n0", f"x{run}_hold_n4"]
-        names += [f"x{run}_{edge}_{k}" for edge in ("top", "bot")
-                  for k in range(ringsim.PHASES)]
-    values = spicerun.run(corner, "ring_trim_start", body, names)
-    return min(starts(values, corner.vdd, run) for run in range(len(settings)))
-
-
-def starts(values, vdd, run=0):
-    """1 when run RUN held n0 low and n4 high and then swung every node."""
-    x = f"x{run}_"
-    held = (values[x + "hold_n0"] < HOLD_MARGIN * vdd
-            and values[x + "hold_n4"] > (1 - HOLD_MARGIN) * vdd)
-    swings = all(values[f"{x}top_{k}"] - values[f"{x}bot_{k}"] > START_SWING * vdd
-                 for k in range(ringsim.PHASES))
+def starts(wave, vdd):
+    """1 when n0 is held low and n4 high before en, and every node swings."""
+    t = wave["time"]
+    hold = HOLD_AT_NS * 1e-9
+    n0 = np.interp(hold, t, wave["v(n0)"])
+    n4 = np.interp(hold, t, wave["v(n4)"])
+    held = n0 < HOLD_MARGIN * vdd and n4 > (1 - HOLD_MARGIN) * vdd
+    base = [code for _, code, *_ in SEGMENTS].index(TRIM_MID)
+    start, stop = segment_window(base)
+    inside = (t >= start) & (t <= stop)
+    if not inside.any():
+        raise SpiceError("no time point in the base segment")
+    swings = all(np.ptp(wave[f"v(n{k})"][inside]) > START_SWING * vdd
+                 for k in range(PHASES))
     return 1 if held and swings else 0
 
 
@@ -116,19 +355,52 @@ def starts(values, vdd, run=0):
 # Bench
 # ------------------------------------------------------------------------------
 
+def run(corner, code, name="ring_trim"):
+    """One ngspice session at DAC code CODE: (printed figures, waveform)."""
+    body = netlist(code) + "\n" + control()
+    values = spicerun.run(corner, name, body, [f"load_n{k}" for k in LOAD_NODES])
+    try:
+        wave = measure.read_wrdata(corner.rundir / WAVE, ["time"] + saved())
+    except measure.MeasureError as error:
+        raise SpiceError(str(error))
+    return values, wave
+
+
+def next_code(code, frequency):
+    """The code for the target from one measured point and the current law."""
+    new = round((code + CURVE_UNITS) * TARGET_HZ / frequency - CURVE_UNITS)
+    return min(CODE_MAX, max(0, new))
+
+
 def bench(corner):
-    code, mid = ringsim.find_code(corner, TARGET_MHZ, name="ring_trim_code")
-    figures = {"dac_code": code, "f_mhz": mid.frequency / 1e6}
+    code = START_CODES.get(corner.name, CODE_FIRST)
+    for attempt in range(RUNS):
+        values, wave = run(corner, code, f"ring_trim_{attempt}")
+        table = segment_spacings(wave, corner.vdd)
+        base = table[TRIM_MID]
+        frequency = 1 / sum(base)
+        if abs(frequency / TARGET_HZ - 1) <= FREQ_TOL:
+            break
+        code = next_code(code, frequency)
+    else:
+        raise SpiceError(f"{RUNS} runs ended at {frequency / 1e6:.2f} MHz, "
+                         f"not within {FREQ_TOL:.0%} of {TARGET_HZ / 1e6:g} MHz")
 
-    banks = bank_figures(corner, code, mid)
-    figures.update(banks)
+    loads = [values[f"load_n{k}"] for k in LOAD_NODES]
+    for k, load in zip(LOAD_NODES, loads):
+        if not 50e-15 < load < 500e-15:
+            raise SpiceError(f"n{k} load {load:.4g} F is not a node load")
+
+    banks = bank_figures(table)
+    figures = {"dac_code": code, "runs": attempt + 1, "f_mhz": frequency / 1e6}
     figures.update(summary(banks))
-
-    load = ringsim.node_load(corner, name="ring_trim_load", code=code)
-    figures["node_load_ff"] = load * 1e15
-    figures["ring_power_mw"] = mid.power * 1e3
-    figures["ring_starts"] = start_check(corner)
-    figures["spread_mid_ps"] = mid.spread() * 1e12
+    figures.update(bit_means(banks))
+    for k, bank in enumerate(banks):
+        figures[f"lsb_ps_{k}"] = bank["lsb"] * 1e12
+        figures[f"dnl_lsb_{k}"] = max(abs(d) for d in bank["dnl"])
+    figures["node_load_ff"] = np.mean(loads) * 1e15
+    figures["spread_mid_ps"] = max(abs(s - sum(base) / PHASES) for s in base) * 1e12
+    figures["ring_starts"] = starts(wave, corner.vdd)
     spicerun.emit(figures)
 
 

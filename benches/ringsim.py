@@ -4,7 +4,7 @@
 """Simulate ring_vco with ring_dac and phase_buf and read the eight phases.
 
 The deck holds the ring, the DAC with its code lines and the trims as DC
-levels, the DAC clocked from ph6, and the phase buffers.  Each phase output
+levels, the DAC clocked from ph0, and the phase buffers.  Each phase output
 carries a lumped estimate of what the lane hangs on it (PHASE_LOAD_FF).
 Every code line and trim bit is its own source, so one ngspice run can step
 through several settings with alter; ring_dac alone takes about 30 s to
@@ -30,8 +30,8 @@ DAC_UNARY = 15
 # two NAND3 inputs behind it (14 fF), slice k-1's window inverter (2.5 fF),
 # one input in each of the three mux trees (7 fF) and the retimer flop clocks
 # at 1.8 fF each (one, four on ph4, nine on ph0).  ph0 also drives the clock
-# slice's data gates (9 fF) and the detector buffer (2.6 fF).  ph6 also clocks
-# the DAC, which is in the deck itself.
+# slice's data gates (9 fF) and the detector buffer (2.6 fF).  ph0 also clocks
+# the DAC, which is in the deck itself, so it is not counted here.
 PHASE_LOAD_FF = (69.0, 43.0, 43.0, 43.0, 49.0, 43.0, 43.0, 43.0)
 
 # ------------------------------------------------------------------------------
@@ -55,7 +55,7 @@ SUPPLY_LINES = [
 EN_NS = 2.0          # en rises here
 EN_EDGE_PS = 80.0
 # The DAC comes out of its operating point at full code and loads the set
-# code on the first ph6 edge; ictl reaches the 250 MHz code's level within
+# code on the first ph0 edge; ictl reaches the 250 MHz code's level within
 # 10 ns of en, so edges are read from 18 ns on.
 SETTLE_NS = 18.0     # edges before this are not measured
 CYCLES = 2           # periods measured after settling
@@ -174,9 +174,9 @@ def netlist(code=None, p=0, trims=(TRIM_MID,) * PHASES, iout=None,
     add("")
 
     if iout is None:
-        add("* dac, 10 uA reference, clocked by ph6")
+        add("* dac, 10 uA reference, clocked by ph0")
         add("Iref   vdd    iref   10u")
-        add("XDAC   iref ph6 p " + " ".join(f"b{b}" for b in range(DAC_BITS)))
+        add("XDAC   iref ph0 p " + " ".join(f"b{b}" for b in range(DAC_BITS)))
         add("+      " + " ".join(f"u{u}" for u in range(DAC_UNARY)))
         add("+      ictl vdac vss ring_dac")
     else:

@@ -8,10 +8,11 @@
 * loaded stage
 * Sized so one load unit adds about 2.8 ps at ff_n40C_1v89, which sets the
 * range.  The wide PMOS keeps a unit on the rising node n2 close in weight to
-* one on the falling nodes n1 and n3.
+* one on the falling nodes n1 and n3.  Each device is two fingers on a shared
+* drain.
 .subckt dcdl_stage in out vdd vss
-XMP out in vdd vdd sky130_fd_pr__pfet_01v8     W=8   L=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58 m=2
-XMN out in vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58  ps=5.58  m=2
+XMP out in vdd vdd sky130_fd_pr__pfet_01v8     W=8   L=0.15 ad=1.16   as=2.32  pd=8.58  ps=16.58 m=2
+XMN out in vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.15 ad=0.3625 as=0.725 pd=3.08  ps=5.58  m=2
 .ends dcdl_stage
 
 * inverter
@@ -27,8 +28,14 @@ XMN out in vss vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={0.29*wn} as={0.29*w
 * plate, so its gate drive is the full supply on rising and falling nodes
 * alike; a switch in series with the node would pass falling edges late.
 .subckt dcdl_load node g vss units=1
-XC  node x   sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m={units}
-XMS x    g   vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units}
+XC   node x   sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m={units}
+XMS  x    g   vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m={units}
+
+* bottom plate
+* The units of a bit share one metal3 plate and one switch array whose fingers
+* share drains.  The plate adds about 0.17 fF a unit to substrate (area and
+* edge), which an off unit puts in series with its MIM on the node.
+Cw_x x    vss {units*0.17e-15}
 .ends dcdl_load
 
 * ------------------------------------------------------------------------------

@@ -10,7 +10,7 @@
 + t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5
 + t4_0 t4_1 t4_2 t4_3 t4_4 t4_5 t5_0 t5_1 t5_2 t5_3 t5_4 t5_5
 + t6_0 t6_1 t6_2 t6_3 t6_4 t6_5 t7_0 t7_1 t7_2 t7_3 t7_4 t7_5
-+ s0 s1 s2 c0 c1 c2 c3 c4 c5 c6 c7
++ s0 s1 s2 cal_park c0 c1 c2 c3 c4 c5 c6 c7
 + dpad cpad ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 + pll_early pll_late dll_early dll_late
 + vdd_ring vdd_dac vdd_buf vdd_cal vdd_ret vdd_slice vdd_clk vdrv_data vdrv_clk vss
@@ -19,10 +19,10 @@
 * Ring, DAC and phase buffers
 * ------------------------------------------------------------------------------
 
-* ring dac, retimed on ph6
+* ring dac, retimed on ph0
 * The code leaves the logic on ph0 and settles up to 1.5 ns later at the slow
-* corner, so ph6 (3 ns after ph0) captures it clear of the change.
-XDAC iref ph6 p b0 b1 b2 b3 b4 b5 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12
+* corner, so the following ph0 captures it, a full period after launch.
+XDAC iref ph0 p b0 b1 b2 b3 b4 b5 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12
 + u13 u14 ictl vdd_dac vss ring_dac
 
 * ring
@@ -89,7 +89,7 @@ XPLL refd ph0x_d pll_early pll_late vdd_cal vss bbpd
 XRD2 ph0x ph0x_d vdd_cal vss lane_inv
 
 * calibration mux and delay line
-XMUX ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2 mux_a mux_b mux_c vdd_cal vss
+XMUX ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2 cal_park mux_a mux_b mux_c vdd_cal vss
 + phase_mux
 XDL mux_a dl_out c0 c1 c2 c3 c4 c5 c6 c7 vdd_cal vss dcdl
 XDLL dl_out mux_b dll_early dll_late vdd_cal vss bbpd

@@ -54,25 +54,26 @@ XB6 n6 ph6 vdd vss phase_buf_chain
 XB7 n7 ph7 vdd vss phase_buf_chain
 
 * load trim
-* Every phase is padded to the load of ph6, which clocks one retimer flop and
-* the 22 flops of the DAC register on 28 fF of clock wire.  Gate loads are
-* matched with flop clock inputs and wire loads with MIMs.  ph0 already
-* carries 9 retimer flops, the clock slice and the PLL path inverter (about
-* 15 flop inputs) on 14 fF of wire, and ph4 carries 5 flops on 7 fF.
-XT0 ph0 vdd vss phase_buf_trim inputs=8
-XT1 ph1 vdd vss phase_buf_trim inputs=22
-XT2 ph2 vdd vss phase_buf_trim inputs=22
-XT3 ph3 vdd vss phase_buf_trim inputs=22
-XT4 ph4 vdd vss phase_buf_trim inputs=18
-XT5 ph5 vdd vss phase_buf_trim inputs=22
-XT7 ph7 vdd vss phase_buf_trim inputs=22
-XC0 ph0 vss sky130_fd_pr__cap_mim_m3_1 W=2.55 L=2.55
-XC1 ph1 vss sky130_fd_pr__cap_mim_m3_1 W=3.5  L=3.5
-XC2 ph2 vss sky130_fd_pr__cap_mim_m3_1 W=3.5  L=3.5
-XC3 ph3 vss sky130_fd_pr__cap_mim_m3_1 W=3.5  L=3.5
-XC4 ph4 vss sky130_fd_pr__cap_mim_m3_1 W=3.15 L=3.15
-XC5 ph5 vss sky130_fd_pr__cap_mim_m3_1 W=3.5  L=3.5
-XC7 ph7 vss sky130_fd_pr__cap_mim_m3_1 W=3.5  L=3.5
+* Every phase is padded to the load of ph0, which clocks 9 retimer flops, the
+* clock slice, the PLL path inverter and the 22 flops of the DAC register, on
+* 41 fF of wire. Gate loads are matched with flop clock inputs and wire loads
+* with MIMs. ph4 carries 5 flops on 7 fF, every other phase one flop. The
+* input counts were trimmed by 3 from the first estimate, which left ph0 about
+* 3 ps faster than the padded phases at ss_125C_1v71.
+XT1 ph1 vdd vss phase_buf_trim inputs=33
+XT2 ph2 vdd vss phase_buf_trim inputs=33
+XT3 ph3 vdd vss phase_buf_trim inputs=33
+XT4 ph4 vdd vss phase_buf_trim inputs=31
+XT5 ph5 vdd vss phase_buf_trim inputs=33
+XT6 ph6 vdd vss phase_buf_trim inputs=33
+XT7 ph7 vdd vss phase_buf_trim inputs=33
+XC1 ph1 vss sky130_fd_pr__cap_mim_m3_1 W=4.25 L=4.25
+XC2 ph2 vss sky130_fd_pr__cap_mim_m3_1 W=4.25 L=4.25
+XC3 ph3 vss sky130_fd_pr__cap_mim_m3_1 W=4.25 L=4.25
+XC4 ph4 vss sky130_fd_pr__cap_mim_m3_1 W=3.96 L=3.96
+XC5 ph5 vss sky130_fd_pr__cap_mim_m3_1 W=4.25 L=4.25
+XC6 ph6 vss sky130_fd_pr__cap_mim_m3_1 W=4.25 L=4.25
+XC7 ph7 vss sky130_fd_pr__cap_mim_m3_1 W=4.25 L=4.25
 
 * ring node wires, 10 um each
 Cw_n0 n0 vss 1.5f

@@ -32,7 +32,7 @@ XMPD  gd    nb    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=2
 * switches, into iout when it turns on but into vdd when it turns off, so a
 * carry would leave the charge of a whole thermometer unit in the ring.
 * Identical regulated cascodes hold both nodes at the Vgs of their amplifier
-* device, 0.4 to 0.55 V over the corners, and within a millivolt of each other.
+* device, 0.35 to 0.55 V over the corners, and within a millivolt of each other.
 
 * output side
 XMAO  go    sum   vss   vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 m=2
@@ -68,8 +68,9 @@ Cw_spill spill vss 23f
 * ------------------------------------------------------------------------------
 * Code register
 * ------------------------------------------------------------------------------
-* The code leaves the logic on ph0 and is captured here on ck (ph6), so every
-* line switches together, one clock-to-output after ck.
+* The code leaves the logic on ph0 and settles up to 1.5 ns later at the slow
+* corner. It is captured here on the following ph0 (ck), a full period after
+* launch, which holds up to the fastest ring the logic can command (493 MHz).
 
 XFP   ck p   vss vss vdd vdd qp   sky130_fd_sc_hd__dfxtp_1
 XFB0  ck b0  vss vss vdd vdd qb0  sky130_fd_sc_hd__dfxtp_1
@@ -102,8 +103,8 @@ Cw_ck ck vss 27f
 * Current cells
 * ------------------------------------------------------------------------------
 * A cell has one switch driver for every four units. Lighter cells are padded
-* to that ratio, and every pass gate and inverter pair carries the load of 16
-* drivers, so that all cells switch with the same edges after their flop.
+* to that ratio, and every drive net carries the load of 16 drivers, so that
+* all cells switch with the same edges after their flop.
 
 * fixed current, 320 units
 * 16 uA keeps code 0 under 180 MHz with the trims at 0, at tt and ss.
@@ -114,44 +115,44 @@ XMSF  sum   iref  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=320
 * Twice the integral step, so the proportional correction leads in the
 * bang-bang loop, while the 8 ps it moves the phase in one period stays under
 * 2 % of a UI.
-XCP   qp    qnp    qdp    gop   gsp   sum spill iref vdd vss dac_cell units=2  drivers=1  dummies=1
+XCP   qp    qnp    qnlp    qdp    qdlp    gop   gsp   sum spill iref vdd vss dac_cell units=2  drivers=1
 
 * binary bits
-XCB0  qb0   qnb0   qdb0   gob0  gsb0  sum spill iref vdd vss dac_cell units=1  drivers=1  dummies=1
-XCB1  qb1   qnb1   qdb1   gob1  gsb1  sum spill iref vdd vss dac_cell units=2  drivers=1  dummies=1
-XCB2  qb2   qnb2   qdb2   gob2  gsb2  sum spill iref vdd vss dac_cell units=4  drivers=1  dummies=3
-XCB3  qb3   qnb3   qdb3   gob3  gsb3  sum spill iref vdd vss dac_cell units=8  drivers=2  dummies=6
-XCB4  qb4   qnb4   qdb4   gob4  gsb4  sum spill iref vdd vss dac_cell units=16 drivers=4  dummies=11
-XCB5  qb5   qnb5   qdb5   gob5  gsb5  sum spill iref vdd vss dac_cell units=32 drivers=8  dummies=22
+XCB0  qb0   qnb0   qnlb0   qdb0   qdlb0   gob0  gsb0  sum spill iref vdd vss dac_cell units=1  drivers=1
+XCB1  qb1   qnb1   qnlb1   qdb1   qdlb1   gob1  gsb1  sum spill iref vdd vss dac_cell units=2  drivers=1
+XCB2  qb2   qnb2   qnlb2   qdb2   qdlb2   gob2  gsb2  sum spill iref vdd vss dac_cell units=4  drivers=1
+XCB3  qb3   qnb3   qnlb3   qdb3   qdlb3   gob3  gsb3  sum spill iref vdd vss dac_cell units=8  drivers=2
+XCB4  qb4   qnb4   qnlb4   qdb4   qdlb4   gob4  gsb4  sum spill iref vdd vss dac_cell units=16 drivers=4
+XCB5  qb5   qnb5   qnlb5   qdb5   qdlb5   gob5  gsb5  sum spill iref vdd vss dac_cell units=32 drivers=8
 
 * thermometer units
-XCU0  qu0   qnu0   qdu0   gou0  gsu0  sum spill iref vdd vss dac_cell units=64 drivers=16 dummies=45
-XCU1  qu1   qnu1   qdu1   gou1  gsu1  sum spill iref vdd vss dac_cell units=64 drivers=16 dummies=45
-XCU2  qu2   qnu2   qdu2   gou2  gsu2  sum spill iref vdd vss dac_cell units=64 drivers=16 dummies=45
-XCU3  qu3   qnu3   qdu3   gou3  gsu3  sum spill iref vdd vss dac_cell units=64 drivers=16 dummies=45
-XCU4  qu4   qnu4   qdu4   gou4  gsu4  sum spill iref vdd vss dac_cell units=64 drivers=16 dummies=45
-XCU5  qu5   qnu5   qdu5   gou5  gsu5  sum spill iref vdd vss dac_cell units=64 drivers=16 dummies=45
-XCU6  qu6   qnu6   qdu6   gou6  gsu6  sum spill iref vdd vss dac_cell units=64 drivers=16 dummies=45
-XCU7  qu7   qnu7   qdu7   gou7  gsu7  sum spill iref vdd vss dac_cell units=64 drivers=16 dummies=45
-XCU8  qu8   qnu8   qdu8   gou8  gsu8  sum spill iref vdd vss dac_cell units=64 drivers=16 dummies=45
-XCU9  qu9   qnu9   qdu9   gou9  gsu9  sum spill iref vdd vss dac_cell units=64 drivers=16 dummies=45
-XCU10 qu10  qnu10  qdu10  gou10 gsu10 sum spill iref vdd vss dac_cell units=64 drivers=16 dummies=45
-XCU11 qu11  qnu11  qdu11  gou11 gsu11 sum spill iref vdd vss dac_cell units=64 drivers=16 dummies=45
-XCU12 qu12  qnu12  qdu12  gou12 gsu12 sum spill iref vdd vss dac_cell units=64 drivers=16 dummies=45
-XCU13 qu13  qnu13  qdu13  gou13 gsu13 sum spill iref vdd vss dac_cell units=64 drivers=16 dummies=45
-XCU14 qu14  qnu14  qdu14  gou14 gsu14 sum spill iref vdd vss dac_cell units=64 drivers=16 dummies=45
+XCU0  qu0   qnu0   qnlu0   qdu0   qdlu0   gou0  gsu0  sum spill iref vdd vss dac_cell units=64 drivers=16
+XCU1  qu1   qnu1   qnlu1   qdu1   qdlu1   gou1  gsu1  sum spill iref vdd vss dac_cell units=64 drivers=16
+XCU2  qu2   qnu2   qnlu2   qdu2   qdlu2   gou2  gsu2  sum spill iref vdd vss dac_cell units=64 drivers=16
+XCU3  qu3   qnu3   qnlu3   qdu3   qdlu3   gou3  gsu3  sum spill iref vdd vss dac_cell units=64 drivers=16
+XCU4  qu4   qnu4   qnlu4   qdu4   qdlu4   gou4  gsu4  sum spill iref vdd vss dac_cell units=64 drivers=16
+XCU5  qu5   qnu5   qnlu5   qdu5   qdlu5   gou5  gsu5  sum spill iref vdd vss dac_cell units=64 drivers=16
+XCU6  qu6   qnu6   qnlu6   qdu6   qdlu6   gou6  gsu6  sum spill iref vdd vss dac_cell units=64 drivers=16
+XCU7  qu7   qnu7   qnlu7   qdu7   qdlu7   gou7  gsu7  sum spill iref vdd vss dac_cell units=64 drivers=16
+XCU8  qu8   qnu8   qnlu8   qdu8   qdlu8   gou8  gsu8  sum spill iref vdd vss dac_cell units=64 drivers=16
+XCU9  qu9   qnu9   qnlu9   qdu9   qdlu9   gou9  gsu9  sum spill iref vdd vss dac_cell units=64 drivers=16
+XCU10 qu10  qnu10  qnlu10  qdu10  qdlu10  gou10 gsu10 sum spill iref vdd vss dac_cell units=64 drivers=16
+XCU11 qu11  qnu11  qnlu11  qdu11  qdlu11  gou11 gsu11 sum spill iref vdd vss dac_cell units=64 drivers=16
+XCU12 qu12  qnu12  qnlu12  qdu12  qdlu12  gou12 gsu12 sum spill iref vdd vss dac_cell units=64 drivers=16
+XCU13 qu13  qnu13  qnlu13  qdu13  qdlu13  gou13 gsu13 sum spill iref vdd vss dac_cell units=64 drivers=16
+XCU14 qu14  qnu14  qnlu14  qdu14  qdlu14  gou14 gsu14 sum spill iref vdd vss dac_cell units=64 drivers=16
 
 * padding
-XPDP    qnp    qdp    vdd vss dac_drive_pad m=15
-XPDB0   qnb0   qdb0   vdd vss dac_drive_pad m=15
-XPDB1   qnb1   qdb1   vdd vss dac_drive_pad m=15
-XPDB2   qnb2   qdb2   vdd vss dac_drive_pad m=15
-XPDB3   qnb3   qdb3   vdd vss dac_drive_pad m=14
-XPDB4   qnb4   qdb4   vdd vss dac_drive_pad m=12
-XPDB5   qnb5   qdb5   vdd vss dac_drive_pad m=8
-XPGP    gop    gsp    vss dac_gate_pad m=2
-XPGB0   gob0   gsb0   vss dac_gate_pad m=3
-XPGB1   gob1   gsb1   vss dac_gate_pad m=2
+* The p cell switches every period and never in a carry. It is left unpadded,
+* which saves about 70 uW at 250 MHz.
+XPDB0 qnb0  qnlb0  qdb0  qdlb0  vdd vss dac_drive_pad count=15
+XPDB1 qnb1  qnlb1  qdb1  qdlb1  vdd vss dac_drive_pad count=15
+XPDB2 qnb2  qnlb2  qdb2  qdlb2  vdd vss dac_drive_pad count=15
+XPDB3 qnb3  qnlb3  qdb3  qdlb3  vdd vss dac_drive_pad count=14
+XPDB4 qnb4  qnlb4  qdb4  qdlb4  vdd vss dac_drive_pad count=12
+XPDB5 qnb5  qnlb5  qdb5  qdlb5  vdd vss dac_drive_pad count=8
+XPGB0 gob0  gsb0   vss dac_gate_pad count=3
+XPGB1 gob1  gsb1   vss dac_gate_pad count=2
 
 * output wiring
 * About 150 um from the regulated cascode to the ring's ictl diode.
@@ -163,10 +164,14 @@ Cw_iout iout vss 23f
 * Steering cell
 * ------------------------------------------------------------------------------
 * Every device scales with the cell's units, so a cell's switching charge is in
-* proportion to its current and a carry moves the charge of one unit only.
+* proportion to its current. The switches make before they break: the new
+* side's switch closes first and the old side's opens a delay later, so the
+* cell's common node always stays tied to a regulated node at the same
+* voltage and each switch forms and gives back its channel under the same
+* conditions. A cell turning off then returns to sum the charge that a cell
+* turning on takes from it, at every corner, with no dummy to balance.
 
-.subckt dac_cell q qn qd gout gspill sum spill vbn vdd vss units=1 drivers=1
-+ dummies=1
+.subckt dac_cell q qn qnl qd qdl gout gspill sum spill vbn vdd vss units=1 drivers=1
 
 * flop buffer
 * The flop sees one small inverter, so its output rises as fast as it falls and
@@ -190,16 +195,42 @@ XMTN  qd     vdd   qr    vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=4
 XMTP  qd     vss   qr    vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=4
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* switch drivers
-* Balanced, so each rising gate's charge meets the falling one's. At mid-swing
-* both switches still carry the cell, as sum and spill sit near 0.45 V.
-XMGN  gout   qn    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m={drivers}
+* delayed copies, for the break edge
+XMEN  qne    qn    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMGP  gout   qn    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m={drivers}
+XMEP  qne    qn    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN  gspill qd    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m={drivers}
+XMFN  qnl    qne   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=4
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHP  gspill qd    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m={drivers}
+XMFP  qnl    qne   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m=4
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMJN  qde    qd    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMJP  qde    qd    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMKN  qdl    qde   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=4
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKP  qdl    qde   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m=4
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* switch drivers, make before break
+* A NAND of each drive net and its delayed copy: the gate rises on the first
+* input to fall and falls only once both inputs are high.
+XMGA  gout   qn    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m={drivers}
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMGB  gout   qnl   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m={drivers}
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMGC  gout   qnl   gx    vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 m={drivers}
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMGD  gx     qn    vss   vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 m={drivers}
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMHA  gspill qd    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m={drivers}
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMHB  gspill qdl   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m={drivers}
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMHC  gspill qdl   hx    vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 m={drivers}
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMHD  hx     qd    vss   vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 m={drivers}
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * source
@@ -212,20 +243,16 @@ XMO   sum    gout   c    vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m={units}
 XMD   spill  gspill c    vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m={units}
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* switch charge dummy on sum
-* Switch-sized devices with drain and source on sum, driven by gspill, form
-* their channels as the out switches lose theirs. The switch leaves part of its
-* channel charge on c, so about 0.7 dummies a unit cancel it at sum: a carry at
-* tt leaves -34 ps with 0.5, -15 ps with 0.6 and +56 ps with 1.0.
-XMX   sum    gspill sum  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m={dummies}
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * cell wiring, about 1 um of wire a unit
 Cw_q      q      vss 2f
 Cw_qx     qx     vss 1f
 Cw_qr     qr     vss 2f
 Cw_qn     qn     vss 2f
 Cw_qd     qd     vss 2f
+Cw_qne    qne    vss 1f
+Cw_qnl    qnl    vss 2f
+Cw_qde    qde    vss 1f
+Cw_qdl    qdl    vss 2f
 Cw_gout   gout   vss {0.15f*units+0.3f}
 Cw_gspill gspill vss {0.15f*units+0.3f}
 Cw_c      c      vss {0.15f*units+0.3f}
@@ -235,25 +262,35 @@ Cw_c      c      vss {0.15f*units+0.3f}
 * ------------------------------------------------------------------------------
 * Padding of a light cell
 * ------------------------------------------------------------------------------
+* The count goes to the kit devices' own m, because an instance's m does not
+* reach them.
 
-* one switch driver's input
-.subckt dac_drive_pad qn qd vdd vss
-XMQN  vss   qn    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMQP  vdd   qn    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+* switch driver inputs
+.subckt dac_drive_pad qn qnl qd qdl vdd vss count=1
+XMQN  vss   qn    vss   vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 m={count}
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMRN  vss   qd    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRP  vdd   qd    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XMQP  vdd   qn    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m={count}
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRN  vss   qnl   vss   vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 m={count}
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRP  vdd   qnl   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m={count}
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMSN  vss   qd    vss   vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 m={count}
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMSP  vdd   qd    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m={count}
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMTN  vss   qdl   vss   vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 m={count}
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMTP  vdd   qdl   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m={count}
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends dac_drive_pad
 
-* one unit's switch gates
-.subckt dac_gate_pad gout gspill vss
-XMY   vss   gout   vss  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* unit switch gates
+.subckt dac_gate_pad gout gspill vss count=1
+XMY   vss   gout   vss  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m={count}
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMZ   vss   gspill vss  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMZ   vss   gspill vss  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m={count}
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cw_gout   gout   vss 0.15f
-Cw_gspill gspill vss 0.15f
+Cw_gout   gout   vss {0.15f*count}
+Cw_gspill gspill vss {0.15f*count}
 .ends dac_gate_pad

@@ -199,57 +199,82 @@ XMH node g vdd b sky130_fd_pr__pfet_01v8 W=4 L=0.15
 * ------------------------------------------------------------------------------
 * Six-bit trim bank of one node
 * ------------------------------------------------------------------------------
-* A set bit grounds its capacitor. Bits 3 to 5 switch a MIM straight to the
-* node. Bits 0 to 2 need less than the smallest drawable MIM, so a 2 x 2 um
-* MIM sits in series with a larger one that the switch shorts; the step is
-* C1^2 / (C1 + C2). Every MIM has its bottom plate (c1) on the switch side,
-* where the plate's capacitance to substrate is counted.
-* One step is 1.8 fF at tt. The small MIMs lose about 18 % at the low cap
-* corner, where 1.5 fF gave a 2.3 ps step at ff_n40C_1v89.
+* A set bit grounds the lower plate of its capacitor. Bits 0 to 4 are a 2 x 2
+* um MIM (C1) in series with a larger MIM (C2) that the switch shorts, so a
+* step is C1^2 / (C1 + C2); bits 2 to 4 are one, two and four copies of the
+* same pair, and bits 0 and 1 have larger C2. Bit 5 switches four 2 x 2 um
+* MIMs straight to the node. One step is about 1.03 fF at tt, 3.3 ps with
+* all eight banks at one code.
+* Every MIM that sets a step is 2 x 2 um or close to it, so the steps keep
+* their ratios across the MIM corners. A single 3.9 um MIM for bit 5 lost
+* about 4 % against the pairs at ss, which moved the mid carry 1.4 LSB from
+* its tt value.
+* Each switch is sized for about 20 ps of Ron times its plate's capacitance
+* at ss. With the 0.42 um switches of the first bank the pairs lost up to
+* 16 % of their step on the ring's slow edges.
+* The 31 to 32 step reads about 0.5 LSB more than bit 5 less bits 0 to 4,
+* so the bank does not add up exactly. Bits 0 and 1 are sized 0.1 to 0.15
+* LSB heavy, and bit 5's switch is wider than its Ron needs so that its
+* junction takes 0.3 LSB off bit 5; together they centre the carry.
 
 .subckt ring_trim node t0 t1 t2 t3 t4 t5 vss
 
-* bit 0, series pair
-XC0A  node  x0    sky130_fd_pr__cap_mim_m3_1 W=2   L=2
-XC0B  x0    vss   sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2
-XS0   x0    t0    vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bit 0, one pair
+XC0A  node  x0    sky130_fd_pr__cap_mim_m3_1 W=2    L=2
+XC0B  x0    vss   sky130_fd_pr__cap_mim_m3_1 W=5.25 L=5.25
+XS0   x0    t0    vss vss sky130_fd_pr__nfet_01v8 W=6    L=0.15
++ ad=1.74   as=1.74   pd=12.58 ps=12.58
 
-* bit 1, series pair
-XC1A  node  x1    sky130_fd_pr__cap_mim_m3_1 W=2   L=2
-XC1B  x1    vss   sky130_fd_pr__cap_mim_m3_1 W=2.45 L=2.45
-XS1   x1    t1    vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bit 1, one pair
+XC1A  node  x1    sky130_fd_pr__cap_mim_m3_1 W=2    L=2
+XC1B  x1    vss   sky130_fd_pr__cap_mim_m3_1 W=3.55 L=3.55
+XS1   x1    t1    vss vss sky130_fd_pr__nfet_01v8 W=3    L=0.15
++ ad=0.87   as=0.87   pd=6.58  ps=6.58
 
-* bit 2, series pair
-XC2A  node  x2    sky130_fd_pr__cap_mim_m3_1 W=2   L=3
-XC2B  x2    vss   sky130_fd_pr__cap_mim_m3_1 W=2   L=2.35
-XS2   x2    t2    vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bit 2, one unit pair
+XC2A  node  x2    sky130_fd_pr__cap_mim_m3_1 W=2    L=2
+XC2B  x2    vss   sky130_fd_pr__cap_mim_m3_1 W=2.1  L=2.1
+XS2   x2    t2    vss vss sky130_fd_pr__nfet_01v8 W=1.5  L=0.15
++ ad=0.435  as=0.435  pd=3.58  ps=3.58
 
-* bit 3
-XC3   node  x3    sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6
-XS3   x3    t3    vss vss sky130_fd_pr__nfet_01v8 W=0.5  L=0.15
-+ ad=0.145  as=0.145  pd=1.58 ps=1.58
+* bit 3, two unit pairs
+XC3A  node  x3    sky130_fd_pr__cap_mim_m3_1 W=2    L=2
+XC3B  node  x3    sky130_fd_pr__cap_mim_m3_1 W=2    L=2
+XC3C  x3    vss   sky130_fd_pr__cap_mim_m3_1 W=2.1  L=2.1
+XC3D  x3    vss   sky130_fd_pr__cap_mim_m3_1 W=2.1  L=2.1
+XS3   x3    t3    vss vss sky130_fd_pr__nfet_01v8 W=3    L=0.15
++ ad=0.87   as=0.87   pd=6.58  ps=6.58
 
-* bit 4
-XC4   node  x4    sky130_fd_pr__cap_mim_m3_1 W=3.75 L=3.75
-XS4   x4    t4    vss vss sky130_fd_pr__nfet_01v8 W=1    L=0.15
-+ ad=0.29   as=0.29   pd=2.58 ps=2.58
+* bit 4, four unit pairs
+XC4A  node  x4    sky130_fd_pr__cap_mim_m3_1 W=2    L=2
+XC4B  node  x4    sky130_fd_pr__cap_mim_m3_1 W=2    L=2
+XC4C  node  x4    sky130_fd_pr__cap_mim_m3_1 W=2    L=2
+XC4D  node  x4    sky130_fd_pr__cap_mim_m3_1 W=2    L=2
+XC4E  x4    vss   sky130_fd_pr__cap_mim_m3_1 W=2.1  L=2.1
+XC4F  x4    vss   sky130_fd_pr__cap_mim_m3_1 W=2.1  L=2.1
+XC4G  x4    vss   sky130_fd_pr__cap_mim_m3_1 W=2.1  L=2.1
+XC4H  x4    vss   sky130_fd_pr__cap_mim_m3_1 W=2.1  L=2.1
+XS4   x4    t4    vss vss sky130_fd_pr__nfet_01v8 W=6    L=0.15
++ ad=1.74   as=1.74   pd=12.58 ps=12.58
 
-* bit 5
-XC5   node  x5    sky130_fd_pr__cap_mim_m3_1 W=5.3 L=5.3
-XS5   x5    t5    vss vss sky130_fd_pr__nfet_01v8 W=2    L=0.15
-+ ad=0.58   as=0.58   pd=4.58 ps=4.58
+* bit 5, four MIMs
+XC5A  node  x5    sky130_fd_pr__cap_mim_m3_1 W=2    L=2
+XC5B  node  x5    sky130_fd_pr__cap_mim_m3_1 W=2    L=2
+XC5C  node  x5    sky130_fd_pr__cap_mim_m3_1 W=2    L=2
+XC5D  node  x5    sky130_fd_pr__cap_mim_m3_1 W=2    L=2
+XS5   x5    t5    vss vss sky130_fd_pr__nfet_01v8 W=4    L=0.15
++ ad=1.16   as=1.16   pd=8.58  ps=8.58
 
-* bottom plates
+* lower plates
 * Metal 3 to substrate at 12.4 aF/um2 and 41 aF/um of edge, each plate 0.28 um
-* larger than its MIM, plus a few um of wire.
-Cw_x0 x0 vss 0.6f
-Cw_x1 x1 vss 0.6f
+* larger than its MIM, plus a few um of wire. Every MIM on the node has its
+* bottom plate (c1) on the switch side, where that capacitance is counted;
+* each C2 has its bottom plate on vss.
+Cw_x0 x0 vss 0.8f
+Cw_x1 x1 vss 0.7f
 Cw_x2 x2 vss 0.6f
-Cw_x3 x3 vss 0.6f
-Cw_x4 x4 vss 0.9f
-Cw_x5 x5 vss 1.3f
+Cw_x3 x3 vss 1.2f
+Cw_x4 x4 vss 2.4f
+Cw_x5 x5 vss 2.4f
 
 .ends ring_trim

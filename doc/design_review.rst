@@ -158,3 +158,65 @@ held for the plan and is entered below in the same form.
        LOCK, and keep a logic case of 30 calibrations without reset that
        checks the codes do not drift.
      - ``cal_seq`` is not written yet (pending).
+
+3 Cases from the third review
+-----------------------------
+
+A third review, by reading the plan against the first lane as built and its
+measured figures, gave five more cases. Each is entered below in the same
+form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by, state
+   * - T1
+     - A count window of 1024 reference periods is 4.1 us, so a ten-bit
+       binary search takes 41 us before the lock check, and every
+       calibration would end on its LOCK time-out of 20 us.
+     - high
+     - Windows of 64 reference periods for the top five steps and 256 for
+       the lower five (6.4 us), the lower steps moving the code by 16, 8, 4,
+       2 and 1 from the middle of the coarse cell, and the 1024-period count
+       kept as the lock check.
+     - SHOWN_T1
+   * - T2
+     - The sign-off run cost about 7 CPU-hours, so it could not fit
+       120 minutes on a 2-core machine, and ring_cal's 18 seeds would add
+       more than the whole budget.
+     - high
+     - Every bench profiled with ``rusage all`` and its waste cut: one
+       ngspice session a bench or seed with cases stepped by ``alter``, the
+       lane on the KLU solver and started from the logic's codes, the first
+       calibration search out of CI.
+     - SHOWN_T2
+   * - T3
+     - The first search put the open-loop lane 2 to 4 % below 250 MHz, and
+       closing the bang-bang loop on transistors to pull that in would take
+       microseconds of transistor time.
+     - high
+     - After the logic picks a code on the model, the transistor ring with
+       the lane's loads is run at that code, the model's frequency offset
+       and slope are corrected and the search is run again on the model.
+     - SHOWN_T3
+   * - T4
+     - The DAC's code register on ph6 fails its setup at the fastest ring
+       the logic can command (493 MHz at ss, code 1023, trims 0).
+     - medium
+     - The code is captured on the following ph0, a full period after
+       launch, and the phases are padded again for the moved flops.
+     - SHOWN_T4
+   * - T5
+     - The phase buffers are padded for one lane. With eight lanes ph0
+       carries 64 more flop clock pins than ph1, about 46 ps of skew at ss,
+       and every phase about three times the load.
+     - medium
+     - Phase buffers sized and padded for eight lanes, checked in a port
+       phase bench at each corner.
+     - Open: the full port and its phase bench are not built yet
+       (pending ``port_phases``).

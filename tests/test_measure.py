@@ -232,6 +232,36 @@ def test_receiver_rejects_missing_clock_edge():
         measure.receiver(t, np.where(gap, 0.0, clk), data, VDRV, UI / 2, T=T)
 
 
+def test_prbs_start_quarter_ui_before_first_rise():
+    t = np.array([0.0, 10e-9, 10.06e-9, 20e-9])
+    v = np.array([0.0, 0.0, VDRV, VDRV])
+    start = measure.prbs_start(t, v, VDRV, T)
+    assert start == pytest.approx(10.03e-9 - T / 32, abs=1e-15)
+
+
+def test_prbs_start_takes_the_first_of_two_rises():
+    t = np.array([0.0, 4e-9, 4.1e-9, 6e-9, 6.1e-9, 9e-9, 9.1e-9])
+    v = np.array([0.0, 0.0, VDRV, VDRV, 0.0, 0.0, VDRV])
+    assert measure.prbs_start(t, v, VDRV, T) == pytest.approx(4.05e-9 - T / 32, abs=1e-15)
+
+
+def test_prbs_start_skips_rises_before_after():
+    t = np.array([0.0, 4e-9, 4.1e-9, 6e-9, 6.1e-9, 9e-9, 9.1e-9])
+    v = np.array([0.0, 0.0, VDRV, VDRV, 0.0, 0.0, VDRV])
+    assert measure.prbs_start(t, v, VDRV, T, after=5e-9) == pytest.approx(9.05e-9 - T / 32,
+                                                                          abs=1e-15)
+    with pytest.raises(MeasureError):
+        measure.prbs_start(t, v, VDRV, T, after=9.2e-9)
+
+
+def test_prbs_start_needs_a_rise_and_a_period():
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.prbs_start(t, np.zeros(11), VDRV, T)
+    with pytest.raises(MeasureError):
+        measure.prbs_start(t, np.linspace(0, VDRV, 11), VDRV, 0.0)
+
+
 def test_align_shift_and_errors():
     stream = measure.prbs7(300, measure.PRBS7_SEED)[17:].copy()
     assert measure.align(stream) == (283, 0, 17, False)

@@ -79,7 +79,7 @@ def test_netlist_dac_code_lines():
     assert "Vb1    b1     vss    0" in lines
     assert "Vu2    u2     vss    {vdd}" in lines
     assert "Vu3    u3     vss    0" in lines
-    assert any(line.startswith("XDAC   iref ph6 p b0") for line in lines)
+    assert any(line.startswith("XDAC   iref ph0 p b0") for line in lines)
 
 
 def test_control_alters_only_changed_lines():

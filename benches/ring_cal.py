@@ -1,0 +1,709 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# ring_cal.py   mismatch seeds calibrated by the logic on transistors
+# ------------------------------------------------------------------------------
+import json
+import sys
+import traceback
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import measure  # noqa: E402
+import ringsim  # noqa: E402
+import spicerun  # noqa: E402
+
+PHASES     = ringsim.PHASES
+TRIM_BITS  = ringsim.TRIM_BITS
+TRIM_MID   = ringsim.TRIM_MID
+CODE_MAX   = ringsim.CODE_MAX
+TARGET_MHZ = 250.0
+DAC_CLOCK  = "ph0"
+NAME       = "ring_cal"
+
+# ------------------------------------------------------------------------------
+# Run plan
+# ------------------------------------------------------------------------------
+# DAC code for about 250 MHz with trims 32
+# The ten typical-corner seeds of this bench ran at 198 to 244 MHz (mean 220)
+# at code 703, so every corner's code is raised by the DAC current that
+# 250 / 220 asks for. The earlier codes came from runs without mismatch at
+# code 752 (256.8, 258.9 and 259.3 MHz at tt, ss and ff).
+START_CODE = {"tt_25C_1v80": 843, "ss_125C_1v71": 826, "ff_n40C_1v89": 824}
+
+# ring_dac's fixed current is 320 units and each integral code adds one
+FIXED_UNITS = 320
+
+EN_NS           = 1.0
+FIRST_STOP_NS   = 12.5    # ring within 5 % of its period, a window ahead is predictable
+TRAN_NS         = 150.0   # crash guard; the session stops itself well before
+STEP_PS         = 50.0    # largest time step
+LINE_EDGE_NS    = 0.08
+SWITCH_NS       = 0.3     # trim edge and the node kick it causes
+LEAD_UI         = 2.0     # selection change before its first phase edge, for the decode to settle
+PAUSE_UI        = 2.0     # pause after a window's a edge, before its switch
+WINDOW_UI       = 7       # selection windows, s = 0, 7, 6 .. 1
+DCDL_HIGH       = 255
+BASE_PERIODS    = 2       # spacings at trims 32 before the trim pattern
+SETTLE_PERIODS  = 1       # after the logic's trims are applied
+MEASURE_PERIODS = 2
+
+# trim pattern of one period, which the trim LSB is fitted to
+# Bit b of bank b is set (banks 0 to 4), bank 5 clears bit 5 and bank 6 does
+# both, so every bit takes part and the period hardly moves.
+TRIM_PATTERN = (33, 34, 36, 40, 48, 0, 31, 32)
+
+# Kp is two integral LSBs in ring_dac.
+KP_LSB = 2
+
+# detector figures of the model, nominal
+# The offsets are zero: the detector's halves are mirror images, and a seed's
+# offset shifts every delay-line lock alike, so it cancels. The decision time
+# is about what the detector decks read at the typical corner (393 ps in the
+# bbpd bench, 452 ps in the model's own). The pll detector is sampled one UI
+# after its decision, so from 500 ps on the model reports samples in the
+# unsettled window.
+RESOLVE_PS = 450.0
+
+# lumped phase load outside the blocks in the deck, fF
+# 18 fF of wire on every phase and 1.8 fF for each retimer flop clock; ph0
+# also carries the clock slice's data gates (9 fF) and the detector buffer
+# (2.6 fF).
+RETIMER_FLOPS = (9, 1, 1, 1, 4, 1, 1, 1)
+WIRE_FF       = 18.0
+FLOP_CLOCK_FF = 1.8
+PH0_EXTRA_FF  = 9.0 + 2.6
+
+# slice data
+# Every slice drives high, so each window shows at its pull-up gate. With the
+# data alternating, slices of opposite data contend on the pad at the
+# operating point and KLU fails the first time step.
+SLICE_DATA = (1, 1, 1, 1, 1, 1, 1, 1)
+
+PHASE_WAVES = [f"v(ph{k})" for k in range(PHASES)]
+PATH_WAVES  = ["v(mux_a)", "v(mux_b)", "v(mux_c)", "v(dl_out)"]
+GATE_WAVES  = [f"v(xs{k}.{'gu' if SLICE_DATA[k] else 'gd'})" for k in range(PHASES)]
+
+
+class StepError(RuntimeError):
+    pass
+
+
+def rest_load(k):
+    load = WIRE_FF + RETIMER_FLOPS[k] * FLOP_CLOCK_FF
+    return load + (PH0_EXTRA_FF if k == 0 else 0.0)
+
+
+def files(rundir):
+    rundir = Path(rundir)
+    return {
+        "plan_wave":  rundir / f"{NAME}_plan.wave",
+        "plan_cir":   rundir / f"{NAME}_plan.cir",
+        "plan_json":  rundir / f"{NAME}_plan.json",
+        "cal_wave":   rundir / f"{NAME}_cal.wave",
+        "cal_cir":    rundir / f"{NAME}_cal.cir",
+        "cal_json":   rundir / f"{NAME}_cal.json",
+        "end_wave":   rundir / f"{NAME}_end.wave",
+        "error":      rundir / f"{NAME}_error.txt",
+    }
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def line_levels(code, trims, s=0, dcdl=0, park=0):
+    """Level of every code, trim, selection, delay-line and park line."""
+    levels = ringsim.line_levels(code, 0, trims)
+    levels.update({f"Vs{b}x": (s >> b) & 1 for b in range(3)})
+    levels.update({f"Vc{b}": (dcdl >> b) & 1 for b in range(8)})
+    levels["Vparkx"] = park
+    return levels
+
+
+def netlist(code, trims):
+    lines = []
+    add = lines.append
+
+    add("* KLU takes a third off the run of this deck of 12 000 equations. Device")
+    add("* bypass would take another third, but stalls the ring at ff_n40C_1v89.")
+    add(".option klu")
+    add("")
+
+    add("* supplies")
+    add("Vss    vss    0      0")
+    add("Vvdd   vdd    vss    {vdd}")
+    add("Vring  vring  vss    {vdd}")
+    add("Vdac   vdac   vss    {vdd}")
+    add("Vbuf   vbuf   vss    {vdd}")
+    add("Vcal   vcal   vss    {vdd}")
+    add("Vslc   vslc   vss    {vdd}")
+    add("Vdrv   vdrv   vss    {vdrv}")
+    add("")
+
+    add("* enable, 80 ps edge behind a kit inverter pair")
+    add(f"Ven    enx    vss    pwl(0 0 {EN_NS}n 0 {EN_NS + LINE_EDGE_NS}n {{vdd}})")
+    add("XENA   enx    vss    vss    vdd    vdd    enm    sky130_fd_sc_hd__inv_1")
+    add("XENB   enm    vss    vss    vdd    vdd    en     sky130_fd_sc_hd__inv_1")
+    add("")
+
+    add("* code, trim, selection and delay-line lines")
+    add("* Each is a PWL that the pauses replace with alter, with 80 ps edges.")
+    for source, bit in line_levels(code, trims).items():
+        net = source[1:].lower()
+        add(f"{source:<6} {net:<6} vss    pwl(0 {'{vdd}' if bit else '0'})")
+    add("")
+
+    add("* ring")
+    add("XVCO   n0 n1 n2 n3 n4 n5 n6 n7 ictl en")
+    for k in range(PHASES):
+        add("+      " + " ".join(f"t{k}_{b}" for b in range(TRIM_BITS)))
+    add("+      vring vss ring_vco")
+    add("")
+
+    add(f"* dac, 10 uA reference, register clocked by {DAC_CLOCK}")
+    add("Iref   vdd    iref   10u")
+    add(f"XDAC   iref {DAC_CLOCK} p " + " ".join(f"b{b}" for b in range(6)))
+    add("+      " + " ".join(f"u{u}" for u in range(15)))
+    add("+      ictl vdac vss ring_dac")
+    add("")
+
+    add("* dac register start state")
+    add("* The register's operating point is arbitrary and the ring would run its")
+    add("* first periods at that code, so the outputs start at the code itself.")
+    for source, bit in ringsim.line_levels(code, 0, trims).items():
+        if source[1] in "bup":
+            add(f".ic v(xdac.q{source[1:].lower()}) = {'{vdd}' if bit else '0'}")
+    add("")
+
+    add("* phase buffers")
+    add("XBUF   n0 n1 n2 n3 n4 n5 n6 n7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7")
+    add("+      vbuf vss phase_buf")
+    add("")
+
+    add("* phase wire and retimer clocks")
+    for k in range(PHASES):
+        add(f"Cload{k} ph{k}   vss    {rest_load(k):.4g}f")
+    add("")
+
+    add("* data slices on one pad, slice k open from ph(k) to ph(k+1)")
+    add("* The pad holds high, so pad_esd is left out: its diodes stall KLU's")
+    add("* first time step on some seeds.")
+    for k in range(PHASES):
+        d = "vslc" if SLICE_DATA[k] else "vss"
+        add(f"XS{k}    {d:<6} ph{k}    ph{(k + 1) % PHASES}    dpad   vdrv   vslc   vss    tx_slice")
+    add("Cw_dpad dpad  vss    10f")
+    add("")
+
+    add("* selection and park lines, each behind a kit inverter pair")
+    for net in ("s0", "s1", "s2", "park"):
+        add(f"X{net.upper()}A{'':<{5 - len(net)}}{net}x{'':<{6 - len(net)}}vss    vss    vdd    vdd    {net}m    sky130_fd_sc_hd__inv_1")
+        add(f"X{net.upper()}B{'':<{5 - len(net)}}{net}m{'':<{6 - len(net)}}vss    vss    vdd    vdd    {net}     sky130_fd_sc_hd__inv_1")
+    add("")
+
+    add("* calibration mux, delay line and dll detector")
+    add("XMUX   ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2 park mux_a mux_b mux_c")
+    add("+      vcal vss phase_mux")
+    add("XDL    mux_a  dl_out " + " ".join(f"c{b}" for b in range(8)) + " vcal vss dcdl")
+    add("XDLL   dl_out mux_b  dll_early dll_late vcal vss bbpd")
+    add("Cw_muxc mux_c vss    5f")
+    return "\n".join(lines)
+
+
+def control(rundir):
+    paths = files(rundir)
+    script = Path(__file__).resolve()
+    waves = " ".join(PHASE_WAVES + PATH_WAVES + GATE_WAVES)
+    return "\n".join([
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale", "set wr_vecnames", "set numdgt=17",
+        f"stop when time = {FIRST_STOP_NS:g}n",
+        f"tran 5p {TRAN_NS:g}n 0 {STEP_PS:g}p",
+        "let high = v(vdd)[0]",
+        'set high = "$&high"',
+        "",
+        "* selection sequence, a pause for each window",
+        "* A stop given in a sourced script is not honoured after a pause, so the",
+        "* script sets next_stop and the stop is given here.",
+        f"repeat {PHASES}",
+        f"  wrdata {paths['plan_wave']} {' '.join(PHASE_WAVES)}",
+        f"  shell python3 {script} plan {rundir} $high",
+        "  delete all",
+        f"  source {paths['plan_cir']}",
+        "  stop when time > $next_stop",
+        "  resume",
+        "end",
+        "",
+        "* calibration on this seed's model",
+        f"wrdata {paths['cal_wave']} {waves}",
+        f"shell python3 {script} calibrate {rundir} $high",
+        "delete all",
+        f"source {paths['cal_cir']}",
+        "stop when time > $next_stop",
+        "resume",
+        "",
+        "* codes applied",
+        f"wrdata {paths['end_wave']} {waves}",
+        f"echo {NAME}_done = 1",
+        "rusage all",
+        ".endc",
+    ])
+
+
+# ------------------------------------------------------------------------------
+# Alter lines
+# ------------------------------------------------------------------------------
+
+def line_pwl(changes, start_level):
+    """PWL vector text of a line from START_LEVEL through CHANGES [(ns, level)]."""
+    points = []
+    level = start_level
+    for time_ns, new in changes:
+        if new == level:
+            continue
+        points += [f"{time_ns:.4f}n {'$high' if level else '0'}",
+                   f"{time_ns + LINE_EDGE_NS:.4f}n {'$high' if new else '0'}"]
+        level = new
+    if not points:
+        return None
+    return "[ 0 " + ("$high" if start_level else "0") + " " + " ".join(points) + " ]"
+
+
+def alter_lines(levels_now, changes):
+    """alter lines for every source whose level changes.
+
+    LEVELS_NOW maps source to its level at the pause; CHANGES is a list of
+    (ns, {source: level}) in time order.
+    """
+    lines = []
+    for source, level in levels_now.items():
+        steps = [(t, new[source]) for t, new in changes if source in new]
+        vector = line_pwl(steps, level)
+        if vector:
+            lines.append(f"alter @{source}[pwl] = {vector}")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+def rises(wave, names, vdd):
+    return {name: measure.crossings(wave["time"], wave[name], vdd / 2, "rise")
+            for name in names}
+
+
+def phase_rises(wave, vdd):
+    found = rises(wave, PHASE_WAVES, vdd)
+    return [found[name] for name in PHASE_WAVES]
+
+
+def latest_period(edges, before, count=PHASES // 2):
+    """Period from the last COUNT spacings of the merged rises before BEFORE (s).
+
+    Half a period follows the ring while it still speeds up after start-up.
+    """
+    times = np.sort(np.concatenate([e[e < before] for e in edges]))
+    if times.size < count + 1:
+        raise StepError(f"{times.size} phase rises before {before * 1e9:.3g} ns, "
+                        f"need {count + 1}")
+    return (times[-1] - times[-count - 1]) / count * PHASES
+
+
+def spacings_between(edges, start, stop):
+    """measure.spacing() over the phase rises inside [START, STOP]."""
+    inside = [e[(e >= start) & (e <= stop)] for e in edges]
+    try:
+        return measure.spacing(inside)
+    except measure.MeasureError as error:
+        raise StepError(f"spacing between {start * 1e9:.4g} and {stop * 1e9:.4g} ns: {error}")
+
+
+def node_delays(edges, start, count=PHASES):
+    """Delay into each node from the first COUNT spacings after START.
+
+    A spacing from ph(j) to ph(j+1) is the delay into node j+1.
+    """
+    times = np.concatenate(edges)
+    labels = np.concatenate([np.full(e.size, k) for k, e in enumerate(edges)])
+    order = np.argsort(times)
+    times, labels = times[order], labels[order]
+    keep = times >= start
+    times, labels = times[keep][:count + 1], labels[keep][:count + 1]
+    if times.size < count + 1:
+        raise StepError(f"{times.size} phase rises after {start * 1e9:.4g} ns, need {count + 1}")
+    if np.any((labels[1:] - labels[:-1]) % PHASES != 1):
+        raise StepError(f"phases out of order after {start * 1e9:.4g} ns: {labels.tolist()}")
+    delay = np.full(PHASES, np.nan)
+    delay[labels[1:]] = np.diff(times)
+    if np.any(np.isnan(delay)):
+        raise StepError("a node delay was not reached")
+    return delay
+
+
+def first_after(times, start, stop):
+    inside = times[(times > start) & (times < stop)]
+    if inside.size == 0:
+        raise StepError(f"no rise between {start * 1e9:.4g} and {stop * 1e9:.4g} ns")
+    return inside[0]
+
+
+def last_before(times, at):
+    before = times[times < at]
+    if before.size == 0:
+        raise StepError(f"no rise before {at * 1e9:.4g} ns")
+    return before[-1]
+
+
+# ------------------------------------------------------------------------------
+# Step 1: plan
+# ------------------------------------------------------------------------------
+
+def next_window(edges, pause, count, period, start):
+    """Window COUNT, paused after its a edge: its selection, edge and end.
+
+    Window i holds s = -i mod 8 from START. Its a edge is the last rise of
+    ph(s) before the pause, at least half a UI after the selection changed.
+    The window ends WINDOW_UI - LEAD_UI UI after that edge. There the a and b
+    inputs of both selections are low or falling and c stays high, so every
+    output rises from a settled low level, and the decode has LEAD_UI UI to
+    settle before the next a edge.
+    """
+    s = (-count) % PHASES
+    ui = period / PHASES
+    edge = last_before(edges[s], pause)
+    if not count:
+        if edge + (WINDOW_UI - LEAD_UI) * ui < pause + PAUSE_UI * ui:
+            edge += period
+        start = edge - LEAD_UI * ui
+    if count and edge < start + ui / 2:
+        raise StepError(f"window {count}: ph{s} rose at {edge * 1e9:.4g} ns, "
+                        f"too soon after the selection changed at {start * 1e9:.4g} ns")
+    return {"s": s, "a_edge": edge, "start": start,
+            "stop": edge + (WINDOW_UI - LEAD_UI) * ui}
+
+
+def plan(rundir, vdd):
+    """One pause of the selection sequence: schedule the next change."""
+    paths = files(rundir)
+    wave = measure.read_wrdata(paths["plan_wave"], PHASE_WAVES)
+    edges = phase_rises(wave, vdd)
+    pause = wave["time"][-1]
+    period = latest_period(edges, pause)
+    state = json.loads(paths["plan_json"].read_text())
+    code, count = state["code"], len(state["windows"])
+    if count >= PHASES:
+        raise StepError("every selection window is already planned")
+    window = next_window(edges, pause, count, period, state.get("switch", 0.0))
+    state["windows"].append(window)
+    state["period"] = period
+
+    # next change: the following selection, or after the last one the trim pattern
+    mid = (TRIM_MID,) * PHASES
+    ui = period / PHASES
+    dcdl = DCDL_HIGH if count >= PHASES // 2 else 0
+    now = line_levels(code, mid, window["s"], dcdl)
+    at = window["stop"]
+    if count + 1 < PHASES:
+        after = (-(count + 1)) % PHASES
+        dcdl = DCDL_HIGH if count + 1 >= PHASES // 2 else 0
+        new = line_levels(code, mid, after, dcdl)
+        stop = window["a_edge"] + (WINDOW_UI + PAUSE_UI) * ui
+    else:
+        new = line_levels(code, TRIM_PATTERN, window["s"], DCDL_HIGH)
+        state["pattern_at"] = at
+        stop = at + SWITCH_NS * 1e-9 + 1.15 * period
+    state["switch"] = at
+    state["stop"] = stop
+    lines = ["*ng_script"] + alter_lines(now, [(at * 1e9, new)])
+    lines.append(f"set next_stop = {stop * 1e9:.4f}n")
+    paths["plan_json"].write_text(json.dumps(state, indent=1))
+    paths["plan_cir"].write_text("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Step 2: this seed's model and its calibration
+# ------------------------------------------------------------------------------
+
+def mux_legs(path, edges, windows):
+    """Delay from ph(k) to each mux output when ph(k) is that output's input, ps.
+
+    Returns {output: [8 delays]} with output a = ph(s), b = ph(s+1), c = ph(s+3).
+    """
+    legs = {"a": [None] * PHASES, "b": [None] * PHASES, "c": [None] * PHASES}
+    shift = {"a": 0, "b": 1, "c": 3}
+    for window in windows:
+        for out, offset in shift.items():
+            k = (window["s"] + offset) % PHASES
+            rise = first_after(path[f"v(mux_{out})"], window["start"], window["stop"])
+            delay = rise - last_before(edges[k], rise)
+            legs[out][k] = delay * 1e12
+    for out, values in legs.items():
+        if any(v is None for v in values):
+            raise StepError(f"mux {out}: no leg measured for every phase")
+        if not all(0 < v < 500 for v in values):
+            raise StepError(f"mux {out} legs out of range: {values}")
+    return legs
+
+
+def dcdl_points(path, windows, split):
+    """Delay-line delay (input to output) at code 0 and DCDL_HIGH, ps."""
+    delays = {0: [], DCDL_HIGH: []}
+    for i, window in enumerate(windows):
+        start = first_after(path["v(mux_a)"], window["start"], window["stop"])
+        out = first_after(path["v(dl_out)"], start, window["stop"])
+        delays[0 if i < split else DCDL_HIGH].append((out - start) * 1e12)
+    points = {code: float(np.mean(v)) for code, v in delays.items()}
+    if not points[DCDL_HIGH] > points[0] > 0:
+        raise StepError(f"delay line is not slower at code {DCDL_HIGH}: {points}")
+    return points
+
+
+def pattern_matrix(pattern=TRIM_PATTERN):
+    """Rows: node; columns: bit; entry: change of that bit from mid code."""
+    rows = []
+    for code in pattern:
+        rows.append([((code >> b) & 1) - ((TRIM_MID >> b) & 1) for b in range(TRIM_BITS)])
+    return np.array(rows, dtype=float)
+
+
+def trim_weights(base_ps, moved_ps, pattern=TRIM_PATTERN):
+    """Binary bit weights LSB 2^b (ps), LSB fitted to moved - base = M 2^b LSB.
+
+    One period of node delays carries a ps or two of load and settling noise,
+    which a fit of six separate weights would put on the small bits.
+    """
+    column = pattern_matrix(pattern) @ (2.0 ** np.arange(TRIM_BITS))
+    change = np.asarray(moved_ps, dtype=float) - np.asarray(base_ps, dtype=float)
+    lsb = float(column @ change / (column @ column))
+    if not lsb > 0:
+        raise StepError(f"the trim pattern moves the nodes the wrong way ({lsb:.3g} ps a code)")
+    return lsb * 2.0 ** np.arange(TRIM_BITS)
+
+
+def dac_table(code, mhz):
+    """Model table: f(c) = f(code) (FIXED_UNITS + c) / (FIXED_UNITS + code) at 0, CODE and 1023.
+
+    A current-starved ring runs in proportion to its current. Only the point
+    at CODE is measured, so the table reaches 250 MHz wherever the seed's
+    ring does; the slope's error moves only the frequency of the lock code.
+    """
+    if not mhz > 0 or not 0 < code < CODE_MAX:
+        raise StepError(f"no table from {mhz} MHz at code {code}")
+    codes = [0, code, CODE_MAX]
+    return codes, [mhz * (FIXED_UNITS + c) / (FIXED_UNITS + code) for c in codes]
+
+
+def model_params(table, slope, offsets, weights, legs, dcdl, detector):
+    codes, mhz = table
+    return {
+        "ref_mhz":        TARGET_MHZ,
+        "ref_present":    1,
+        "dac_points":     len(codes),
+        "dac_code":       list(codes),
+        "dac_mhz":        list(mhz),
+        "kp_mhz":         KP_LSB * slope,
+        "node_offset_ps": list(offsets),
+        "trim_bit_ps":    list(np.tile(weights, PHASES)),
+        "mux_a_ps":       list(legs["a"]),
+        "mux_b_ps":       list(legs["b"]),
+        "mux_c_ps":       list(legs["c"]),
+        "dcdl_points":    len(dcdl),
+        "dcdl_code":      sorted(dcdl),
+        "dcdl_ps":        [dcdl[c] for c in sorted(dcdl)],
+        "pll_offset_ps":  detector["pll_offset_ps"],
+        "dll_offset_ps":  detector["dll_offset_ps"],
+        "bbpd_resolve_ps": detector["bbpd_resolve_ps"],
+    }
+
+
+def calibration_clean(figures):
+    return (figures["locked"] == 1 and figures["cal_ok"] == 1
+            and figures["trim_sat"] == 0 and figures["timeout"] == 0)
+
+
+def calibrate(rundir, vdd):
+    import calibrate as harness
+
+    paths = files(rundir)
+    plan_ = json.loads(paths["plan_json"].read_text())
+    wave = measure.read_wrdata(paths["cal_wave"], PHASE_WAVES + PATH_WAVES)
+    edges = phase_rises(wave, vdd)
+    path = rises(wave, PATH_WAVES, vdd)
+    windows = plan_["windows"]
+
+    # spacings before calibration, trims 32
+    pattern_at = plan_["pattern_at"]
+    base = spacings_between(edges, pattern_at - (BASE_PERIODS + 1.2) * plan_["period"],
+                            pattern_at)
+    delays = np.roll(base.dphi, 1)
+    offsets = (delays - base.period / PHASES) * 1e12
+
+    # trim bits
+    moved = node_delays(edges, pattern_at + SWITCH_NS * 1e-9)
+    weights = trim_weights(delays * 1e12, moved * 1e12)
+
+    # mux legs and delay line
+    legs = mux_legs(path, edges, windows)
+    dcdl = dcdl_points(path, windows, PHASES // 2)
+
+    # dac table
+    f_code = 1e-6 / base.period
+    codes, mhz = dac_table(plan_["code"], f_code)
+    slope = f_code / (FIXED_UNITS + plan_["code"])
+
+    detector = {"pll_offset_ps": 0.0, "dll_offset_ps": 0.0,
+                "bbpd_resolve_ps": RESOLVE_PS}
+    params = model_params((codes, mhz), slope, offsets, weights, legs, dcdl, detector)
+    figures = harness.calibrate(params, rundir, f"{NAME}_model")
+    clean = calibration_clean(figures)
+
+    result = {
+        "spread_before_ps": base.spread * 1e12,
+        "f_code_mhz": f_code,
+        "code_before": plan_["code"],
+        "mux_legs": legs, "dcdl": dcdl, "weights": weights.tolist(),
+        "offsets": offsets.tolist(), "model": figures, "clean": clean,
+    }
+
+    now = line_levels(plan_["code"], TRIM_PATTERN, windows[-1]["s"], DCDL_HIGH)
+    lines = ["*ng_script"]
+    if clean:
+        # The trims go on at the segment-1 code: a step of the integral code
+        # leaves the DAC's regulated cascodes ringing for tens of ns (the
+        # period still moved 4 % two periods after a step of 100 codes), and
+        # the node offsets were measured at this code.
+        trims = tuple(int(figures[f"trim{k}"]) for k in range(PHASES))
+        pause = wave["time"][-1]
+        new = line_levels(plan_["code"], trims, 0, 0, park=1)
+        lines += alter_lines(now, [(pause * 1e9 + 0.1, new)])
+        period = plan_["period"]
+        start = last_before(edges[0], pause) + period
+        while start < pause + SETTLE_PERIODS * period:
+            start += period
+        start -= period / (2 * PHASES)
+        stop = start + (MEASURE_PERIODS + 0.25) * period
+        result.update({"measure_from": start, "measure_to": stop})
+        lines.append(f"set next_stop = {stop * 1e9:.4f}n")
+    else:
+        lines.append("quit")
+    paths["cal_json"].write_text(json.dumps(result, indent=1))
+    paths["cal_cir"].write_text("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Figures at the logic's codes
+# ------------------------------------------------------------------------------
+
+def windows_against(gates, start, stop, period, vdd):
+    """Each slice's window (gate high time) less T/8, ps, slice k from ph(k)."""
+    errors = []
+    for k, (t, v) in enumerate(gates):
+        up = measure.crossings(t, v, vdd / 2, "rise")
+        down = measure.crossings(t, v, vdd / 2, "fall")
+        widths = []
+        for rise in up[(up >= start) & (up <= stop)]:
+            after = down[down > rise]
+            if after.size and after[0] <= stop:
+                widths.append(after[0] - rise)
+        if not widths:
+            raise StepError(f"slice {k}: no whole window between {start * 1e9:.4g} "
+                            f"and {stop * 1e9:.4g} ns")
+        errors.append((np.mean(widths) - period / PHASES) * 1e12)
+    return errors
+
+
+def end_figures(corner, cal):
+    paths = files(corner.rundir)
+    wave = measure.read_wrdata(paths["end_wave"], PHASE_WAVES + GATE_WAVES)
+    edges = phase_rises(wave, corner.vdd)
+    start, stop = cal["measure_from"], cal["measure_to"]
+    after = spacings_between(edges, start, stop)
+    gates = [(wave["time"], wave[name]) for name in GATE_WAVES]
+    windows = windows_against(gates, start, stop, after.period, corner.vdd)
+    return after, windows
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def step(kind, rundir, vdd):
+    """One pause of the session; any failure leaves an error file and quits it."""
+    paths = files(rundir)
+    target = paths["plan_cir"] if kind == "plan" else paths["cal_cir"]
+    try:
+        if kind == "plan":
+            plan(rundir, vdd)
+        else:
+            calibrate(rundir, vdd)
+    except Exception as error:  # every failure must stop the session
+        paths["error"].write_text(f"{kind}: {error}\n{traceback.format_exc()}")
+        target.write_text("*ng_script\nquit\n")
+
+
+def bench(corner):
+    paths = files(corner.rundir)
+    for path in paths.values():
+        if path.exists():
+            path.unlink()
+    if corner.name not in START_CODE:
+        raise spicerun.SpiceError(f"{NAME}: no start code for corner {corner.name}")
+    code = START_CODE[corner.name]
+    paths["plan_json"].write_text(json.dumps({"code": code, "windows": []}))
+    body = netlist(code, (TRIM_MID,) * PHASES)
+    body += "\n" + control(corner.rundir)
+    try:
+        spicerun.run(corner, NAME, body, [f"{NAME}_done"])
+    except spicerun.SpiceError:
+        if paths["error"].exists():
+            raise spicerun.SpiceError(paths["error"].read_text().splitlines()[0])
+        if paths["cal_json"].exists():
+            cal = json.loads(paths["cal_json"].read_text())
+            if not cal["clean"]:
+                # Codes of an unclean calibration are not applied, so no
+                # spacing is printed and the spacing rows fail unmeasured.
+                model = cal["model"]
+                spicerun.emit({"spread_before_ps": cal["spread_before_ps"], "cal_ok": 0,
+                               "locked": model["locked"], "timeout": model["timeout"],
+                               "trim_sat": model["trim_sat"], "code": model["code"],
+                               "mhz_before": cal["f_code_mhz"]})
+                print("the model's calibration was not clean, so its codes were "
+                      "not applied", file=sys.stderr)
+                return
+        raise
+
+    cal = json.loads(paths["cal_json"].read_text())
+    try:
+        after, windows = end_figures(corner, cal)
+    except (StepError, measure.MeasureError) as error:
+        raise spicerun.SpiceError(f"{NAME}: {error}")
+    model = cal["model"]
+    figures = {
+        "spread_before_ps": cal["spread_before_ps"],
+        "spacing_err_ps":   after.spread * 1e12,
+        "cal_ok":           1,
+        "window_err_ps":    max(abs(w) for w in windows),
+        "code":             model["code"],
+        "code_applied":     cal["code_before"],
+    }
+    figures.update({f"trim{k}": model[f"trim{k}"] for k in range(PHASES)})
+    figures.update({f"window{k}_err_ps": w for k, w in enumerate(windows)})
+    figures.update({
+        "mhz_before":       cal["f_code_mhz"],
+        "mhz_after":        1e-6 / after.period,
+        "model_spread_ps":  model["spread_after_ps"],
+        "mux_spread_ps":    max(np.ptp(v) for v in cal["mux_legs"].values()),
+        "trim_lsb_ps":      cal["weights"][0],
+    })
+    spicerun.emit(figures)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) == 4 and sys.argv[1] in ("plan", "calibrate"):
+        step(sys.argv[1], sys.argv[2], float(sys.argv[3]))
+    else:
+        spicerun.main(bench)

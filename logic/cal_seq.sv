@@ -1,0 +1,435 @@
+// -----------------------------------------------------------------------------
+// cal_seq.sv   phase calibration sequencer with time-outs
+// -----------------------------------------------------------------------------
+`timescale 1ps / 1ps
+
+module cal_seq #(
+    parameter int STEP_LIMIT = 5000,
+    parameter int CAL_LIMIT  = 15000
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    // control
+    input  logic        start,
+    input  logic        cal_en,
+    input  logic        auto_start,
+    input  logic        fll_en,
+    input  logic        pll_en,
+
+    // synchronised detectors
+    input  logic        pll_early,
+    input  logic        pll_late,
+    input  logic        dll_early,
+    input  logic        dll_late,
+
+    // fll
+    output logic        fll_search,
+    output logic        fll_check,
+    input  logic        fll_done,
+    input  logic        fll_match,
+
+    // loop
+    output logic        loop_run,
+    output logic        loop_freeze,
+
+    // calibration path
+    output logic [47:0] trim,
+    output logic [2:0]  mux_sel,
+    output logic [7:0]  dcdl_code,
+    output logic        park,
+
+    // status
+    output logic        busy,
+    output logic        cal_ok,
+    output logic        trim_sat,
+    output logic        fail,
+    output logic        locked,
+    output logic [2:0]  step,
+    output logic [4:0]  timeouts,
+    output logic [2:0]  passes,
+    output logic [7:0]  dcdl_avg,
+    output logic [95:0] k_sums,
+    output logic [15:0] cycles
+);
+
+    // step codes, as read back in the status register
+    localparam logic [2:0] STEP_IDLE    = 3'd0;
+    localparam logic [2:0] STEP_LOCK    = 3'd1;
+    localparam logic [2:0] STEP_MEASURE = 3'd2;
+    localparam logic [2:0] STEP_AVERAGE = 3'd3;
+    localparam logic [2:0] STEP_TRIM    = 3'd4;
+    localparam logic [2:0] STEP_RELOCK  = 3'd5;
+    localparam logic [2:0] STEP_DONE    = 3'd6;
+
+    // time-out flag bits
+    localparam int TIMEOUT_LOCK    = 0;
+    localparam int TIMEOUT_MEASURE = 1;
+    localparam int TIMEOUT_TRIM    = 2;
+    localparam int TIMEOUT_RELOCK  = 3;
+    localparam int TIMEOUT_WHOLE   = 4;
+
+    // A code or trim change reaches the synchronised dll decision four cycles
+    // later at most (ph(s) edge in the next period, sample on ph(s+3), two
+    // flops), so each decision is read six cycles after the last change.
+    localparam logic [2:0] DLL_WAIT = 3'd6;
+
+    // one microsecond of bang-bang settling before each lock count
+    localparam logic [7:0] SETTLE = 8'd255;
+
+    localparam logic [5:0] TRIM_MID   = 6'd32;
+    localparam logic [5:0] TRIM_MAX   = 6'd63;
+    localparam logic [2:0] MAX_PASSES = 3'd4;
+
+    typedef enum logic [3:0] {
+        IDLE, LOAD, SEARCH, SETTLING, CHECKING, MEASURE, AVERAGE, TRIM, DONE, FAILED
+    } state_t;
+
+    typedef enum logic [1:0] {FIRST, RAISE, LOWER} search_t;
+
+    state_t      state;
+    logic        relock;
+    logic        start_last;
+    logic        armed;
+    logic [12:0] step_timer;
+    logic [13:0] cal_timer;
+    logic [7:0]  settle_count;
+    logic        seen_early;
+    logic        seen_late;
+
+    logic [2:0]  pair;
+    logic [2:0]  node;
+    logic [2:0]  wait_count;
+    logic        have_last;
+    logic        last_up;
+    logic        collecting;
+    logic [3:0]  samples;
+    logic [11:0] sum;
+    search_t     search;
+    logic [5:0]  trim_start;
+    logic [5:0]  max_move;
+    logic [5:0]  move;
+    logic [5:0]  pass_move;
+    logic [5:0]  trim_next;
+    logic        trim_finish;
+    logic [5:0]  level;
+    logic [5:0]  levels [8];
+    logic [11:0] k_value [8];
+    logic [14:0] k_total;
+
+    logic        go;
+    logic        decide;
+    logic        step_over;
+    logic        cal_over;
+    logic        any_sat;
+
+    // ---------------------------------------------------------------------------
+    // decodes
+    // ---------------------------------------------------------------------------
+    assign busy   = !(state == IDLE || state == DONE || state == FAILED);
+    assign go     = !busy && cal_en && ((start && !start_last) || (armed && auto_start));
+    assign park   = !(state == MEASURE || state == AVERAGE || state == TRIM);
+    assign decide = (wait_count == '0) && (dll_early ^ dll_late);
+    assign node   = pair + 3'd1;
+    assign level  = levels[node];
+
+    assign step_over = busy && (step_timer == 13'(STEP_LIMIT - 1));
+    assign cal_over  = busy && (cal_timer == 14'(CAL_LIMIT - 1));
+
+    always_comb begin
+        for (int k = 0; k < 8; k++) begin
+            trim[6*k +: 6]     = levels[k];
+            k_sums[12*k +: 12] = k_value[k];
+        end
+        k_total = '0;
+        for (int k = 0; k < 8; k++)
+            k_total = k_total + 15'(k_value[k]);
+        any_sat = 1'b0;
+        for (int k = 0; k < 8; k++)
+            any_sat = any_sat || levels[k] == '0 || levels[k] == TRIM_MAX;
+    end
+
+    // next trim of the searched node, and the end of its search
+    always_comb begin
+        trim_next   = level;
+        trim_finish = 1'b0;
+        case (search)
+            FIRST:
+                if (dll_late) begin
+                    if (level == TRIM_MAX) trim_finish = 1'b1;
+                    else                   trim_next   = level + 6'd1;
+                end else begin
+                    if (level == '0) trim_finish = 1'b1;
+                    else             trim_next   = level - 6'd1;
+                end
+            RAISE:
+                if (dll_early)              trim_finish = 1'b1;
+                else if (level == TRIM_MAX) trim_finish = 1'b1;
+                else                        trim_next   = level + 6'd1;
+            default:
+                if (dll_late) begin
+                    trim_next   = level + 6'd1;
+                    trim_finish = 1'b1;
+                end else if (level == '0) begin
+                    trim_finish = 1'b1;
+                end else begin
+                    trim_next = level - 6'd1;
+                end
+        endcase
+        move      = (trim_next > trim_start) ? trim_next - trim_start : trim_start - trim_next;
+        pass_move = (move > max_move) ? move : max_move;
+    end
+
+    // the loop follows its enable outside a calibration and holds during TRIM
+    assign loop_run    = busy ? (state != LOAD && state != SEARCH) : pll_en;
+    assign loop_freeze = (state == TRIM);
+
+    // ---------------------------------------------------------------------------
+    // sequencer
+    // ---------------------------------------------------------------------------
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= IDLE;
+            relock       <= 1'b0;
+            start_last   <= 1'b0;
+            armed        <= 1'b1;
+            step_timer   <= '0;
+            cal_timer    <= '0;
+            settle_count <= '0;
+            seen_early   <= 1'b0;
+            seen_late    <= 1'b0;
+            fll_search   <= 1'b0;
+            fll_check    <= 1'b0;
+            mux_sel      <= '0;
+            dcdl_code    <= '0;
+            pair         <= '0;
+            wait_count   <= '0;
+            have_last    <= 1'b0;
+            last_up      <= 1'b0;
+            collecting   <= 1'b0;
+            samples      <= '0;
+            sum          <= '0;
+            search       <= FIRST;
+            trim_start   <= TRIM_MID;
+            max_move     <= '0;
+            passes       <= '0;
+            cal_ok       <= 1'b0;
+            trim_sat     <= 1'b0;
+            fail         <= 1'b0;
+            locked       <= 1'b0;
+            step         <= STEP_IDLE;
+            timeouts     <= '0;
+            dcdl_avg     <= '0;
+            cycles       <= '0;
+            for (int k = 0; k < 8; k++) begin
+                levels[k]  <= TRIM_MID;
+                k_value[k] <= '0;
+            end
+        end else begin
+            start_last <= start;
+            fll_search <= 1'b0;
+            fll_check  <= 1'b0;
+            if (wait_count != '0)
+                wait_count <= wait_count - 3'd1;
+            if (busy) begin
+                step_timer <= step_timer + 13'd1;
+                cal_timer  <= cal_timer + 14'd1;
+            end
+            if ((state == TRIM || relock) && any_sat)
+                trim_sat <= 1'b1;
+            if (pll_early && !pll_late) seen_early <= 1'b1;
+            if (pll_late && !pll_early) seen_late  <= 1'b1;
+
+            if (go) begin
+                state     <= LOAD;
+                relock    <= 1'b0;
+                armed     <= 1'b0;
+                cal_timer <= '0;
+                cal_ok    <= 1'b0;
+                trim_sat  <= 1'b0;
+                fail      <= 1'b0;
+                locked    <= 1'b0;
+                timeouts  <= '0;
+                passes    <= '0;
+                step      <= STEP_LOCK;
+                for (int k = 0; k < 8; k++)
+                    k_value[k] <= '0;
+
+            // a step or the whole calibration out of time
+            end else if (step_over || cal_over) begin
+                state  <= FAILED;
+                fail   <= 1'b1;
+                cycles <= 16'(cal_timer) + 16'd1;
+                if (cal_over)
+                    timeouts[TIMEOUT_WHOLE] <= 1'b1;
+                if (step_over) begin
+                    case (step)
+                        STEP_LOCK:    timeouts[TIMEOUT_LOCK]    <= 1'b1;
+                        STEP_MEASURE: timeouts[TIMEOUT_MEASURE] <= 1'b1;
+                        STEP_TRIM:    timeouts[TIMEOUT_TRIM]    <= 1'b1;
+                        default:      timeouts[TIMEOUT_RELOCK]  <= 1'b1;
+                    endcase
+                end
+
+            end else begin
+                case (state)
+                    // every calibration starts from mid trims
+                    LOAD: begin
+                        for (int k = 0; k < 8; k++)
+                            levels[k] <= TRIM_MID;
+                        step_timer <= '0;
+                        if (fll_en) begin
+                            state      <= SEARCH;
+                            fll_search <= 1'b1;
+                        end else begin
+                            state        <= SETTLING;
+                            settle_count <= SETTLE;
+                        end
+                    end
+
+                    // The trims move the frozen ring's period by up to about
+                    // 1.4 % (the rounded dcdl average and the one-sided trim
+                    // residuals), beyond the bang-bang pull-in of about 0.7 %,
+                    // so RELOCK searches the code again before its lock count.
+                    SEARCH: begin
+                        if (fll_done) begin
+                            state        <= SETTLING;
+                            settle_count <= SETTLE;
+                        end
+                    end
+
+                    SETTLING: begin
+                        if (settle_count == '0) begin
+                            state      <= CHECKING;
+                            fll_check  <= 1'b1;
+                            seen_early <= 1'b0;
+                            seen_late  <= 1'b0;
+                        end else begin
+                            settle_count <= settle_count - 8'd1;
+                        end
+                    end
+
+                    // count within 1024 +- 1 with both signs seen in the window
+                    CHECKING: begin
+                        if (fll_done) begin
+                            if (fll_match && seen_early && seen_late) begin
+                                locked     <= 1'b1;
+                                step_timer <= '0;
+                                if (relock) begin
+                                    state  <= DONE;
+                                    step   <= STEP_DONE;
+                                    cal_ok <= !trim_sat;
+                                    cycles <= 16'(cal_timer) + 16'd1;
+                                end else begin
+                                    state      <= MEASURE;
+                                    step       <= STEP_MEASURE;
+                                    pair       <= '0;
+                                    mux_sel    <= '0;
+                                    dcdl_code  <= '0;
+                                    wait_count <= DLL_WAIT;
+                                    have_last  <= 1'b0;
+                                    collecting <= 1'b0;
+                                end
+                            end else begin
+                                fll_check  <= 1'b1;
+                                seen_early <= 1'b0;
+                                seen_late  <= 1'b0;
+                            end
+                        end
+                    end
+
+                    // dcdl locked on each pair, K(k) the sum of 16 dithering codes
+                    MEASURE: begin
+                        if (decide) begin
+                            wait_count <= DLL_WAIT;
+                            have_last  <= 1'b1;
+                            last_up    <= dll_early;
+                            if (dll_early && dcdl_code != 8'd255)
+                                dcdl_code <= dcdl_code + 8'd1;
+                            else if (dll_late && dcdl_code != 8'd0)
+                                dcdl_code <= dcdl_code - 8'd1;
+
+                            if (collecting || (have_last && dll_early != last_up)) begin
+                                collecting <= 1'b1;
+                                samples    <= samples + 4'd1;
+                                sum        <= sum + 12'(dcdl_code);
+                                if (samples == 4'd15) begin
+                                    k_value[pair] <= sum + 12'(dcdl_code);
+                                    collecting    <= 1'b0;
+                                    have_last     <= 1'b0;
+                                    samples       <= '0;
+                                    sum           <= '0;
+                                    pair          <= pair + 3'd1;
+                                    mux_sel       <= pair + 3'd1;
+                                    if (pair == 3'd7) begin
+                                        state      <= AVERAGE;
+                                        step       <= STEP_AVERAGE;
+                                        step_timer <= '0;
+                                    end
+                                end
+                            end
+                        end
+                    end
+
+                    // rounded mean of the 128 codes
+                    AVERAGE: begin
+                        locked     <= 1'b0;
+                        dcdl_avg   <= 8'((k_total + 15'd64) >> 7);
+                        dcdl_code  <= 8'((k_total + 15'd64) >> 7);
+                        state      <= TRIM;
+                        step       <= STEP_TRIM;
+                        step_timer <= '0;
+                        pair       <= '0;
+                        mux_sel    <= '0;
+                        search     <= FIRST;
+                        trim_start <= levels[1];
+                        max_move   <= '0;
+                        passes     <= 3'd1;
+                        wait_count <= DLL_WAIT;
+                    end
+
+                    // Trim t(k+1) sets dphi(k). Each search ends on the lowest
+                    // trim whose spacing is not shorter than the dcdl, so the
+                    // residuals share one sign and relock takes out their mean.
+                    TRIM: begin
+                        if (decide) begin
+                            wait_count   <= DLL_WAIT;
+                            levels[node] <= trim_next;
+                            if (trim_finish)   search <= FIRST;
+                            else if (dll_late) search <= RAISE;
+                            else               search <= LOWER;
+                        end
+
+                        // pair finished, pass finished
+                        if (decide && trim_finish) begin
+                            pair       <= pair + 3'd1;
+                            mux_sel    <= pair + 3'd1;
+                            trim_start <= levels[node + 3'd1];
+                            max_move   <= pass_move;
+                            if (pair == 3'd7) begin
+                                max_move <= '0;
+                                if (pass_move <= 6'd1 || passes == MAX_PASSES) begin
+                                    step         <= STEP_RELOCK;
+                                    step_timer   <= '0;
+                                    relock       <= 1'b1;
+                                    if (fll_en) begin
+                                        state      <= SEARCH;
+                                        fll_search <= 1'b1;
+                                    end else begin
+                                        state        <= SETTLING;
+                                        settle_count <= SETTLE;
+                                    end
+                                end else begin
+                                    passes <= passes + 3'd1;
+                                end
+                            end
+                        end
+                    end
+
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+endmodule

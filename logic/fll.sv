@@ -1,0 +1,145 @@
+// -----------------------------------------------------------------------------
+// fll.sv   frequency search of the integral code, lock count
+// -----------------------------------------------------------------------------
+`timescale 1ps / 1ps
+
+module fll (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        search,
+    input  logic        check,
+    output logic        searching,
+    output logic [9:0]  code,
+    output logic        done,
+    output logic        match,
+    output logic [11:0] last_count,
+
+    // frequency counter
+    output logic        count_start,
+    output logic [1:0]  count_window,
+    input  logic        count_done,
+    input  logic [11:0] count
+);
+
+    // Windows of 64 reference periods for the top five steps and 256 for the
+    // lower five take 5 * 64 + 5 * 256 = 1600 periods (6.4 us at 250 MHz). A
+    // window of 1024 periods (4.1 us) for every step would take 41 us, past
+    // the 20 us time-out of LOCK, so the 1024-period count is kept for the
+    // lock check alone, where 1024 +- 1 is 0.1 %.
+    //
+    // One count of a 64-period window is 1.6 %, about 25 codes, so a coarse
+    // step taken near the lock code can be wrong by that much, and a plain
+    // binary search would keep the error. The lower five steps therefore
+    // move down or up by 16, 8, 4, 2 and 1 codes from the middle of the coarse
+    // cell, reaching 15 codes below it to 47 above.
+    localparam logic [1:0] WINDOW_64   = 2'd0;
+    localparam logic [1:0] WINDOW_256  = 2'd1;
+    localparam logic [1:0] WINDOW_1024 = 2'd2;
+    localparam int         FINE_BITS   = 5;
+
+    // The new code reaches the DAC three cycles after it is set (bbpi load,
+    // output flop, DAC capture on ph0), before the reference side of the
+    // counter opens its window.
+    localparam logic [2:0] SETTLE = 3'd4;
+
+    typedef enum logic [1:0] {IDLE, SETTLING, COUNTING, CHECKING} state_t;
+
+    state_t      state;
+    logic [3:0]  bit_index;
+    logic [2:0]  wait_count;
+    logic        coarse;
+    logic [11:0] target;
+    logic [10:0] weight;
+    logic [10:0] step_down;
+    logic [10:0] step_up;
+    logic [9:0]  fine_next;
+
+    assign searching    = (state == SETTLING) || (state == COUNTING);
+    assign coarse       = bit_index >= 4'(FINE_BITS);
+    assign target       = coarse ? 12'd64 : 12'd256;
+    assign count_window = (state == CHECKING) ? WINDOW_1024
+                        : coarse ? WINDOW_64 : WINDOW_256;
+
+    // Fine step, held inside the code range. A count equal to the target
+    // leaves the code, which removes the half-count bias of a two-way decision.
+    assign weight    = 11'd1 << bit_index;
+    assign step_down = {1'b0, code} - weight;
+    assign step_up   = {1'b0, code} + weight;
+
+    always_comb begin
+        if (count > target)      fine_next = step_down[10] ? 10'd0 : step_down[9:0];
+        else if (count < target) fine_next = step_up[10] ? 10'd1023 : step_up[9:0];
+        else                     fine_next = code;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state       <= IDLE;
+            bit_index   <= 4'd9;
+            wait_count  <= '0;
+            code        <= 10'd512;
+            done        <= 1'b0;
+            match       <= 1'b0;
+            last_count  <= '0;
+            count_start <= 1'b0;
+        end else begin
+            done        <= 1'b0;
+            count_start <= 1'b0;
+            case (state)
+                IDLE: begin
+                    if (search) begin
+                        state      <= SETTLING;
+                        bit_index  <= 4'd9;
+                        code       <= 10'd512;
+                        wait_count <= SETTLE;
+                    end else if (check) begin
+                        state       <= CHECKING;
+                        count_start <= 1'b1;
+                    end
+                end
+
+                SETTLING: begin
+                    if (wait_count == '0) begin
+                        state       <= COUNTING;
+                        count_start <= 1'b1;
+                    end else begin
+                        wait_count <= wait_count - 3'd1;
+                    end
+                end
+
+                // a ring faster than the reference clears the trial bit
+                COUNTING: begin
+                    if (count_done) begin
+                        state      <= SETTLING;
+                        wait_count <= SETTLE;
+                        bit_index  <= bit_index - 4'd1;
+                        if (bit_index > 4'(FINE_BITS)) begin
+                            if (count > target)
+                                code[bit_index] <= 1'b0;
+                            code[bit_index - 4'd1] <= 1'b1;
+                        end else if (bit_index == 4'(FINE_BITS)) begin
+                            code <= (count > target) ? {code[9:6], 6'd16}
+                                                     : {code[9:6], 6'd48};
+                        end else begin
+                            code <= fine_next;
+                            if (bit_index == '0) begin
+                                state <= IDLE;
+                                done  <= 1'b1;
+                            end
+                        end
+                    end
+                end
+
+                CHECKING: begin
+                    if (count_done) begin
+                        state      <= IDLE;
+                        done       <= 1'b1;
+                        last_count <= count;
+                        match      <= (count >= 12'd1023) && (count <= 12'd1025);
+                    end
+                end
+            endcase
+        end
+    end
+
+endmodule

@@ -1,0 +1,111 @@
+// -----------------------------------------------------------------------------
+// freq_count.sv   clk250 cycles over a window of reference periods
+// -----------------------------------------------------------------------------
+`timescale 1ps / 1ps
+
+module freq_count (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        ref_clk,
+    input  logic        ref_rst_n,
+    input  logic        start,
+    input  logic [1:0]  window,
+    output logic        busy,
+    output logic        done,
+    output logic [11:0] count
+);
+
+    logic        request;
+    logic [1:0]  window_held;
+    logic        gate_ref;
+    logic        gate_sync;
+    logic        gate_last;
+    logic        request_sync;
+    logic        request_last;
+    logic        pending;
+    logic        ref_div;
+    logic [8:0]  remaining;
+    logic [8:0]  halves;
+
+    // ---------------------------------------------------------------------------
+    // clk250 side
+    // ---------------------------------------------------------------------------
+
+    // The window select crosses as a held level. It changes only with the
+    // request toggle, and the reference side reads it two reference edges
+    // after the toggle at the earliest.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            request     <= 1'b0;
+            window_held <= 2'd0;
+            busy        <= 1'b0;
+        end else if (start && !busy) begin
+            request     <= ~request;
+            window_held <= window;
+            busy        <= 1'b1;
+        end else if (done) begin
+            busy        <= 1'b0;
+        end
+    end
+
+    sync2 u_gate_sync (.clk(clk), .rst_n(rst_n), .in(gate_ref), .out(gate_sync));
+
+    // cycles counted while the synchronised gate is high
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gate_last <= 1'b0;
+            count     <= '0;
+            done      <= 1'b0;
+        end else begin
+            gate_last <= gate_sync;
+            done      <= busy && !done && !gate_sync && gate_last;
+            if (gate_sync && !gate_last)
+                count <= 12'd1;
+            else if (gate_sync && count != 12'hfff)
+                count <= count + 12'd1;
+        end
+    end
+
+    // ---------------------------------------------------------------------------
+    // reference side
+    // ---------------------------------------------------------------------------
+    sync2 u_request_sync (.clk(ref_clk), .rst_n(ref_rst_n), .in(request),
+                          .out(request_sync));
+
+    // window in reference periods, less one, halved
+    always_comb begin
+        case (window_held)
+            2'd0:    halves = 9'd31;
+            2'd1:    halves = 9'd127;
+            default: halves = 9'd511;
+        endcase
+    end
+
+    // The gate moves only on every second reference edge (the reference
+    // divided by two), and is high for exactly 2 * (halves + 1) periods.
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            ref_div      <= 1'b0;
+            request_last <= 1'b0;
+            pending      <= 1'b0;
+            gate_ref     <= 1'b0;
+            remaining    <= '0;
+        end else begin
+            ref_div      <= ~ref_div;
+            request_last <= request_sync;
+            if (request_sync != request_last)
+                pending <= 1'b1;
+            if (ref_div) begin
+                if (pending && !gate_ref) begin
+                    pending   <= 1'b0;
+                    gate_ref  <= 1'b1;
+                    remaining <= halves;
+                end else if (gate_ref) begin
+                    if (remaining == '0) gate_ref <= 1'b0;
+                    else                 remaining <= remaining - 9'd1;
+                end
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,545 @@
+// -----------------------------------------------------------------------------
+// logic_bench.sv   self-checking bench of the lane logic on the model
+// -----------------------------------------------------------------------------
+`timescale 1ps / 1ps
+
+module logic_bench;
+
+    import model_params::*;
+
+    // -------------------------------------------------------------------------
+    // Registers
+    // -------------------------------------------------------------------------
+
+    localparam logic [7:0] CTRL     = 8'h00;
+    localparam logic [7:0] KI       = 8'h01;
+    localparam logic [7:0] CODE_SET = 8'h02;
+    localparam logic [7:0] DLL_SET  = 8'h03;
+    localparam logic [7:0] TRIM_SET = 8'h04;
+    localparam logic [7:0] STATUS   = 8'h10;
+    localparam logic [7:0] CODE     = 8'h11;
+    localparam logic [7:0] DCDL_AVG = 8'h12;
+    localparam logic [7:0] TRIM     = 8'h18;
+    localparam logic [7:0] K_SUM    = 8'h20;
+
+    // control bits
+    localparam logic [15:0] START     = 16'h0001;
+    localparam logic [15:0] RUN       = 16'h001e;
+    localparam logic [15:0] CODE_OVR  = 16'h0020;
+    localparam logic [15:0] DLL_OVR   = 16'h0080;
+    localparam logic [15:0] CLEAR_ERR = 16'h8000;
+
+    // steps as read in the status register
+    localparam int STEP_LOCK    = 1;
+    localparam int STEP_MEASURE = 2;
+    localparam int STEP_AVERAGE = 3;
+    localparam int STEP_TRIM    = 4;
+    localparam int STEP_RELOCK  = 5;
+    localparam int STEP_DONE    = 6;
+
+    // -------------------------------------------------------------------------
+    // Limits of the checks
+    // -------------------------------------------------------------------------
+
+    localparam real RESET_PS         = 200.0e3;
+    localparam real WATCH_PS         = 2.0e6;
+    localparam real START_LIMIT_PS   = 2.0e6;
+    localparam real CAL_LIMIT_PS     = 70.0e6;
+    localparam int  SPACING_PERIODS  = 64;
+    localparam real PERIOD_TOLERANCE = 0.0025;     // relocked period against the reference
+    localparam int  RECALIBRATIONS   = 30;
+    localparam int  CODE_DRIFT       = 4;          // integral LSB, the bang-bang dither
+    localparam int  TRIM_DRIFT       = 1;
+    localparam int  SIGN_SAMPLES     = 8;
+    localparam real SIGN_MARGIN_PS   = 150.0;
+    localparam int  PRBS_PERIODS     = 40;
+    localparam int  PRBS_BITS        = 254;
+
+    // -------------------------------------------------------------------------
+    // Lane on the model
+    // -------------------------------------------------------------------------
+
+    logic rst_n;
+    logic ring_en;
+    logic sample_on_b;
+    logic data_check;
+    logic bus_err;
+    logic cal_ok;
+    logic trim_sat;
+    logic cal_busy;
+
+    lane_model u_model (
+        .rst_n       (rst_n),
+        .ring_en     (ring_en),
+        .sample_on_b (sample_on_b),
+        .data_check  (data_check),
+        .bus_err     (bus_err),
+        .cal_ok      (cal_ok),
+        .trim_sat    (trim_sat),
+        .cal_busy    (cal_busy)
+    );
+
+    // -------------------------------------------------------------------------
+    // Case bookkeeping
+    // -------------------------------------------------------------------------
+
+    int cases;
+    int failures;
+
+    task automatic report(string name, bit pass, string reason);
+        cases = cases + 1;
+        if (!pass) failures = failures + 1;
+        if (pass) $display("case %s pass %s", name, reason);
+        else      $display("case %s fail %s", name, reason);
+    endtask
+
+    // a case fails with REASON, or passes with DETAIL when REASON is empty
+    task automatic conclude(string name, string reason, string detail);
+        if (reason == "") report(name, 1'b1, detail);
+        else              report(name, 1'b0, reason);
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Unknown outputs
+    // -------------------------------------------------------------------------
+    // Every output bit of the logic is checked on each ph0 edge while reset
+    // is asserted and for WATCH_PS after each release; a bit that is ever X
+    // or Z is counted once.
+
+    localparam int OUTPUT_BITS = 110;
+
+    wire [OUTPUT_BITS-1:0] outputs = {
+        u_model.dac_b, u_model.dac_u, u_model.dac_p, u_model.trim, u_model.mux_sel,
+        u_model.cal_park, u_model.dcdl_code, u_model.d, u_model.bus_rdata, bus_err,
+        cal_ok, trim_sat, cal_busy};
+
+    logic [OUTPUT_BITS-1:0] unknown_mask;
+    real                    watch_end;
+
+    always @(posedge rst_n) watch_end = $realtime + WATCH_PS;
+
+    always @(posedge u_model.ph[0]) begin
+        if (rst_n === 1'b0 || $realtime < watch_end)
+            for (int i = 0; i < OUTPUT_BITS; i++)
+                if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_mask[i] = 1'b1;
+    end
+
+    // -------------------------------------------------------------------------
+    // Bus and calibration tasks
+    // -------------------------------------------------------------------------
+
+    logic [15:0] status;
+    int          result_code;
+    int          result_trim [8];
+    int          result_dcdl_avg;
+    real         result_period;
+    real         result_spread;
+    bit          finished;
+
+    function automatic bit clean(logic [15:0] word);
+        return word[0] === 1'b1 && word[1] === 1'b0 && word[4] === 1'b1
+            && word[12:8] === 5'd0 && word[7:5] === 3'(STEP_DONE);
+    endfunction
+
+    function automatic string status_text(logic [15:0] word);
+        return $sformatf("cal_ok %b trim_sat %b fail %b locked %b step %0d timeouts %b",
+                         word[0], word[1], word[3], word[4], word[7:5], word[12:8]);
+    endfunction
+
+    task automatic hold_reset(real length_ps);
+        rst_n = 1'b0;
+        #(length_ps);
+        rst_n = 1'b1;
+    endtask
+
+    // wait for a calibration to start and end, then read its codes
+    task automatic finish_calibration(real limit_ps);
+        real started;
+        finished = 0;
+        fork
+            wait (cal_busy === 1'b1);
+            #(START_LIMIT_PS);
+        join_any
+        disable fork;
+        if (cal_busy !== 1'b1) return;
+        started = $realtime;
+        fork
+            wait (cal_busy === 1'b0);
+            #(limit_ps);
+        join_any
+        disable fork;
+        if (cal_busy !== 1'b0) return;
+        finished = 1;
+        read_result();
+    endtask
+
+    task automatic read_result();
+        logic [15:0] value;
+        u_model.bus_read(STATUS, status);
+        u_model.bus_read(CODE, value);
+        result_code = value;
+        for (int k = 0; k < 8; k++) begin
+            u_model.bus_read(TRIM + k, value);
+            result_trim[k] = value;
+        end
+        u_model.bus_read(DCDL_AVG, value);
+        result_dcdl_avg = value;
+        measure_spacings();
+    endtask
+
+    task automatic measure_spacings();
+        real spacing [8];
+        u_model.clear_spacings();
+        u_model.spacing_on = 1;
+        wait (u_model.spacing_periods == SPACING_PERIODS);
+        u_model.spacing_on = 0;
+        result_period = 0.0;
+        for (int k = 0; k < 8; k++) begin
+            spacing[k]     = u_model.spacing_sum[k] / SPACING_PERIODS;
+            result_period += spacing[k];
+        end
+        result_spread = 0.0;
+        for (int k = 0; k < 8; k++)
+            if ($abs(spacing[k] - result_period / 8.0) > result_spread)
+                result_spread = $abs(spacing[k] - result_period / 8.0);
+    endtask
+
+    // one trim LSB of node 0 at lock, the resolution a calibration can reach
+    function automatic real trim_lsb_ps();
+        return trim_bit_ps[0];
+    endfunction
+
+    // clean status, relocked period and spacing spread of the last run
+    function automatic string judge_calibration();
+        real reference_ps = 1.0e6 / ref_mhz;
+        if (!finished) return "calibration did not finish";
+        if (!clean(status)) return status_text(status);
+        if ($abs(result_period - reference_ps) > PERIOD_TOLERANCE * reference_ps)
+            return $sformatf("relocked period %0.1f ps", result_period);
+        if (result_spread > trim_lsb_ps())
+            return $sformatf("spread after %0.2f ps, above one trim step", result_spread);
+        if (u_model.dll_window_hits != 0)
+            return $sformatf("%0d dll detector samples inside the unsettled window",
+                             u_model.dll_window_hits);
+        if (u_model.u_dac.unknown_captures + u_model.u_ring.unknown_trims != 0)
+            return "unknown DAC or trim lines reached the model";
+        return "";
+    endfunction
+
+    task automatic start_calibration();
+        u_model.bus_write(CTRL, RUN | START);
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Cases
+    // -------------------------------------------------------------------------
+
+    // first calibration after reset
+    task automatic case_calibration(string name);
+        string reason;
+        finish_calibration(CAL_LIMIT_PS);
+        reason = judge_calibration();
+        conclude(name, reason, $sformatf(
+               "code %0d dcdl_avg %0d spread %0.2f ps", result_code, result_dcdl_avg,
+               result_spread));
+    endtask
+
+    // ring held at a start code by the register override, then calibrated
+    task automatic case_acquisition(string name, int start_code);
+        string reason;
+        u_model.bus_write(CODE_SET, 16'(start_code));
+        u_model.bus_write(CTRL, RUN | CODE_OVR);
+        #(2.0e6);
+        if (u_model.dac_code != start_code) begin
+            report(name, 0, $sformatf("ring held at code %0d, not %0d", u_model.dac_code,
+                                      start_code));
+            u_model.bus_write(CTRL, RUN);
+            return;
+        end
+        u_model.bus_write(CTRL, RUN | START);
+        finish_calibration(CAL_LIMIT_PS);
+        reason = judge_calibration();
+        conclude(name, reason, $sformatf("from code %0d to %0d",
+               start_code, result_code));
+    endtask
+
+    // delay-line code nearest a delay
+    function automatic int dcdl_code_for(real delay_ps);
+        int best = 0;
+        for (int code = 1; code < 256; code++)
+            if ($abs(dcdl_table_ps(code) - delay_ps) < $abs(dcdl_table_ps(best) - delay_ps))
+                best = code;
+        return best;
+    endfunction
+
+    // The dll detector sees early when the line is shorter than the spacing.
+    // The logic's synchronised sample is read for every selection and sign.
+    task automatic case_dll_sign(string name);
+        int  wrong = 0;
+        int  hits  = u_model.dll_window_hits;
+        real spacing_ps = 1.0e6 / ref_mhz / 8.0;
+        u_model.bus_write(CTRL, RUN | DLL_OVR);
+        for (int s = 0; s < 8; s++) begin
+            for (int sign = 0; sign < 2; sign++) begin
+                real delay_ps = spacing_ps + mux_b_ps[(s + 1) % 8] - mux_a_ps[s]
+                              + (sign == 0 ? -SIGN_MARGIN_PS : SIGN_MARGIN_PS);
+                u_model.bus_write(DLL_SET, {4'd0, 1'b0, 3'(s), 8'(dcdl_code_for(delay_ps))});
+                repeat (12) @(posedge u_model.ph[0]);
+                for (int n = 0; n < SIGN_SAMPLES; n++) begin
+                    @(posedge u_model.ph[0]);
+                    #100;
+                    if (u_model.u_lane.dll_sync !== (sign == 0 ? 2'b01 : 2'b10)) begin
+                        wrong = wrong + 1;
+                        if (wrong == 1)
+                            $display("  dll_sign: selection %0d, sign %0d (0 early, 1 late), sample %b",
+                                     s, sign, u_model.u_lane.dll_sync);
+                    end
+                end
+            end
+        end
+        u_model.bus_write(DLL_SET, 16'h0800);
+        u_model.bus_write(CTRL, RUN);
+        hits = u_model.dll_window_hits - hits;
+        report(name, wrong == 0 && hits == 0, $sformatf(
+               "%0d wrong samples of %0d, %0d inside the window", wrong, 16 * SIGN_SAMPLES, hits));
+    endtask
+
+    // The dll detector sampled on mux b instead of c reads inside its window,
+    // and the bench must see it.
+    task automatic case_window(string name);
+        int  hits;
+        real spacing_ps = 1.0e6 / ref_mhz / 8.0;
+        sample_on_b = 1'b1;
+        hits        = u_model.dll_window_hits;
+        u_model.bus_write(CTRL, RUN | DLL_OVR);
+        for (int s = 0; s < 8; s++) begin
+            u_model.bus_write(DLL_SET, {4'd0, 1'b0, 3'(s), 8'(dcdl_code_for(
+                spacing_ps + mux_b_ps[(s + 1) % 8] - mux_a_ps[s]))});
+            repeat (8) @(posedge u_model.ph[0]);
+        end
+        u_model.bus_write(DLL_SET, 16'h0800);
+        u_model.bus_write(CTRL, RUN);
+        hits        = u_model.dll_window_hits - hits;
+        sample_on_b = 1'b0;
+        if (hits > 0)
+            report(name, 1'b1, $sformatf("miswired sampler caught, %0d samples inside the window",
+                                         hits));
+        else
+            report(name, 1'b0, "miswired sampler not caught");
+        u_model.dll_window_hits = 0;
+    endtask
+
+    // writes to status and unmapped addresses set bus_err and change nothing
+    function automatic logic [7:0] refused(int i);
+        case (i)
+            0:       return STATUS;
+            1:       return CODE;
+            2:       return TRIM;
+            3:       return K_SUM;
+            4:       return TRIM_SET + 8'd8;
+            default: return 8'hff;
+        endcase
+    endfunction
+
+    // The writable registers are addresses 0 to 11.
+    task automatic case_bus_errors(string name);
+        logic [15:0] kept [12];
+        logic [15:0] value;
+        logic [47:0] trim_before;
+        string       reason = "";
+
+        for (int i = 0; i < 12; i++) begin
+            u_model.bus_read(8'(i), value);
+            kept[i] = value;
+        end
+        trim_before = u_model.trim;
+        if (bus_err !== 1'b0) reason = "bus_err set before the case";
+
+        for (int i = 0; i < 6 && reason == ""; i++) begin
+            u_model.bus_write(refused(i), 16'ha5a5);
+            if (bus_err !== 1'b1)
+                reason = $sformatf("write to %h left bus_err clear", refused(i));
+            for (int j = 0; j < 12 && reason == ""; j++) begin
+                u_model.bus_read(8'(j), value);
+                if (value !== kept[j])
+                    reason = $sformatf("write to %h changed register %h from %h to %h",
+                                       refused(i), j, kept[j], value);
+            end
+            if (reason == "" && u_model.trim !== trim_before)
+                reason = $sformatf("write to %h changed the trims", refused(i));
+            u_model.bus_write(CTRL, kept[0] | CLEAR_ERR);
+            if (reason == "" && bus_err !== 1'b0)
+                reason = "bus_err not cleared by the control register";
+        end
+        conclude(name, reason, "6 refused writes, none took effect");
+    endtask
+
+    // thirty calibrations in a row with no reset between them
+    task automatic case_recalibration(string name);
+        int    low_code  = 1024;
+        int    high_code = -1;
+        int    low_trim  [8];
+        int    high_trim [8];
+        int    low_avg   = 256;
+        int    high_avg  = -1;
+        string reason    = "";
+        for (int k = 0; k < 8; k++) begin
+            low_trim[k]  = 64;
+            high_trim[k] = -1;
+        end
+        for (int run = 0; run < RECALIBRATIONS && reason == ""; run++) begin
+            start_calibration();
+            finish_calibration(CAL_LIMIT_PS);
+            reason = judge_calibration();
+            if (reason != "") begin
+                reason = $sformatf("run %0d: %s", run + 1, reason);
+                break;
+            end
+            if (result_code < low_code)  low_code  = result_code;
+            if (result_code > high_code) high_code = result_code;
+            if (result_dcdl_avg < low_avg)  low_avg  = result_dcdl_avg;
+            if (result_dcdl_avg > high_avg) high_avg = result_dcdl_avg;
+            for (int k = 0; k < 8; k++) begin
+                if (result_trim[k] < low_trim[k])  low_trim[k]  = result_trim[k];
+                if (result_trim[k] > high_trim[k]) high_trim[k] = result_trim[k];
+            end
+        end
+        if (reason == "" && high_code - low_code > CODE_DRIFT)
+            reason = $sformatf("code moved over %0d..%0d", low_code, high_code);
+        if (reason == "" && high_avg - low_avg > TRIM_DRIFT)
+            reason = $sformatf("dcdl_avg moved over %0d..%0d", low_avg, high_avg);
+        for (int k = 0; k < 8 && reason == ""; k++)
+            if (high_trim[k] - low_trim[k] > TRIM_DRIFT)
+                reason = $sformatf("trim %0d moved over %0d..%0d", k, low_trim[k], high_trim[k]);
+        conclude(name, reason, $sformatf(
+               "%0d runs, code %0d..%0d", RECALIBRATIONS, low_code, high_code));
+    endtask
+
+    // reset asserted inside one step, then a clean calibration from reset
+    task automatic case_reset_in(string name, int step, real into_ps);
+        string reason = "";
+        start_calibration();
+        fork
+            wait (u_model.u_lane.step == 3'(step));
+            #(CAL_LIMIT_PS);
+        join_any
+        disable fork;
+        if (u_model.u_lane.step != 3'(step)) begin
+            report(name, 0, $sformatf("step %0d not reached", step));
+            finish_calibration(CAL_LIMIT_PS);
+            return;
+        end
+        #(into_ps);
+        if (u_model.u_lane.step != 3'(step) && step != STEP_AVERAGE)
+            reason = $sformatf("step %0d left before the reset", step);
+        rst_n = 1'b0;
+        #(RESET_PS);
+        if (cal_ok !== 1'b0 || trim_sat !== 1'b0 || cal_busy !== 1'b0)
+            reason = "status pins not cleared by reset";
+        if (u_model.trim !== {8{6'd32}})
+            reason = "trims not at mid code in reset";
+        rst_n = 1'b1;
+        finish_calibration(CAL_LIMIT_PS);
+        if (reason == "") reason = judge_calibration();
+        conclude(name, reason, "clean calibration after the reset");
+    endtask
+
+    // PRBS7 through the driver and channel models to the bench receiver
+    task automatic case_prbs(string name);
+        int bits;
+        int errors;
+        data_check = 1'b1;
+        repeat (PRBS_PERIODS) @(posedge u_model.ph[0]);
+        data_check = 1'b0;
+        bits   = u_model.bits_compared;
+        errors = u_model.bit_errors + u_model.clock_misses;
+        report(name, bits >= PRBS_BITS && errors == 0, $sformatf(
+               "%0d bits compared, %0d errors, %0.1f mV least margin", bits, errors,
+               u_model.margin_mv));
+    endtask
+
+    // a trim range too small for the spread: trim_sat, cal_ok clear
+    task automatic case_trim_saturation(string name);
+        string reason = "";
+        finish_calibration(CAL_LIMIT_PS);
+        if (!finished)                   reason = "calibration did not finish";
+        else if (trim_sat !== 1'b1)      reason = "trim_sat clear";
+        else if (cal_ok !== 1'b0)        reason = "cal_ok set";
+        else if (status[1] !== 1'b1 || status[0] !== 1'b0 || clean(status))
+            reason = status_text(status);
+        conclude(name, reason, status_text(status));
+    endtask
+
+    // an absent reference must end LOCK on its time-out
+    task automatic case_no_reference(string name);
+        string reason = "";
+        finish_calibration(CAL_LIMIT_PS);
+        if (!finished)                                reason = "no time-out";
+        else if (status[8] !== 1'b1 || status[3] !== 1'b1) reason = status_text(status);
+        else if (cal_ok !== 1'b0)                     reason = "cal_ok set";
+        conclude(name, reason, status_text(status));
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Runs
+    // -------------------------------------------------------------------------
+
+    string params_path;
+    string run_name;
+
+    initial begin
+        cases         = 0;
+        failures      = 0;
+        rst_n         = 1'b0;
+        ring_en       = 1'b0;
+        sample_on_b   = 1'b0;
+        data_check    = 1'b0;
+        watch_end     = 0.0;
+        unknown_mask  = '0;
+        if (!$value$plusargs("params=%s", params_path)) $fatal(1, "logic_bench: no +params=PATH");
+        if (!$value$plusargs("run=%s", run_name))       $fatal(1, "logic_bench: no +run=NAME");
+        load(params_path);
+
+        // Reset from power-up. The model's own counts of unknown lines start
+        // at the release, because the lines are unknown until the reset has
+        // reached them at time zero; the output watch covers the reset itself.
+        #1000 ring_en = 1'b1;
+        #(RESET_PS) rst_n = 1'b1;
+        u_model.u_dac.unknown_captures = 0;
+        u_model.u_ring.unknown_trims   = 0;
+
+        if (run_name == "typical") begin
+            case_calibration("calibration_typical");
+            case_acquisition("acquisition_code_0", 0);
+            case_acquisition("acquisition_code_1023", 1023);
+            case_dll_sign("dll_sign");
+            case_window("dll_sampled_on_b");
+            case_bus_errors("bus_errors");
+            case_reset_in("reset_in_lock", STEP_LOCK, 3.0e6);
+            case_reset_in("reset_in_measure", STEP_MEASURE, 2.0e6);
+            case_reset_in("reset_in_average", STEP_AVERAGE, 100.0);
+            case_reset_in("reset_in_trim", STEP_TRIM, 100.0e3);
+            case_reset_in("reset_in_relock", STEP_RELOCK, 1.0e6);
+            case_recalibration("thirty_calibrations");
+            case_prbs("prbs7_far_end");
+            report("reset_outputs", unknown_mask == '0, $sformatf(
+                   "%0d output bits unknown after six resets", $countones(unknown_mask)));
+        end else if (run_name == "fast") begin
+            case_calibration("ring_8pct_fast");
+        end else if (run_name == "slow") begin
+            case_calibration("ring_8pct_slow");
+        end else if (run_name == "saturating") begin
+            case_trim_saturation("trim_range_exceeded");
+        end else if (run_name == "absent") begin
+            case_no_reference("reference_absent");
+        end else begin
+            $fatal(1, "logic_bench: unknown run %s", run_name);
+        end
+
+        $display("reset_unknown_outputs = %0d", $countones(unknown_mask));
+        $display("cases = %0d", cases);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,293 @@
+# ------------------------------------------------------------------------------
+# test_ring_cal.py   measurement steps of the ring_cal bench
+# ------------------------------------------------------------------------------
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import ring_cal
+
+PS = 1e-12
+UI = 500 * PS
+T = 8 * UI
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+def ring_edges(delays_ps, periods=4, start=10e-9):
+    """Rise times of ph0..ph7 for node delays d_k (ph(k-1) to ph(k))."""
+    delays = np.asarray(delays_ps) * PS
+    period = delays.sum()
+    edges = [[] for _ in range(8)]
+    t = start
+    for _ in range(periods):
+        for k in range(8):
+            edges[k].append(t)
+            t += delays[(k + 1) % 8]
+    return [np.array(e) for e in edges], period
+
+
+def pulse(t, rises, width, vdd=1.8, edge=20 * PS):
+    """Trapezoid pulses of WIDTH (at half swing) from each rise."""
+    v = np.zeros_like(t)
+    for r in rises:
+        up = np.clip((t - (r - edge / 2)) / edge, 0, 1)
+        down = np.clip((t - (r + width - edge / 2)) / edge, 0, 1)
+        v += vdd * (up - down)
+    return v
+
+
+# ------------------------------------------------------------------------------
+# Spacings and node delays
+# ------------------------------------------------------------------------------
+
+def test_node_offsets_from_known_delays():
+    delays = [500, 520, 480, 500, 510, 490, 505, 495]
+    edges, period = ring_edges(delays)
+    base = ring_cal.spacings_between(edges, 0, 1)
+    offsets = (np.roll(base.dphi, 1) - base.period / 8) / PS
+    assert base.period == pytest.approx(period, rel=1e-9)
+    assert offsets == pytest.approx(np.array(delays) - 500, abs=1e-6)
+
+
+def test_node_delays_after_a_time():
+    delays = [500, 530, 470, 500, 500, 500, 500, 500]
+    edges, _ = ring_edges(delays)
+    moved = ring_cal.node_delays(edges, 10e-9 + 3 * UI)
+    assert moved / PS == pytest.approx(delays, abs=1e-6)
+
+
+def test_node_delays_need_a_whole_period():
+    edges, _ = ring_edges([500] * 8, periods=1)
+    with pytest.raises(ring_cal.StepError):
+        ring_cal.node_delays(edges, 10e-9 + 2 * UI)
+
+
+def test_node_delays_refuse_phases_out_of_order():
+    edges, _ = ring_edges([500] * 8)
+    edges[3], edges[4] = edges[4], edges[3]
+    with pytest.raises(ring_cal.StepError):
+        ring_cal.node_delays(edges, 10e-9)
+
+
+# ------------------------------------------------------------------------------
+# Trim bits
+# ------------------------------------------------------------------------------
+
+def test_trim_weights_known_answer():
+    weights = 3.2 * 2.0 ** np.arange(6)
+    base = np.full(8, 500.0)
+    moved = base + ring_cal.pattern_matrix() @ weights
+    assert ring_cal.trim_weights(base, moved) == pytest.approx(weights, abs=1e-9)
+
+
+def test_trim_weights_average_the_noise_of_one_node():
+    weights = 3.2 * 2.0 ** np.arange(6)
+    base = np.full(8, 500.0)
+    moved = base + ring_cal.pattern_matrix() @ weights
+    moved[0] += 2.0
+    assert ring_cal.trim_weights(base, moved)[0] == pytest.approx(3.2, abs=0.01)
+
+
+def test_trim_weights_refuse_a_swapped_sign():
+    weights = 3.2 * 2.0 ** np.arange(6)
+    base = np.full(8, 500.0)
+    moved = base + ring_cal.pattern_matrix() @ weights
+    with pytest.raises(ring_cal.StepError):
+        ring_cal.trim_weights(moved, base)
+
+
+def test_trim_pattern_moves_the_period_little():
+    matrix = ring_cal.pattern_matrix()
+    binary = 3.0 * 2.0 ** np.arange(6)
+    assert abs((matrix @ binary).sum()) <= 2 * 3.0 + 1e-9
+
+
+# ------------------------------------------------------------------------------
+# DAC table and the period ahead
+# ------------------------------------------------------------------------------
+
+def test_dac_table_follows_the_dac_current():
+    codes, mhz = ring_cal.dac_table(703, 210.0)
+    assert codes == [0, 703, 1023]
+    assert mhz == pytest.approx([210.0 * 320 / 1023, 210.0, 210.0 * 1343 / 1023])
+
+
+@pytest.mark.parametrize("code, mhz", [(703, 0.0), (703, -5.0), (0, 210.0), (1023, 210.0)])
+def test_dac_table_refuses_a_dead_ring_or_an_end_code(code, mhz):
+    with pytest.raises(ring_cal.StepError):
+        ring_cal.dac_table(code, mhz)
+
+
+def test_latest_period_follows_the_latest_spacings():
+    edges, _ = ring_edges([600] * 8, periods=2)
+    later, _ = ring_edges([500] * 8, periods=1, start=edges[0][-1] + 8 * 600 * PS)
+    edges = [np.concatenate([a, b]) for a, b in zip(edges, later)]
+    assert ring_cal.latest_period(edges, 1) == pytest.approx(8 * 500 * PS)
+
+
+def test_latest_period_ignores_rises_after_the_pause():
+    edges, period = ring_edges([500] * 8, periods=3)
+    cut = edges[0][2] + 0.5 * UI
+    edges[3] = np.append(edges[3], cut + 10 * PS)
+    assert ring_cal.latest_period(edges, cut) == pytest.approx(period)
+
+
+def test_latest_period_needs_half_a_period():
+    edges, _ = ring_edges([500] * 8, periods=1)
+    with pytest.raises(ring_cal.StepError):
+        ring_cal.latest_period(edges, 10e-9 + 2.5 * UI)
+
+
+# ------------------------------------------------------------------------------
+# Mux legs, delay line and detector
+# ------------------------------------------------------------------------------
+
+def planned_windows(edges, period, pause):
+    """The eight windows as the pauses plan them, each pause after an a edge."""
+    windows, start = [], 0.0
+    for count in range(8):
+        window = ring_cal.next_window(edges, pause, count, period, start)
+        windows.append(window)
+        start = window["stop"]
+        pause = window["a_edge"] + (ring_cal.WINDOW_UI + ring_cal.PAUSE_UI) * period / 8
+    return windows
+
+
+def path_case(legs_ps, dcdl_ps=(250.0, 1100.0)):
+    """Phase edges and mux and line rises of a planned sequence."""
+    edges, period = ring_edges([500] * 8, periods=10, start=10e-9)
+    plan = {"windows": planned_windows(edges, period, 10e-9 + 2 * UI)}
+    path = {name: [] for name in ring_cal.PATH_WAVES}
+    for i, window in enumerate(plan["windows"]):
+        s = window["s"]
+        for out, offset in (("a", 0), ("b", 1), ("c", 3)):
+            k = (s + offset) % 8
+            ph = window["a_edge"] + offset * UI
+            path[f"v(mux_{out})"].append(ph + legs_ps[out][k] * PS)
+        line = dcdl_ps[0] if i < 4 else dcdl_ps[1]
+        path["v(dl_out)"].append(path["v(mux_a)"][-1] + line * PS)
+    return edges, {k: np.array(v) for k, v in path.items()}, plan
+
+
+LEGS = {"a": [100 + k for k in range(8)], "b": [110 - k for k in range(8)],
+        "c": [105 + 2 * k for k in range(8)]}
+
+
+def test_mux_legs_known_answer():
+    edges, path, plan = path_case(LEGS)
+    legs = ring_cal.mux_legs(path, edges, plan["windows"])
+    for out in "abc":
+        assert legs[out] == pytest.approx(LEGS[out], abs=1e-6)
+
+
+def test_plan_visits_every_selection_once():
+    edges, path, plan = path_case(LEGS)
+    assert [w["s"] for w in plan["windows"]] == [0, 7, 6, 5, 4, 3, 2, 1]
+    steps = np.diff([w["a_edge"] for w in plan["windows"]])
+    assert steps == pytest.approx(7 * UI)
+
+
+def test_window_refuses_an_edge_just_after_its_switch():
+    edges, period = ring_edges([500] * 8, periods=4, start=10e-9)
+    with pytest.raises(ring_cal.StepError):
+        ring_cal.next_window(edges, 10e-9 + 7.5 * UI, 1, period, 10e-9 + 6.8 * UI)
+
+
+def test_mux_legs_refuse_a_missing_edge():
+    edges, path, plan = path_case(LEGS)
+    path["v(mux_c)"] = path["v(mux_c)"][:-1]
+    with pytest.raises(ring_cal.StepError):
+        ring_cal.mux_legs(path, edges, plan["windows"])
+
+
+def test_delay_line_points():
+    edges, path, plan = path_case(LEGS, dcdl_ps=(240.0, 1050.0))
+    points = ring_cal.dcdl_points(path, plan["windows"], 4)
+    assert points == pytest.approx({0: 240.0, 255: 1050.0})
+
+
+def test_delay_line_swapped_codes_fail():
+    edges, path, plan = path_case(LEGS, dcdl_ps=(1050.0, 240.0))
+    with pytest.raises(ring_cal.StepError):
+        ring_cal.dcdl_points(path, plan["windows"], 4)
+
+
+# ------------------------------------------------------------------------------
+# Slice windows
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("extra_ps", [(8.0, -3.0), (-3.0, 8.0)])
+def test_slice_windows_against_t8(extra_ps):
+    t = np.arange(0, 12e-9, 2 * PS)
+    gates = []
+    for k in range(8):
+        width = UI + (extra_ps[0] if k == 2 else extra_ps[1] if k == 5 else 0) * PS
+        rises = [1e-9 + n * T + k * UI for n in range(3)]
+        gates.append((t, pulse(t, rises, width)))
+    errors = ring_cal.windows_against(gates, 0.5e-9, 11e-9, T, 1.8)
+    assert errors[2] == pytest.approx(extra_ps[0], abs=0.05)
+    assert errors[5] == pytest.approx(extra_ps[1], abs=0.05)
+    assert max(abs(e) for e in errors) == pytest.approx(8.0, abs=0.05)
+
+
+def test_slice_without_a_window_fails():
+    t = np.arange(0, 12e-9, 2 * PS)
+    gates = [(t, np.zeros_like(t))] * 8
+    with pytest.raises(ring_cal.StepError):
+        ring_cal.windows_against(gates, 0.5e-9, 11e-9, T, 1.8)
+
+
+# ------------------------------------------------------------------------------
+# Alter lines and the calibration's verdict
+# ------------------------------------------------------------------------------
+
+def test_alter_line_of_a_rising_line():
+    lines = ring_cal.alter_lines({"Vb0": 0, "Vb1": 1},
+                                 [(20.0, {"Vb0": 1, "Vb1": 1})])
+    assert lines == ["alter @Vb0[pwl] = [ 0 0 20.0000n 0 20.0800n $high ]"]
+
+
+def test_line_levels_of_selection_and_park():
+    levels = ring_cal.line_levels(768, (32,) * 8, s=5, dcdl=0x81, park=1)
+    assert [levels[f"Vs{b}x"] for b in range(3)] == [1, 0, 1]
+    assert levels["Vc0"] == 1 and levels["Vc7"] == 1 and levels["Vc3"] == 0
+    assert levels["Vparkx"] == 1
+    assert levels["Vu11"] == 1 and levels["Vu12"] == 0
+
+
+@pytest.mark.parametrize("flag, value", [("locked", 0), ("cal_ok", 0),
+                                         ("trim_sat", 1), ("timeout", 1)])
+def test_unclean_calibration_is_refused(flag, value):
+    figures = {"locked": 1, "cal_ok": 1, "trim_sat": 0, "timeout": 0}
+    assert ring_cal.calibration_clean(figures)
+    figures[flag] = value
+    assert not ring_cal.calibration_clean(figures)
+
+
+def test_step_with_missing_wave_quits_the_session(tmp_path):
+    ring_cal.step("plan", tmp_path, 1.8)
+    paths = ring_cal.files(tmp_path)
+    assert paths["plan_cir"].read_text() == "*ng_script\nquit\n"
+    assert "no such file" in paths["error"].read_text()
+
+
+def test_step_with_garbled_plan_quits_the_session(tmp_path):
+    paths = ring_cal.files(tmp_path)
+    paths["plan_json"].write_text((CASES / "ring_cal_plan_garbled.json").read_text())
+    ring_cal.step("calibrate", tmp_path, 1.8)
+    assert paths["cal_cir"].read_text() == "*ng_script\nquit\n"
+    assert paths["error"].exists()
+
+
+def test_first_window_takes_the_next_ph0_when_the_last_is_old():
+    edges, period = ring_edges([500] * 8, periods=4, start=10e-9)
+    pause = 10e-9 + 6.5 * UI
+    window = ring_cal.next_window(edges, pause, 0, period, 0.0)
+    assert window["a_edge"] == pytest.approx(10e-9 + T)
+    assert window["start"] == pytest.approx(10e-9 + T - ring_cal.LEAD_UI * UI)
