@@ -10,7 +10,7 @@ CROSSED_CORNERS := sf_25C_1v80 fs_25C_1v80 ss_n40C_1v71 ff_125C_1v71
 CROSSED_BENCHES := driver_rl dcdl bbpd dll_sign retimer ring_dac ring_trim model
 JOBS        ?= $(shell nproc)
 
-.PHONY: lane bench test pytest signoff pending plots crossed clean
+.PHONY: lane bench test pytest signoff pending plots budget crossed clean
 
 # lane at one corner
 lane:
@@ -41,6 +41,19 @@ plots:
 	cp build/signoff/cicada8.sim.channel/spec/channel/tt_25C_1v80/header.spice \
 	   build/headers/tt_25C_1v80.spice
 	python3 channel/plot_channel.py
+
+# budget against the last sign-off run: width and height at the slow corner,
+# energy at the typical corner
+RUN     := build/signoff/cicada8/spec
+FIGURES := grep -hE '^[a-z0-9_]+ = [-+0-9.eE]+$$'
+budget:
+	mkdir -p build/budget
+	$(FIGURES) $(RUN)/lane/ss_125C_1v71/command.log > build/budget/ss.txt
+	$(FIGURES) $(RUN)/driver_rl/ss_125C_1v71/command.log \
+	    | sed -n 's/^rs_max_ohm =/rs_ohm =/p' >> build/budget/ss.txt
+	$(FIGURES) $(RUN)/lane/tt_25C_1v80/command.log | grep '^power_' > build/budget/tt.txt
+	python3 model/budget.py --values build/budget/ss.txt vdrv=0.2375 | sed -n '1,/^3 /p' | head -n -1
+	python3 model/budget.py --values build/budget/tt.txt | sed -n '/^3 /,$$p'
 
 # each block's shortest bench once at the crossed corners, outside CI. One
 # worker a bench, since a bench's run folder is emptied by every run; a

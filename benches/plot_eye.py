@@ -24,7 +24,11 @@ import measure
 def main(rundir, vdrv, out, caption):
     wave = measure.read_wrdata(Path(rundir) / "lane.wave", ["v(dfar)", "v(cfar)"])
     t = wave["time"]
-    late = t >= lane.MEASURE_NS * 1e-9
+    clock_edges = measure.crossings(t, wave["v(cfar)"], vdrv / 2, "rise")
+    settled = clock_edges[clock_edges >= (lane.ARRIVAL_NS - 2 * lane.PERIOD_NS) * 1e-9]
+    begin = measure.prbs_start(t, wave["v(dfar)"], vdrv, measure.clock_period(settled),
+                               after=lane.QUIET_NS * 1e-9)
+    late = t >= begin
     t, data, clock = t[late], wave["v(dfar)"][late], wave["v(cfar)"][late]
     edges = measure.crossings(t, clock, vdrv / 2, "rise")
     period = measure.clock_period(edges)

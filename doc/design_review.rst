@@ -12,8 +12,8 @@ The plan was reviewed before any design work by reviewers who had no part in
 it, working concrete cases through it at the worst corner. Each fault below
 was fixed in the plan without easing a limit. The last column names the run
 that shows it closed, or says plainly why it is still open. Its figures come
-from ``signoff run signoff/cicada8.toml`` at commit 4a33e62, on the
-schematic netlists.
+from ``signoff run signoff/cicada8.toml`` at commit 6bb2169 in a clean
+clone, on the schematic netlists, unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -32,9 +32,10 @@ schematic netlists.
      - high
      - SR hold stage in ``bbpd``. The delay-line detector is sampled on a
        third mux leg c = ph(s+3), the loop detector on ph2.
-     - ``bbpd`` bench: ``hold_ok`` is 1 at every corner, offset at most
-       0.15 ps. The ``dll_sign`` deck over all eight selections is not
-       built yet (pending).
+     - ``bbpd`` bench: ``hold_ok`` is 1 at every corner. ``dll_sign``
+       bench: 16 cases (eight selections, both signs) on transistors, no
+       wrong sign at any corner. Logic bench: a dll detector sampled on mux b
+       is caught inside the detector's unsettled window.
    * - R2
      - A window ending on ph(k+5) falling moves opposite to the rising edge
        that the trim corrects, so 10 mV of buffer offset left an 11 ps overlap
@@ -43,15 +44,16 @@ schematic netlists.
      - Each slice inverts ph(k+1) locally and passes ph(k) through a matched
        always-on transmission gate, so both window edges are calibrated
        rising edges.
-     - ``tx_slice`` as built; lane eye of 0.88 to 0.91 UI at the three
-       corners. Slice windows against T/8 in ``ring_cal`` are not built yet
-       (pending).
+     - ``tx_slice`` as built; the lane's eye (section 2 of the README).
+       ``ring_cal`` prints each slice window against T/8 after
+       calibration.
    * - R3
      - A bang-bang loop with a one-LSB proportional step pulls 8 % in about
        33 us, past the 20 us time-out.
      - high
      - Frequency-locked search (``fll``) before the bang-bang loop.
-     - Logic and model not built yet (pending ``model_lock``).
+     - Logic bench: acquisition from codes 0 and 1023 and from rings 8 %
+       fast and slow. ``model`` bench: ``model_lock`` at each corner.
    * - R4
      - Bits captured on ph4 had 0 to 0.35 ns left after the logic's clock
        tree and clock-to-output at the slow corner.
@@ -67,8 +69,9 @@ schematic netlists.
      - medium
      - Separate unary proportional sink, thermometer top bits, all code lines
        retimed inside ``ring_dac``.
-     - ``ring_dac`` bench (``phase_hit_ps``): 3.6 ps at tt but 67 ps at ss
-       and 90 ps at ff, still open (pending).
+     - ``ring_dac`` bench (``phase_hit_ps``): 62 to 65 ps at tt, 54 to 55
+       at ss and 58 to 59 at ff after make-before-break steering cells,
+       still open (pending, failure note 8.4).
    * - R6
      - A driver window up to 70 ohm gives about 80 mV of eye at the slow
        corner, against 120 mV.
@@ -88,21 +91,21 @@ schematic netlists.
      - high
      - 6-bit banks, LSB 2.5 to 4 ps, range at least 75 ps each way, node load
        150 to 160 fF.
-     - ``ring_trim`` (``signoff sim`` at each corner, commit c4b0c78, not
-       yet in the sign-off run): mean step 3.13 to 3.17, 3.53 to 3.57 and
-       2.74 to 2.77 ps, range at least 98, 111 and 85 ps each way at tt, ss
-       and ff. The lane's own reading over codes 32 to 40 is 4.6 ps at ss,
-       because bit 3 is heavier than eight LSBs (pending).
+     - ``ring_trim`` in the sign-off run: step 3.26 to 3.32, 3.50 to 3.56
+       and 2.94 to 3.01 ps, range at least 101.7, 109.0 and 91.9 ps each
+       way, worst DNL 0.48, 0.38 and 0.74 LSB at tt, ss and ff. Mismatch
+       seed 8 still saturates a trim (pending ``phase_cal_clean``).
    * - R9
      - Ring power grows 6.5 mW per pF of node load.
      - medium
      - Node load pinned at 150 to 160 fF, contention and bias in the budget.
-     - Lane power per block: ring 1.32 mW at tt, lane 2.64 pJ/bit.
+     - Lane power per block (README section 2).
    * - R10
      - A saturated or timed-out calibration could still pass on spacing.
      - high
      - A calibration is clean only with no time-out and no saturated trim.
-     - Rows ``phase_cal_clean``; ``ring_cal`` not built yet (pending).
+     - ``ring_cal`` prints ``cal_ok`` for every seed, 0 for a calibration
+       that timed out or saturated a trim, and then prints no spacing.
 
 2 Cases from the second review
 ------------------------------
@@ -125,11 +128,11 @@ held for the plan and is entered below in the same form.
        from 63 to 64 captured half old and half new reads 0 for one period,
        a frequency hit of 4 to 6 %.
      - high
-     - ``ring_dac`` is clocked by ph6, 3 ns after ph0, clear of the change at
-       every corner (``blocks/lane.sp``). Output-delay limits for p, b and u
-       to that edge belong in the flow.
-     - ``ring_dac`` bench, carry with skewed lines (``phase_hit_ps``). The
-       flow's constraints are not built yet (pending).
+     - ``ring_dac`` was first clocked by ph6. T4 below moved the capture to
+       the following ph0. Output-delay limits for p, b and u belong in the
+       flow.
+     - ``ring_dac`` bench, ``capture_ok`` at every corner. The flow's
+       constraints are not built yet (pending).
    * - S2
      - Control logic timed for 250 MHz runs from a ring that reaches 340 MHz
        or more while the loop acquires, so counters and state machines can
@@ -137,7 +140,8 @@ held for the plan and is entered below in the same form.
      - high
      - Time every ring-clocked register at the highest ring frequency
        simulated at each corner, over all DAC and trim codes.
-     - The control logic and its flow are not built yet (pending).
+     - The control logic is built. Its flow is not built yet (pending
+       ``ring_clock_timing``).
    * - S3
      - A trim LSB of 2.5 to 4 ps needs about 1 fF, far below the smallest
        drawable MIM, so a binary bank of drawn MIMs would load each node with
@@ -147,8 +151,9 @@ held for the plan and is entered below in the same form.
        minimum MIM in series with a second MIM that the switch shorts. Every
        MIM is at least 2 um by 2 um, and the plate parasitics and switch
        junctions are simulated.
-     - The lane's first calibration prints each bank's step at every corner
-       (``trim_lsb_min``, ``trim_lsb_max``). The drawn ring is not built yet.
+     - ``ring_trim`` prints every bank's bit weights at every corner
+       (``trim_lsb_min``, ``trim_lsb_max``, ``trim_dnl``). The drawn ring
+       is not built yet.
    * - S4
      - Calibration does not return the trims to mid code, so every rerun
        rounds the same way and walks all eight trims down until one
@@ -157,7 +162,8 @@ held for the plan and is entered below in the same form.
      - Load every trim with 32 at the start of each calibration, before
        LOCK, and keep a logic case of 30 calibrations without reset that
        checks the codes do not drift.
-     - ``cal_seq`` is not written yet (pending).
+     - Logic bench case ``thirty_calibrations``: code 698 to 699, trims and
+       delay-line average steady over thirty calibrations without reset.
 
 3 Cases from the third review
 -----------------------------
@@ -184,7 +190,8 @@ form.
        the lower five (6.4 us), the lower steps moving the code by 16, 8, 4,
        2 and 1 from the middle of the coarse cell, and the 1024-period count
        kept as the lock check.
-     - SHOWN_T1
+     - Logic bench: acquisition from both ends of the DAC range with the
+       time-outs as built; a calibration takes 31.7 to 35 us on the model.
    * - T2
      - The sign-off run cost about 7 CPU-hours, so it could not fit
        120 minutes on a 2-core machine, and ring_cal's 18 seeds would add
@@ -194,7 +201,9 @@ form.
        ngspice session a bench or seed with cases stepped by ``alter``, the
        lane on the KLU solver and started from the logic's codes, the first
        calibration search out of CI.
-     - SHOWN_T2
+     - README section 7: the sign-off run of 6bb2169 took 287
+       CPU-minutes against 574 before, still over the 200 CPU-minute budget
+       (pending ``ci_time``).
    * - T3
      - The first search put the open-loop lane 2 to 4 % below 250 MHz, and
        closing the bang-bang loop on transistors to pull that in would take
@@ -203,14 +212,18 @@ form.
      - After the logic picks a code on the model, the transistor ring with
        the lane's loads is run at that code, the model's frequency offset
        and slope are corrected and the search is run again on the model.
-     - SHOWN_T3
+     - Project row ``lane_period``: the forwarded clock's period is within
+       0.186, 0.219 and 0.166 % of 4 ns at tt, ss and ff.
    * - T4
      - The DAC's code register on ph6 fails its setup at the fastest ring
        the logic can command (493 MHz at ss, code 1023, trims 0).
      - medium
      - The code is captured on the following ph0, a full period after
        launch, and the phases are padded again for the moved flops.
-     - SHOWN_T4
+     - ``ring_dac`` bench: every code line launched 2.06 to 2.25 ns after
+       ph0 is captured on the next ph0 at code 1023 and trims 0
+       (``capture_ok`` 1 at every corner). The ring with its new trim bank
+       reaches about 348 MHz there.
    * - T5
      - The phase buffers are padded for one lane. With eight lanes ph0
        carries 64 more flop clock pins than ph1, about 46 ps of skew at ss,

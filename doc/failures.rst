@@ -189,3 +189,135 @@ logic's data a full period after launch with hundreds of ps to spare.
 as 1e-21 s, and at the default nine digits a few hundred rows of a wrdata
 file repeat their time. Every wrdata file is written with ``numdgt=17``, and
 the reader refuses any other layout.
+
+7 Calibration on the model
+--------------------------
+
+Figures in this section come from ``signoff sim signoff/cicada8.toml BENCH
+--corner CORNER`` runs of the schematic netlists at commit 6bb2169 or just
+before it, unless a hand run is named.
+
+7.1 Frequency search could not undo a wrong coarse step. With a plain binary
+search over all ten bits, a ring locking at code 13.5 ended at 33 (1.2 %
+fast) and the bang-bang loop could not pull it in before LOCK timed out. One
+count of a 64-period window is about 25 codes. The lower five steps now move
+the code down or up by 16, 8, 4, 2 and 1 from the middle of the coarse cell,
+and an equal count leaves the code where it is.
+
+7.2 RELOCK past the loop's pull-in. Trims moved with the loop frozen shift
+the period by up to about 1.4 %, against a pull-in of about 0.7 %. RELOCK
+runs the frequency search again before its lock count.
+
+7.3 trim_sat carried over. A restart could read the previous run's saturated
+trims on its first cycle. The flag is cleared at start. Found by reading
+the code.
+
+7.4 Pll detector read inside its decision. With the measured resolve time
+of the slow corner (609 ps through the pll path's buffers), the model
+counted 180 pll detector samples inside the unsettled window and failed the
+calibration. These samples fall while the loop pulls in, when the reference
+can rise late in the period. The model now lets the sampler flop settle to
+either level there, as a real flop does, and counts only dll detector
+samples in the window as errors (design review R1).
+
+7.5 Trim response of the model. On transistors one trim code moves the
+trimmed edge, about +2.6 ps on the spacing before it and -2.0 ps on the one
+after (fit over six typical mismatch seeds in ``ring_cal``), while the model
+adds a trim to its own node's delay alone. Calibrated on the model, the
+trims leave 21 to 71 ps of spacing error on transistors. Not solved: the
+model needs the measured edge response, and the model bench needs to step
+one bank at a time. First attempt recorded.
+
+7.6 Mismatch past the trim range. Mismatch seed 8 leaves one node 84 ps
+(tt) and 93 ps (ss) off T/8 before calibration, so a trim saturates and
+``cal_ok`` reads 0. Not solved.
+
+7.7 DAC register state at start. With the code register on ph0, low at the
+operating point, the flops came out of it in either state and the ring took
+30 to 60 ns to reach its code. Every deck with the DAC now starts the
+register holding its code with initial conditions on each flop's output and
+slave-latch nodes; holding the output alone let the latch flip.
+
+7.8 Lane logic left unknown. With reset released at 3 ns, before the first
+ph0 edge, the co-simulated logic's registers never saw a reset edge and the
+data stayed unknown for the whole run (hand run of the lane deck to 66 ns).
+Reset is now held over the first ph0 edge and released at 5.4 ns.
+
+8 Blocks repaired for this release
+----------------------------------
+
+8.1 Trim step nearly twice the window. Read with all banks at one code, the
+old bank's step was 6.05 ps at tt, because the 1.8 fF step had been sized
+from a single-bank reading. The step is now about 1.03 fF, 3.3 ps.
+
+8.2 Series trim pairs light by up to 16 %. The 0.42 um switches' resistance
+times the pair's capacitance, about 140 ps, was comparable to the ring's
+edges. The switches are sized for about 20 ps at ss.
+
+8.3 Mid-code carry drifting over the corners. A single MIM for bit 5 did not
+track the 2 um by 2 um pairs across the MIM corner (DNL 1.85 LSB at ss). Bit
+5 is now four 2 um by 2 um MIMs, and bits 0 and 1 are made slightly heavy so
+that the bank adds up at the 31 to 32 carry.
+
+8.4 Carry phase hit. The tuned-dummy steering cell moved -7 to -8.7 fC out
+of iout on a carry in both directions, about 0.06 fC a unit switched, so the
+charge comes from switching, not the dummy balance. Make-before-break cells
+bring the charge to +0.5 to -4.5 fC in DAC-only runs, but closing all units
+at once kicks sum and spill together, and ph0 still slows 54 to 65 ps after a
+carry at every corner. Not solved; two attempts recorded. Complementary
+dummies driven by inverted gates are the next step.
+
+8.5 DAC settling and monotonicity. The DAC's output follows a 64-unit step
+with a time constant of 8 ns at tt and 13 ns at ss, so the old 40 ns dwell
+left up to 0.6 LSB unsettled and read false negative steps. The static sweep
+now dwells 120 ns with a drift check, on Gear integration, and the DAC is
+monotonic at every corner.
+
+8.6 Pad counts dropped. An ``m=`` on the DAC's pad subcircuit instances
+never reached the kit devices, so light cells had one pad. The count is
+passed as a parameter.
+
+8.7 Mux and delay line at code 0. The mux output carried eight 5 um pull-up
+drains and every off unit of the line loaded its node, 325 ps at ss. Wider
+two-finger pull-ups and stages, shared-drain unit switches and a faster
+phase gate bring it to 285.6 ps at ss, with the MIM bottom plates now
+estimated.
+
+8.8 Selection slow once park was added. The new enable gate reached only
+1.1 V 0.75 ns after a select change at ss. Its series PMOS was widened.
+
+9 Bench cost
+------------
+
+9.1 Read-ins and breakpoints. The retimer bench ran 90 separate decks, and
+sampled edges every 5 ps, which gave about 24 breakpoints an edge. Three
+command-driven sessions, four windows per transient and two-point edges cut
+it from 27 to 33 CPU-minutes a corner to about 2. The bbpd bench's 29 decks
+became one session, and the delay-line sweep drives the line from one mux leg
+with the other legs present but off.
+
+9.2 Solver. The lane's analysis time falls by about a third on KLU against
+the default sparse solver, with the same time points. Device bypass cut
+another quarter but moved ring edges by up to 53 ps over 30 ns and stalled
+the ring at ff, so it is not used.
+
+9.3 Step cap. A 40 ps cap doubled the trim bench's spacing noise and a 30 ps
+cap moved the model bench's ring frequency by 0.4 %, so ring decks keep
+20 ps.
+
+9.4 Planted faults that crashed their bench. A crash is no catch, and two
+first faults crashed in the sign-off run of 6bb2169. A pull-down entered as
+6.4 um over 16 fingers is narrower than the LVT model's smallest bin, so the
+driver deck stopped; the fault now enters 16 um, which reads 113.6 ohm at ss
+(``signoff sim`` of a patched copy). A delay line with quarter-size unit
+MIMs has a step of about 1.2 ps at ff, and the model bench's check that two
+runs of code 0 agree within half a step (0.6 ps) failed on 0.4 ps of edge
+noise; the tolerance is now half a step or 1 ps, whichever is larger, which
+leaves it unchanged at every corner of the design, where the step is 4.9 ps
+or more.
+
+9.5 Ring benches at crossed corners. At sf_25C_1v80 the ring, DAC and model
+benches could not measure the ring at their start codes, because slow NMOS
+starves the ring below their windows, and at ss_n40C_1v71 the DAC's f_min
+window and the model's detector bisection failed. Not solved; listed as
+``crossed_corners``.

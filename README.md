@@ -9,9 +9,17 @@ data bit is driven by eight NMOS-NMOS slices on one pad, slice k open from the
 rising edge of ph(k) to that of ph(k+1), so every phase spacing becomes a bit
 width at the pad. The driver rail is a 0.25 V bench supply, and the 50 ohm
 driver is the only termination of a channel whose far end is an open 200 fF
-pad. The design adapts the four-step phase calibration of Choi et al., "A
-0.45-to-0.7V 1-to-6Gb/s 0.29-to-0.58pJ/b Source-Synchronous Transceiver Using
-Automatic Phase Calibration in 65nm CMOS", ISSCC 2015, paper 3.8.
+pad. SystemVerilog logic locks the ring to the reference and calibrates the
+spacings in four steps (lock, measure and average, trim, relock), adapted from
+Choi et al., "A 0.45-to-0.7V 1-to-6Gb/s 0.29-to-0.58pJ/b Source-Synchronous
+Transceiver Using Automatic Phase Calibration in 65nm CMOS", ISSCC 2015,
+paper 3.8.
+
+The project is signed off by `signoff`, the sign-off tool of the machine
+image. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
+A last line of `SIGNOFF OPEN` means that every failure is on
+`signoff/pending`, the list of every row not met and every part of the
+specification not built yet, each with its reason.
 
 ## 1 Block diagram
 
@@ -19,64 +27,96 @@ The lane of this release is one data bit and the forwarded clock on one
 ring, as drawn below.
 
 ```
- ref 250M ─► buffer ─► bbpd (pll) ◄─ ph0                 iref 10 uA ─► ring_dac ◄─ code (b, u, p), retimed on ph6
-                                                                          │ ictl
- trims 8 x 6 b ─────────────────────────────────────────────────────► ring_vco
-                                                                          │ n0..n7
-                                                                      phase_buf
-                                              ph0..ph7 ┌──────────────────┤
- logic: prbs7, ser2to1 ─► tx_retimer ─► 8 x tx_slice ─► pad_esd ─► channel (data)  ─► 200 fF ─► bench receiver
-                                        1 x tx_slice ─► pad_esd ─► channel (clock) ─► 200 fF ─┘
- phase_mux (a, b, c) ─► dcdl ─► bbpd (dll)
+ ref 250M ─► buffer ─► bbpd (pll) ◄─ ph0 ─┐        iref 10 uA ─► ring_dac ◄─ code (b, u, p), captured on ph0
+                           │ sampled on ph2  │                          │ ictl
+ logic: fll, bbpi, cal_seq, regs ◄─────────┘  trims 8 x 6 b ───────► ring_vco
+        prbs7, ser2to1                                                   │ n0..n7
+            │                                                        phase_buf
+            ▼                                 ph0..ph7 ┌─────────────────┤
+ tx_retimer ─► 8 x tx_slice ─► pad_esd ─► channel (data)  ─► 200 fF ─► bench receiver
+               1 x tx_slice ─► pad_esd ─► channel (clock) ─► 200 fF ─┘
+ phase_mux (a, b, c, park) ─► dcdl ─► bbpd (dll), sampled on c ─► logic
 ```
 
 ## 2 Results
 
 All figures below come from ngspice runs of the schematic netlists with
-estimated wire loads, made by `signoff run signoff/cicada8.toml` at commit
-4a33e62 on a clean clone. The commits after it change documents, the pending
-list, a plot script, a Makefile target and two helpers that the benches now
-share (a supply list and an edge function); the decks they write were
-compared with the earlier ones and are unchanged. No block is
-drawn yet, so no figure comes from an extracted layout, and no figure comes from the real-number model, which is
-not built yet. The lane figures are listed first, at the three corners of
-the specification (vdrv 0.25, 0.2375 and 0.2625 V).
+estimated wire loads, or from the real-number model where marked, made by
+`.ci/run` (which runs `signoff run signoff/cicada8.toml`) on a clean clone of
+commit 6bb2169 with an empty HOME. No block is drawn yet, so no figure comes
+from an extracted layout. The commits after it change documents, the
+pending list, the plot scripts, a Makefile target, one planted-fault
+patch and a consistency tolerance of the model bench that applies only where the delay
+line's step is under 2 ps. None of them changes a deck that the sign-off run
+writes at the three corners. The lane
+figures are listed first, at the three corners of the specification (vdrv
+0.25, 0.2375 and 0.2625 V). Each lane run starts at the code, p and trims
+that the logic found on the model at that corner, with the model's frequency
+corrected on the transistor ring first.
 
-| Figure | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Limit |
-|---|---|---|---|---|
-| PRBS7 bits compared at the far end | 264 | 264 | 264 | at least 254 |
-| Bit errors | 0 | 0 | 0 | 0 |
-| Far-end eye width, UI | 0.914 | 0.904 | 0.884 | at least 0.70 at ss |
-| Far-end eye height, mV | 187.5 | 156.3 | 192.0 | at least 120 at ss |
-| Energy, pJ/bit (one data bit, clock, ring once) | 2.64 | 2.46 | 2.84 | at most 4 at tt (stretch 2.5) |
-| Worst spacing from T/8 during the lane run, ps | 1.19 | 1.81 | 1.49 | project row, at most 25 |
-| Ring frequency after the first calibration, MHz | 244.3 | 239.9 | 244.7 | 250, see section 4 |
-| Trim step over codes 32 to 40, ps | 3.88 to 3.97 | 4.47 to 4.61 | 3.28 to 3.33 | 2.5 to 4 |
-| Mean trim step over the bank, ps (ring_trim) | 3.13 to 3.17 | 3.53 to 3.57 | 2.74 to 2.77 | 2.5 to 4 |
-| Trim range each way, ps (ring_trim) | 98.3 | 110.7 | 85.0 | at least 75 |
+| Figure | Source | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Limit |
+|---|---|---|---|---|---|
+| PRBS7 bits compared at the far end | schematic | 272 | 272 | 272 | at least 254 |
+| Bit errors | schematic | 0 | 0 | 0 | 0 |
+| Far-end eye width, UI | schematic | 0.907 | 0.911 | 0.885 | at least 0.70 at ss |
+| Far-end eye height, mV | schematic | 183.8 | 154.7 | 190.7 | at least 120 at ss |
+| Energy, pJ/bit (one data bit, clock, ring once) | schematic | 2.68 | 2.52 | 2.86 | at most 4 at tt (stretch 2.5, missed) |
+| Forwarded clock period against 4 ns, % | schematic | 0.186 | 0.219 | 0.166 | at most 0.25 (project) |
+| Worst spacing from T/8 during the lane run, ps | schematic | 2.42 | 5.34 | 3.45 | at most 25 (project) |
+| Model's PRBS7 eye width against the lane's, % | model and schematic | 0.98 | 3.65 | 1.91 | at most 20 |
+| Model's eye height against the lane's, % | model and schematic | 0.56 | 13.2 | 0.45 | stretch 20 |
+| Logic's code on the model, corrected start code and p | model | 869; 856, 1 | 880; 872, 1 | 815; 818, 1 | |
+| Calibration on the model, locked | model | 1 | 1 | 1 | 1 |
+| Spread after calibration on the model, ps | model | 0.59 | 2.33 | 1.51 | |
+| Calibration time on the model, us | model | 35.0 | 30.0 | 33.1 | at most 60 |
+| Eye width at BER 1e-12, UI (4 ps rms jitter, calibrated spacings) | model estimate | 0.772 | 0.714 | 0.740 | at least 0.40 |
 
-The ring_trim rows come from `signoff sim signoff/cicada8.toml ring_trim
---corner CORNER` at commit c4b0c78, which is not part of the sign-off run
-because it takes about 40 minutes a corner. A short run proves no low error
-rate: each lane run compares 264 bits, and
-ngspice adds no device noise in a transient. The far-end eye of the slow
-corner's run is plotted in `doc/eye_ss.png` (generated by
-`benches/plot_eye.py` from that run's waveform), and the channel's loss
-and pulse response in `doc/channel_loss.png` (generated by `make plots`).
-The lane's power at the typical corner splits as listed below, in mW at
-2 Gb/s.
+A short run proves no low error rate: each lane run compares 272 bits, and
+ngspice adds no device noise in a transient. The BER figure is a model
+estimate, with 4 ps rms of random jitter and the calibrated spacing spread
+as its only random and systematic terms; its assumptions are written in the
+model bench's run folder. The far-end eye of the slow corner's lane run is
+plotted in `doc/eye_ss.png` (generated by `benches/plot_eye.py` from that
+run's waveform), the channel's loss and pulse response in
+`doc/channel_loss.png` (`make plots`), and one calibration on the model in
+`doc/training_trace.png` (section 4.5). The lane's power at the typical
+corner splits as listed below, in mW at 2 Gb/s, with the calibration path
+parked as the logic leaves it.
 
 | Supply | Block | mW |
 |---|---|---|
-| vdd_ring | ring_vco | 1.32 |
-| vdd_buf | phase_buf | 1.29 |
-| vdd_slice | eight data slices and their pad | 1.26 |
-| vdd_cal | both bbpd, phase_mux and dcdl (left running) | 0.34 |
-| vdd_clk | clock slice and its pad | 0.30 |
+| vdd_buf | phase_buf | 1.57 |
+| vdd_ring | ring_vco | 1.42 |
+| vdd_slice | eight data slices and their pad | 1.28 |
+| vdd_clk | clock slice and its pad | 0.31 |
 | vdrv_clk | clock driver rail | 0.25 |
-| vdrv_data | data driver rail | 0.19 |
+| vdrv_data | data driver rail | 0.18 |
 | vdd_ret | tx_retimer | 0.18 |
-| vdd_dac | ring_dac with its 10 uA reference | 0.15 |
+| vdd_dac | ring_dac with its 10 uA reference | 0.13 |
+| vdd_cal | pll detector and its buffers running, mux, dcdl and dll detector parked | 0.03 |
+
+The mux, delay line and dll detector draw 0.50 to 1.83 mW while they run
+during calibration and 1.2 uW parked (`dll_sign` bench at tt). The
+phase-spacing rows are judged in a ring bench with fixed-seed mismatch
+(`ring_cal`): each seed's ring, DAC, buffers, mux, delay line, detector and
+slice gates are measured on transistors, the logic calibrates that seed's
+model, and the codes are applied to the same transistors in the same ngspice
+session. Seeds are named by number, seed N being the sample that sign-off
+draws as its Nth.
+
+| Figure | tt_25C_1v80 (10 seeds) | ss_125C_1v71 (4 seeds) | ff_n40C_1v89 (4 seeds) | Limit |
+|---|---|---|---|---|
+| Worst spacing from T/8 before calibration, ps | 26.4 to 84.1 | 34.6 to 64.1 | 24.8 to 63.3 | printed |
+| Calibration clean on the seed's model | 9 of 10 (seed 8 saturates a trim) | 4 of 4 | 4 of 4 | every seed |
+| Worst spacing from T/8 after calibration, ps | 22.8 to 70.9 | 33.4 to 44.9 | 20.8 to 54.6 | at most 25, open |
+| Worst slice window against T/8, ps | 34.0 to 81.7 | 42.0 to 71.8 | 38.6 to 78.1 | |
+
+The calibration leaves the spacings no better than it found them on
+transistors, although it brings every seed's model within 3 to 9 ps. The
+model adds a trim only to its own node's delay, while on transistors one
+trim code moves the trimmed edge, lengthening the spacing before it by about
+2.6 ps and shortening the one after by about 2.0 ps, so the model's trims do
+not carry over (failure note 7.5). These rows are open on the pending list.
 
 The block benches of the same run gave the figures below. Rows marked open
 are on `signoff/pending` with their reasons.
@@ -89,56 +129,247 @@ are on `signoff/pending` with their reasons.
 | Driver return loss, worst 100 MHz to 1 GHz, dB | 14.6 | 15.7 | 11.8 | at least 10 | met |
 | Driver Rs, ohm | 37.9 to 38.3 | 48.9 to 49.4 | 30.6 to 30.9 | at most 52 at ss, at least 28 at ff | met |
 | Pad load of one slice that is off, fF | 77.5 | 85.8 | 70.6 | at most 30 (project) | open |
-| Delay-line step, ps | 6.65 | 10.80 | 4.64 | at most 12 at ss | met |
-| Delay-line range, ps | 1097 | 1607 | 702 | at least 650 at ff | met |
-| Mux and delay line at code 0, ps | 249 | 325 | 189 | at most 300 at ss (project) | open |
+| Delay-line step, ps | 6.49 | 9.84 | 4.94 | at most 12 at ss | met |
+| Delay-line range, ps | 1077 | 1558 | 686 | at least 650 at ff | met |
+| Mux and delay line at code 0, ps | 221 | 286 | 166 | at most 300 at ss (project) | met |
 | Detector offset, ps | 0.04 | 0.15 | 0.01 | at most 5 (project) | met |
-| Retimer setup and hold margin, ps | 1662, 735 | 1544, 825 | 1731, 688 | at least 150 (project) | met |
-| Ring at code 0 and trims 63, MHz | 77.7 | 79.6 | 83.2 | at most 180 (project) | met |
-| Ring at code 1023 and trims 0, MHz | 479 | 493 | 461 | at least 340 (project) | met |
-| DAC carry phase hit, ps | 3.6 | 66.6 | 90.5 | at most 5 (project) | open |
+| Detector offset with mismatch, 8 seeds, ps | 0.82 to 4.68 | | | at most 5 (project) | met |
+| Mux leg skew with mismatch, sigma over 8 seeds, ps | 0.52 | | | at most 3 (project) | met |
+| dll detector sign, wrong of 16 cases | 0 | 0 | 0 | 0 (project) | met |
+| Retimer setup and hold margin, ps | 1582, 716 | 1468, 798 | 1641, 672 | at least 150 (project) | met |
+| Ring at code 0 and trims 63, MHz | 84.3 | 84.0 | 92.3 | at most 180 (project) | met |
+| Ring at code 1023 and trims 0, MHz | 348.6 | 347.7 | 348.2 | at least 340 (project) | met |
+| DAC LSB near 250 MHz, % | 0.067 | 0.061 | 0.068 | at most 0.1 (project) | met |
+| DAC monotonic, 120 ns a code | yes | yes | yes | (project) | met |
+| DAC code captured on ph0 at the fastest ring | yes | yes | yes | (project) | met |
+| DAC carry phase hit, ps | 65.0 | 55.4 | 59.4 | at most 5 (project) | open |
+| DAC power near 250 MHz, mW | 0.24 | | | at most 0.3 (project) | met |
+| Trim step, all banks at one code, ps | 3.26 to 3.32 | 3.50 to 3.56 | 2.94 to 3.01 | 2.5 to 4 (project) | met |
+| Trim range each way, ps | 101.7 | 109.0 | 91.9 | at least 75 (project) | met |
+| Trim DNL, worst bit of any bank, LSB | 0.48 | 0.38 | 0.74 | at most 1 (project) | met |
+| Ring node load at mid code, fF | 161.5 | 183.0 | 144.0 | 150 to 160 (target) | open |
+| Logic bench cases, failures, unknown outputs after reset | 18, 0, 0 | | | at least 8, 0, 0 | met |
 
 ## 3 Use
 
-`make lane` runs the lane at the typical corner and prints its figures.
+`make lane` runs the lane at the typical corner and prints its figures, and
+`make bench BENCH=dcdl CORNER=ss_125C_1v71` runs one bench at one corner.
 `make test` runs the tests, then `signoff run signoff/cicada8.toml`, and
-prints `signoff/pending`, the list of every row not met and every part of
-the specification not built yet, each with its reason.
+prints `signoff/pending`. `make crossed` runs each block's shortest bench at
+the crossed corners of section 6, outside CI, and `make plots` redraws the
+channel plot.
 
-The project needs `signoff`, the sign-off tool of the machine image, besides
-ngspice, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT` and Python with
-numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python packages).
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last
-line of `SIGNOFF OPEN` means every failure is on the pending list.
+The project needs `signoff` besides ngspice, Icarus Verilog, the SKY130 PDK
+under `$PDK_ROOT` and Python with numpy, scipy, matplotlib and pytest
+(`.ci/run` installs the Python packages).
 
-## 4 Calibration in this release
+## 4 Calibration
 
-The logic's calibration (frequency lock, bang-bang loop, MEASURE, AVERAGE,
-TRIM and RELOCK on the real-number model) is not built yet. Until it is, the
-lane bench calibrates by a search on ring runs at its corner
-(`benches/firstcal.py`): a sweep of the DAC code finds the code for 250 MHz
-with every trim at mid code, a second run measures the eight spacings and the
-effect of each trim bank on them, and the trims are solved for equal
-spacings. The lane then runs at that code and those trims, with the PLL loop
-open. The code is interpolated between the sweep's points, so the ring runs
-within a few percent of 250 MHz (240 to 245 MHz in the runs of section 2),
-and the bench receiver measures the period from the forwarded clock. With no
-mismatch in the lane, the spread before trimming is 1.4 to 3.1 ps, below half
-a trim step, so every trim stays at 32.
+### 4.1 Steps
 
-This first calibration and the lane together take about an hour of CPU a
-corner (the lane deck alone about 35 minutes for 202 ns), so the whole
-sign-off run took 73 minutes on 8 cores, too long for a 2-core machine (see
-the pending list).
+The logic (`logic/cicada8_lane.sv`) runs on clk250, which is ph0 after its
+clock tree, and on clk125, made inside by dividing clk250 by two. The
+reference is divided by two in its own domain for the frequency counter. The
+pll detector is sampled on ph2 and the dll detector on mux output c, each
+then passing two flops into clk250. Reset is asserted asynchronously and
+released on each domain's own clock. A calibration starts by itself after
+reset and on a write of CTRL bit 0, and runs the steps below, each with a
+time-out of 5,000 clk250 cycles (20 us at 250 MHz) and 15,000 cycles for the
+whole calibration.
 
-## 5 Layout of the repository
+| Step | Code | Action |
+|---|---|---|
+| LOCK | 1 | All eight trims are loaded with 32. The fll searches the integral code, then the bang-bang loop runs until a 1024-period count is within 1024 +- 1 and early and late toggle. About 12.2 us. |
+| MEASURE | 2 | For each k, the mux selects (ph(k), ph(k+1)) and the dcdl is locked on that spacing. K(k) is the sum of 16 dithering codes. |
+| AVERAGE | 3 | The dcdl is set to the rounded mean of the eight K. |
+| TRIM | 4 | The loop is frozen, and each trim t(k+1) is searched until dphi(k) dithers about the dcdl delay. Passes repeat until no trim moves more than one code, four passes at most. |
+| RELOCK | 5 | The fll search and the bang-bang loop run again, which scales every spacing alike. |
+| DONE | 6 | cal_ok is set only when every step finished before its time-out with trim_sat clear. The mux and dcdl are parked (cal_park). |
+
+A failed step sets the fail flag and keeps the step reached, with cal_ok
+low, so no bench takes codes from an unclean calibration. trim_sat is set
+when any trim reaches 0 or 63. The mux and dcdl are parked except during
+MEASURE, AVERAGE and TRIM, so they draw only leakage while data run.
+
+### 4.2 Frequency search
+
+The fll counts clk250 cycles over windows of reference periods. The top five
+steps use 64 periods and the lower five 256, 5 x 64 + 5 x 256 = 1600
+periods, 6.4 us at 250 MHz (about 7 us with the hand-over cycles of each
+window). A 1024-period window (4.1 us) for each of the ten steps would take
+41 us, past the 20 us time-out of LOCK, so the 1024-period count is used only
+for the lock check, where 1024 +- 1 is 0.1 %. One count of a 64-period window
+is 1.6 %, about 25 codes, so the lower five steps move the code down or up by
+16, 8, 4, 2 and 1 from the middle of the coarse cell, and a count equal to
+256 leaves the code where it is. In the unit tests the search ends within one
+code of lock from every start, and the logic bench acquires from codes 0 and
+1023 and from rings 8 % fast and slow.
+
+### 4.3 Bang-bang loop
+
+The synchronised sign drives p every cycle (early, the reference first, sets
+p and raises the code). The integral code moves one LSB when an 8-bit
+accumulator of Ki times the sign carries or borrows, with Ki = 16 by default.
+The ph2 sample is taken a quarter period after ph0 n, passes flops at n+1 and
+n+2, and p is captured by the DAC on ph0 n+3, so p follows a decision after
+2.75 clk250 cycles (11 ns). The integral path takes 4.75 cycles. With the
+proportional step of 2 LSB (the DAC's p cell is two units, about 5 ps of
+period a cycle) and Ki = 16, a behavioural model of the loop gives a limit
+cycle of 17.5 to 24 ps peak to peak with the sign repeating every 14 to 22
+cycles. It grows little up to Ki = 32 and becomes unstable at 64.
+
+### 4.4 Registers
+
+The register bus is sampled on clk125, so every access is held for two
+clk250 cycles. A write to a status or unmapped address changes nothing and
+sets the sticky bus_err, which is cleared by reset or by a CTRL write with
+bit 15 set. Unmapped reads return 0. The registers are listed below.
+
+| Address | Name | Bits | Access | Reset |
+|---|---|---|---|---|
+| 0x00 | CTRL | [0] start (reads 0), [1] cal_en, [2] auto_start, [3] fll_en, [4] pll_en, [5] code override, [6] trim override, [7] dll override, [15] clear bus_err (reads 0) | RW | 0x001E |
+| 0x01 | KI | [7:0] | RW | 0x0010 |
+| 0x02 | CODE_SET | [9:0] integral code override | RW | 0x0200 |
+| 0x03 | DLL_SET | [7:0] dcdl code, [10:8] mux select, [11] park | RW | 0x0800 |
+| 0x04 to 0x0B | TRIM_SET0 to 7 | [5:0] trim overrides | RW | 0x0020 |
+| 0x10 | STATUS | [0] cal_ok, [1] trim_sat, [2] cal_busy, [3] fail, [4] locked, [7:5] step, [12:8] time-outs (LOCK, MEASURE, TRIM, RELOCK, whole), [15:13] trim passes | RO | 0x0000 |
+| 0x11 | CODE | [9:0] live integral code | RO | 512 |
+| 0x12 | DCDL_AVG | [7:0] | RO | 0 |
+| 0x13 | COUNT | [11:0] last 1024-period count | RO | 0 |
+| 0x14 | CYCLES | [15:0] clk250 cycles of the last calibration | RO | 0 |
+| 0x15 | FOUND | [9:0] integral code at the end of the last calibration | RO | 0 |
+| 0x18 to 0x1F | TRIM0 to 7 | [5:0] trims found | RO | 32 |
+| 0x20 to 0x27 | K_SUM0 to 7 | [11:0] 16 K(k) | RO | 0 |
+
+### 4.5 Training trace
+
+The trace below is one calibration on the model of mismatch seed 3 at the
+typical corner, with the parameters that the `ring_cal` bench measured on
+transistors for that seed in the sign-off run of commit 6bb2169. The fll
+search starts from code 512 and the loop holds the code at 786 to 787 by
+7 us. MEASURE walks the delay line to each spacing, TRIM moves the trims
+(node 5 to 10, nodes 4 and 6 to 47 and 45), and RELOCK searches the code
+again. On the model the worst spacing error falls from 63 ps to 4.6 ps in
+35 us. The same trims leave 40.5 ps on transistors (section 2), because the
+model's trim response is not yet the transistors' (failure note 7.5). The
+plot is made by `model/plot_trace.py` from the trace that
+`model/calibrate.py --trace` writes.
+
+![training trace](doc/training_trace.png)
+
+## 5 Model
+
+The real-number model (`model/rnm_*.sv`) closes the logic's loops in Icarus.
+The DAC model captures the code on ph0 and gives the ring frequency from a
+table of measured points, the ring model makes eight edges whose node delays
+are T0/8 plus each node's offset and trim, the mux adds each leg's measured
+skew, and the detector model gives an unknown output from the first input's
+rise until its resolve time after the second. Every parameter comes from
+block simulations that the `model` and `lane` benches make at their own
+corner through the sign-off header and netlist (`benches/blockparams.py`):
+the ring with the DAC, the phase buffers and the lane's loads at several
+codes, every trim bit, the mux and delay line, the detector's offset and
+resolve time, the driver's resistance and edges, and the channel's pulse.
+Parameters are written in the run folder only. `model/eye.py` gives the
+statistical eye at a BER of 1e-12 from the pulse response, 4 ps rms of
+random jitter and the calibrated spacings, and states each assumption in the
+run folder's `model_eye.txt`. `model/budget.py` prints the budgets of the
+architecture against measured figures (`make budget`).
+
+The lane bench checks the model's frequency on transistors before the lane
+starts (design review T3). After the logic picks a code on the model, the
+ring with its lane loads runs at that code and those trims, the model's
+frequency offset and slope near that code are corrected, the calibration is
+run again on the corrected model, and the lane starts at the integral code
+and p whose corrected frequency is nearest 250 MHz, with p held.
+
+## 6 Crossed corners
+
+`make crossed` runs each block's shortest bench once at four crossed
+corners, outside CI: the skewed process corners sf and fs at 25 C and 1.8 V,
+slow transistors at -40 C and 1.71 V with the kit's resistors and
+capacitors at their low extreme, and fast transistors at 125 C and 1.71 V
+with the passives at their high extreme (vdrv 0.25 V at sf and fs,
+0.2375 V at the other two). The corners are defined in
+`sweeps/crossed.toml`, which adds them to the sign-off configuration. The
+table below gives each bench's result from runs of commit 6bb2169 and the
+work just before it (the benches whose files did not change between them),
+failures as the bench reported them.
+
+| Bench | sf_25C_1v80 | fs_25C_1v80 | ss_n40C_1v71 | ff_125C_1v71 |
+|---|---|---|---|---|
+| driver_rl: return loss dB, Rs ohm | 14.7, 37.3 to 37.7 | 14.4, 38.5 to 38.9 | 12.5, 32.9 to 33.5 | 16.9, 45.1 to 45.5 |
+| driver_rl: off-state pad load, fF | 68.2 (over 30) | 86.3 (over 30) | 81.1 (over 30) | 75.6 (over 30) |
+| dcdl: step, range, code 0, ps | 7.3, 1108, 221 | 6.8, 1055, 222 | 7.5, 1143, 281 | 6.6, 1197, 214 |
+| bbpd: offset ps, resolve ns | 0.05, 0.41 | 0.04, 0.39 | 0.09, 0.61 | 0.04, 0.34 |
+| dll_sign: wrong signs of 16 | 0 | 0 | 0 | 0 |
+| retimer: setup, hold margin, ps | 1538, 755 | 1622, 693 | 1402, 788 | 1592, 701 |
+| ring_dac: f at code 0 trims 63, f at 1023 trims 0, MHz | failed: 5 ph0 edges between 12 and 28 ns at code 1023 | 101.7, 389.2 | failed: 3 ph0 edges after 20 ns at code 0 and trims 63 | 85.3, 351.3 |
+| ring_dac: carry phase hit, ps | not reached | 41.3 (over 5) | not reached | 65.1 (over 5) |
+| ring_trim: step ps, range ps, DNL LSB | failed: no spacing ph0 to ph1 between 35.6 and 40.4 ns | failed: two runs ended at 252.77 MHz, not within 1 % of 250 MHz | 2.88 to 2.95, 90.2, 0.73 | 3.52 to 3.56, 109.4, 0.31 |
+| model: locked, BER eye width UI | failed: trim segment 0 too short for its period | 1, 0.791 | failed: detector bisection undecided | 1, 0.786 |
+
+Every block whose bench ran holds its rows at these corners, except the
+known misses (off-state pad load and carry phase hit) and the DAC's power at
+ff_125C_1v71 (0.343 mW against 0.3 mW, a row set at the typical corner).
+The ring benches fail to measure at sf, and the ring_dac and model benches
+at ss_n40C_1v71. At sf the ring runs slower than the windows of these
+benches allow at their start codes (slow NMOS starves the ring), and at
+ss_n40C_1v71 the ring at code 0 is too slow for the f_min window and the
+detector's bisection does not close. Whether the ring still reaches
+250 MHz with margin at sf is not shown, so these cases are listed on the
+pending list (`crossed_corners`).
+
+## 7 Cost of the sign-off run
+
+The sign-off run of commit 6bb2169 (`.ci/run` on a clean clone with an empty
+HOME, on an 8-core machine) took 58.5 minutes from start to verdict and
+287 CPU-minutes in all (user and system time of `.ci/run` and everything it
+started). The table below gives each bench's ngspice time at each corner,
+summed from the `Total elapsed time` that `rusage all` prints at the end of
+every deck. Each ngspice run uses one thread, but two to four runs of
+`make crossed` shared the machine with the sign-off run, so these times add
+up to more than the CPU time. The logic bench runs Icarus, not ngspice, and
+costs about one CPU-minute.
+
+| Bench | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Total, minutes |
+|---|---|---|---|---|
+| lane (model part, frequency check, lane deck) | 39.8 | 39.1 | 44.9 | 123.7 |
+| ring_cal (10, 4 and 4 seeds) | 42.2 | 13.5 | 25.1 | 80.8 |
+| ring_dac | 18.6 | 16.9 | 30.2 | 65.7 |
+| model | 9.4 | 9.9 | 11.9 | 31.1 |
+| ring_trim | 5.9 | 5.6 | 7.5 | 19.1 |
+| retimer | 2.5 | 2.5 | 3.0 | 7.9 |
+| dcdl | 2.2 | 2.6 | 2.2 | 7.1 |
+| dll_sign | 1.7 | 1.5 | 1.8 | 5.0 |
+| mux_mismatch (8 seeds) | 3.7 | | | 3.7 |
+| driver_rl | 0.7 | 0.6 | 1.0 | 2.3 |
+| bbpd | 0.7 | 0.7 | 0.8 | 2.2 |
+| bbpd_mismatch (8 seeds) | 1.5 | | | 1.5 |
+| channel | 0.3 | | | 0.3 |
+| planted faults (three, each on its own row) | | | | 18.7 |
+| Total of ngspice time | | | | 369 |
+
+The run is over its budget of 200 CPU-minutes, so it fits the 8-core
+machine but would not fit 120 minutes on 2 cores (pending `ci_time`). The lane deck
+alone costs about 25 minutes a corner for 190 ns at about 7 s a simulated ns
+on KLU, and the model part adds about 10 a corner, which the lane bench
+repeats because benches share no results. ring_dac's carry deck (135 ns of
+ring and DAC at 25 ps steps) and ring_cal's 57 ns a seed are the next
+largest. The earlier run of commit 4a33e62 cost 574 CPU-minutes, with the
+first calibration search, the retimer's 90 decks and the DAC's separate
+decks as its largest items.
+
+## 8 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit a block, and `lane.sp`, which connects them |
 | `channel/` | coupled RLGC model of package and board, and its plot script |
-| `logic/` | synthesisable SystemVerilog of the data path |
+| `logic/` | synthesisable SystemVerilog of the lane's logic |
+| `model/` | real-number models, calibration harness, logic bench, statistical eye and budget |
 | `benches/` | command benches, the bench receiver and the measurement code |
-| `tests/` | pytest tests of the measurement code and the logic, inputs in `tests/cases/` |
+| `tests/` | pytest tests, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `sweeps/` | the crossed-corner configuration of `make crossed` |
 | `doc/` | design review table, failure notes and plots |
