@@ -26,21 +26,13 @@ PERIOD    = 4e-9
 # step in mid-run leaves the DAC's regulated cascodes ringing for 30 to 50 ns,
 # while a start from the operating point settles to 0.1 % in four periods.
 #   high   code 1023, one period after the first
-#   low    code 256, half a period after the first
-#   lock   code 768 (near 250 MHz at every corner): two periods at p = 0 for
+#   low    code 0, half a period after the first
+#   lock   code 448 (near 250 MHz at every corner): two periods at p = 0 for
 #          the table, the node offsets and the frequency, then p = 1, then
-#          with p = 1 the trim segments
-# In the trim segments all eight banks step to 33, 34, 36, 40 and 48, then
-# the even banks alone to 0, then the odd banks alone to 0. Stepping every
-# bank at once is not first order: a node's delay moves with its own load
-# and, through its input edge, with the load of the node before it (rho =
-# -0.2 at tt_25C_1v80), so an all-bank step reads own(k) + rho own(k-1).
-# With only the even (odd) banks at 0, each even (odd) node changes by its
-# own weight of bit 5 and the node after it by rho times that, which gives
-# bit 5 and rho, and bits 0 to 4 then follow from the all-bank steps. Bit 5
-# is only ever switched off, which kicks no node. Each segment is read on
-# its last period, half a period clear of the trim edge, because the node
-# that is switching when the trims move is kicked.
+#          with p = 1 the trim pattern of ringsim, read on its last two
+#          periods, half a period clear of the trim edge (the node that is
+#          switching when the trims move is kicked), which gives the trim
+#          response and the banks' step
 #
 # The DAC's register is clocked by ph0, which is low at the operating point,
 # so its flops come out of it in either state (code 0 for a deck set to
@@ -49,16 +41,14 @@ PERIOD    = 4e-9
 # as if an earlier ph0 edge had loaded it (.ic).
 
 HIGH_CODE     = 1023
-LOW_CODE      = 256
-LOCK_CODE     = 768
+LOW_CODE      = 0
+LOCK_CODE     = 448
 HIGH_STOP_NS  = 10.5
 LOW_STOP_NS   = 14.0
 BASE_STOP_NS  = 23.0       # end of the two lock periods measured
-P_NS          = 11.5       # p = 1 before the trim segments
-EVEN          = tuple(0 if k % 2 == 0 else 32 for k in range(8))
-ODD           = tuple(32 if k % 2 == 0 else 0 for k in range(8))
-SEGMENT_TRIMS = ((33,) * 8, (34,) * 8, (36,) * 8, (40,) * 8, (48,) * 8, EVEN, ODD)
-SEGMENT_NS    = (7.0, 7.0, 7.0, 7.2, 7.6, 6.3, 6.3)   # for periods up to 4.6 ns
+P_NS          = 11.5       # p = 1 before the trim pattern
+PATTERN_NS    = 15.0       # two periods and the clearance, periods up to 6 ns
+PATTERN_PERIODS = 2
 CLEAR         = 0.45       # of a period between the trim edge and a reading
 LINE_EDGE_NS  = 0.08
 REGISTER      = ["qp"] + [f"qb{b}" for b in range(6)] + [f"qu{u}" for u in range(15)]
@@ -68,34 +58,26 @@ def p_start():
     return BASE_STOP_NS
 
 
-def segment_start(segment):
-    return p_start() + P_NS + sum(SEGMENT_NS[:segment])
+def pattern_start():
+    return p_start() + P_NS
 
 
 def lock_stop():
-    return segment_start(len(SEGMENT_TRIMS))
+    return pattern_start() + PATTERN_NS
 
 
-def bit_weights(steps):
-    """Own bit weights [bank, bit] (ps) and rho from the segment steps.
+def share_matrix(share):
+    """Circulant matrix S: S[j, m] = share[(j - m) mod 8], node j from bank m."""
+    share = np.asarray(share, dtype=float)
+    return np.array([[share[(j - m) % PHASES] for m in range(PHASES)]
+                     for j in range(PHASES)])
 
-    STEPS[:, s] is every node's delay change in segment s against p = 1 and
-    trims 32. Segments 5 and 6 (even, then odd banks at 0) give each bank's
-    own bit 5 as the fall of its node, and rho as the fall of the node after
-    it over that.
-    """
-    steps = np.asarray(steps, dtype=float)
-    even = np.arange(PHASES) % 2 == 0
-    own5 = np.where(even, -steps[:, 5], -steps[:, 6])
-    # node k's fall caused by bank k-1
-    after = np.where(even, -steps[:, 6], -steps[:, 5])
-    rho = after.sum() / own5.sum()
-    # all-bank step of node k = own(k) + rho own(k-1)
-    coupling = np.eye(PHASES) + rho * np.roll(np.eye(PHASES), 1, axis=0)
-    weights = np.zeros((PHASES, TRIM_BITS))
-    weights[:, :5] = np.linalg.solve(coupling, steps[:, :5])
-    weights[:, 5] = own5
-    return weights, rho
+
+def bit_weights(response):
+    """Own bit weights [bank, bit] (ps) and shares from the trim response."""
+    response = np.asarray(response, dtype=float)
+    weights = np.tile(response[0] * 2.0 ** np.arange(TRIM_BITS), (PHASES, 1))
+    return weights, response / response[0]
 
 
 def line_pwl(levels, times):
@@ -113,10 +95,7 @@ def line_pwl(levels, times):
 def lock_schedule():
     """(start ns, p, trims) of every segment of the lock run."""
     mid = (TRIM_MID,) * PHASES
-    plan = [(0.0, 0, mid), (p_start(), 1, mid)]
-    for segment, trims in enumerate(SEGMENT_TRIMS):
-        plan.append((segment_start(segment), 1, trims))
-    return plan
+    return [(0.0, 0, mid), (p_start(), 1, mid), (pattern_start(), 1, ringsim.TRIM_PATTERN)]
 
 
 def code_params(code):
@@ -263,7 +242,7 @@ class Ring(NamedTuple):
     offset_ps:   np.ndarray
     trim_bit_ps: np.ndarray     # [bank, bit], own weights
     p_mhz:       float
-    rho:         float          # next node's share of a bank's step
+    share:       np.ndarray     # node k+d's share of bank k's own step
 
 
 def ring_figures(high, low, lock):
@@ -288,31 +267,25 @@ def ring_figures(high, low, lock):
     offset = (base - period / PHASES) * 1e12
 
     # p = 1
-    fast = node_delays(*lock, p_start() * ns, segment_start(0) * ns, PHASES)
+    fast = node_delays(*lock, p_start() * ns, pattern_start() * ns, PHASES)
     f_p = 1e-6 / fast.sum()
 
-    # trim segments against p = 1
-    steps = np.zeros((PHASES, len(SEGMENT_TRIMS)))
-    for segment in range(len(SEGMENT_TRIMS)):
-        start = segment_start(segment) * ns
-        stop = segment_start(segment + 1) * ns
-        moved = node_delays(*lock, start, stop, PHASES)
-        if stop - moved.sum() < start + CLEAR * period:
-            raise SpiceError(f"trim segment {segment} is too short for its period")
-        steps[:, segment] = (moved - fast) * 1e12
-    weights, rho = bit_weights(steps)
-    if np.any(weights <= 0):
-        bank, bit = np.argwhere(weights <= 0)[0]
-        raise SpiceError(f"trim bit {bit} of bank {bank} does not delay its node "
-                         f"({weights[bank, bit]:.3g} ps)")
-    if not -1 < rho < 1:
-        raise SpiceError(f"a bank moves the next node by {rho:.3g} of its own step")
+    # trim pattern against p = 1
+    start, stop = pattern_start() * ns, lock_stop() * ns
+    moved = node_delays(*lock, start, stop, PATTERN_PERIODS * PHASES)
+    if stop - PATTERN_PERIODS * moved.sum() < start + CLEAR * period:
+        raise SpiceError("the trim pattern is too short for its period")
+    try:
+        response = ringsim.trim_response(fast * 1e12, moved * 1e12)
+    except ValueError as error:
+        raise SpiceError(f"trim response: {error}")
+    weights, share = bit_weights(response)
 
     codes = [LOW_CODE, LOCK_CODE, HIGH_CODE]
     mhz = [f_low, f_lock, f_high]
     if any(b <= a for a, b in zip(mhz, mhz[1:])):
         raise SpiceError(f"ring frequency does not rise with code: {list(zip(codes, mhz))}")
-    return Ring(codes, mhz, f_p - f_lock, base * 1e12, offset, weights, f_p, rho)
+    return Ring(codes, mhz, f_p - f_lock, base * 1e12, offset, weights, f_p, share)
 
 
 def ring_run(corner):
@@ -337,11 +310,11 @@ def ring_run(corner):
 # The lane's frequency check: the ring at the code and trims that the logic
 # chose, two periods at p = 0 after the same settling as the lock run.
 
-def ring_check(corner, code, trims, name="model_check"):
-    """Frequency (MHz) at CODE and TRIMS with p = 0."""
+def ring_check(corner, code, trims, name="model_check", p=0):
+    """Frequency (MHz) at CODE, TRIMS and P."""
     trims = tuple(int(x) for x in trims)
     waves = " ".join(f"v(ph{k})" for k in range(PHASES))
-    body = ring_netlist(code, [(0.0, 0, trims)]) + "\n" + "\n".join([
+    body = ring_netlist(code, [(0.0, p, trims)]) + "\n" + "\n".join([
         ".control", "set num_threads=1",
         "set wr_singlescale", "set wr_vecnames", "set numdgt=17",
         f"tran 5p {BASE_STOP_NS:.4g}n 0 {ringsim.STEP_PS:g}p",
@@ -532,6 +505,10 @@ def path_run(corner):
 # (late), then the judged cycle at skew x = t_a - t_b. Both flips are
 # bisected at once in a .control loop, one short transient a step, and the
 # skew is read at the detector's reference nets.
+# Near its flip the latch resolves with a time constant of about 0.13 ns at
+# ss_n40C_1v71, so a step that lands within 0.07 ps of the flip is still
+# undecided at DECIDE_NS there. Only such a step is run again, up to
+# LATE_NS, just before the judged pulses fall, and judged there.
 
 SEARCH_PS  = 20.0
 BISECTIONS = 10
@@ -539,7 +516,9 @@ PRESET_PS  = 100.0
 RISE_1_NS  = 0.3
 FALL_1_NS  = 1.3
 RISE_2_NS  = 2.3
+FALL_2_NS  = 5.0
 DECIDE_NS  = 3.4
+LATE_NS    = 4.9
 BBPD_STEP  = 2e-12
 RESOLVE_PS = 1.0
 
@@ -552,7 +531,7 @@ def detector_deck():
         edge = 60e-12
         points = ["0 0"]
         for rise, fall, shift in ((RISE_1_NS * 1e-9, FALL_1_NS * 1e-9, shifts[0]),
-                                  (RISE_2_NS * 1e-9, 5e-9, shifts[1])):
+                                  (RISE_2_NS * 1e-9, FALL_2_NS * 1e-9, shifts[1])):
             start = f"{{{rise:.6e}-{shift}}}"
             top = f"{{{rise + edge:.6e}-{shift}}}"
             points += [f"{start} 0", f"{top} {{vdd}}",
@@ -610,30 +589,59 @@ XSDL   dll_late  vss vss vdd vdd sdl sky130_fd_sc_hd__inv_1
 def detector_control(vdd):
     half = vdd / 2
     stop = DECIDE_NS + 0.1
+    detectors = (("p", "ref", "ph0", "pll"), ("d", "la", "lb", "dll"))
+
+    # decision 1 (early), -1 (late) or 0 (undecided) from levels e and l
+    def decide(name, e, l):
+        return [f"let dec_{name} = 0",
+                f"if {e} > {half:.6g} and {l} < {half:.6g}",
+                f"  let dec_{name} = 1",
+                "end",
+                f"if {e} < {half:.6g} and {l} > {half:.6g}",
+                f"  let dec_{name} = -1",
+                "end"]
+
+    # read at DECIDE_NS
     judge = []
-    for name, a, b, x in (("p", "ref", "ph0", "xp"), ("d", "la", "lb", "xd")):
-        early = "pll_early" if name == "p" else "dll_early"
-        late = "pll_late" if name == "p" else "dll_late"
+    for name, a, b, det in detectors:
         judge += [
             f"meas tran ta_{name} when v({a})={half:.6g} rise=2",
             f"meas tran tb_{name} when v({b})={half:.6g} rise=2",
-            f"meas tran e0_{name} find v({early}) at={FALL_1_NS - 0.05:g}n",
-            f"meas tran l0_{name} find v({late}) at={FALL_1_NS - 0.05:g}n",
-            f"meas tran e1_{name} find v({early}) at={DECIDE_NS:g}n",
-            f"meas tran l1_{name} find v({late}) at={DECIDE_NS:g}n",
+            f"meas tran e0_{name} find v({det}_early) at={FALL_1_NS - 0.05:g}n",
+            f"meas tran l0_{name} find v({det}_late) at={FALL_1_NS - 0.05:g}n",
+            f"meas tran e1_{name} find v({det}_early) at={DECIDE_NS:g}n",
+            f"meas tran l1_{name} find v({det}_late) at={DECIDE_NS:g}n",
             f"if e0_{name} > {half:.6g} or l0_{name} < {half:.6g}",
             f"  echo preset_failed_{name} = 1",
             "end",
-            f"if e1_{name} > {half:.6g} and l1_{name} < {half:.6g}",
+            f"let sx_{name} = ta_{name} - tb_{name}",
+        ]
+        judge += decide(name, f"e1_{name}", f"l1_{name}")
+
+    # an undecided step again, read at LATE_NS
+    judge += ["if dec_p = 0 or dec_d = 0",
+              f"  tran 0.5p {LATE_NS + 0.05:g}n 0 {BBPD_STEP:.3e}"]
+    for name, _, _, det in detectors:
+        judge += [f"  meas tran e2_{name} find v({det}_early) at={LATE_NS:g}n",
+                  f"  meas tran l2_{name} find v({det}_late) at={LATE_NS:g}n",
+                  f"  if dec_{name} = 0"]
+        judge += ["    " + row for row in decide(name, f"e2_{name}", f"l2_{name}")]
+        judge += ["  end"]
+    judge += ["end"]
+
+    # bracket update
+    for name, *_ in detectors:
+        judge += [
+            f"if dec_{name} = 1",
             f"  let lo_{name} = m_{name}",
-            f"  let slo_{name} = ta_{name} - tb_{name}",
-            "else",
-            f"  if e1_{name} < {half:.6g} and l1_{name} > {half:.6g}",
-            f"    let hi_{name} = m_{name}",
-            f"    let shi_{name} = ta_{name} - tb_{name}",
-            "  else",
-            f"    echo undecided_{name} = 1",
-            "  end",
+            f"  let slo_{name} = sx_{name}",
+            "end",
+            f"if dec_{name} = -1",
+            f"  let hi_{name} = m_{name}",
+            f"  let shi_{name} = sx_{name}",
+            "end",
+            f"if dec_{name} = 0",
+            f"  echo undecided_{name} = 1",
             "end",
         ]
     search = SEARCH_PS * 1e-12
@@ -641,6 +649,8 @@ def detector_control(vdd):
              f"let lo_p = {-search:g}", f"let hi_p = {search:g}",
              f"let lo_d = {-search:g}", f"let hi_d = {search:g}",
              "let slo_p = 0", "let shi_p = 0", "let slo_d = 0", "let shi_d = 0",
+             # made here so that values set after a second transient outlive it
+             "let sx_p = 0", "let sx_d = 0", "let dec_p = 0", "let dec_d = 0",
              # the ends are run first, then the bisection proper
              "let step = 0",
              f"repeat {BISECTIONS + 2}",
@@ -869,6 +879,7 @@ def parameters(ring, path, detectors, line, vdrv, rundir):
         "kp_mhz":          ring.kp_mhz,
         "node_offset_ps":  list(ring.offset_ps),
         "trim_bit_ps":     list(ring.trim_bit_ps.ravel()),
+        "trim_share":      list(ring.share),
         "mux_a_ps":        list(mux["a"]),
         "mux_b_ps":        list(mux["b"]),
         "mux_c_ps":        list(mux["c"]),
@@ -907,10 +918,9 @@ def measure_blocks(corner):
         "f_high_mhz":      ring.dac_mhz[2],
         "kp_mhz":          ring.kp_mhz,
         "node_offset_max_ps": float(np.max(np.abs(ring.offset_ps))),
-        "trim_bit0_min_ps": float(lsb.min()),
-        "trim_bit0_max_ps": float(lsb.max()),
+        "trim_lsb_ps":     float(lsb[0]),
         "trim_range_ps":   float(ring.trim_bit_ps.sum(axis=1).min() / 2),
-        "trim_next_node_share": ring.rho,
+        **{f"trim_share{d}": ring.share[d] for d in range(1, PHASES)},
         "mux_leg_spread_ps": float(max(np.ptp(v) for v in path[0].values())),
         "dcdl_code0_ps":   float(path[1][0]),
         "dcdl_range_ps":   float(path[1][-1] - path[1][0]),

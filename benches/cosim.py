@@ -48,7 +48,7 @@ OFF_GRID    = 37e-15
 
 # The first byte is launched on this ph0 rising edge, counting as edge 1 the
 # first one at which rst_n is high; the line carries zeros before it.
-FIRST_BYTE_EDGE = 10
+FIRST_BYTE_EDGE = 4
 
 DEFAULT_SEED = 0x7F
 VVP_NAME     = "lane_tx.vvp"

@@ -33,11 +33,11 @@ EN_NS       = 2.0      # ring enable
 RESET_NS    = 5.4
 PERIOD_NS   = 4.0
 PERIODS     = 33       # clock periods in the record; the row asks for 254 bits
-# The first byte leaves the logic on the tenth ph0 edge with reset released,
-# is captured on the next and reaches the pad during the one after, so the
-# PRBS7 reaches the far end about 12 periods after reset. The record starts
-# at the first rise of the far-end data, found in the waveform.
-ARRIVAL_NS  = RESET_NS + 12 * PERIOD_NS + 2.0
+# The first byte leaves the logic on ph0 edge FIRST_BYTE_EDGE with reset
+# released, is captured on the next and reaches the pad during the one after.
+# The record starts at the first rise of the far-end data, found in the
+# waveform.
+ARRIVAL_NS  = RESET_NS + (cosim.FIRST_BYTE_EDGE + 2) * PERIOD_NS + 2.0
 # The retimer holds whatever its flops powered up with until the logic's
 # reset zeros have passed it, three periods after reset.
 QUIET_NS    = RESET_NS + 3 * PERIOD_NS
@@ -141,9 +141,13 @@ def netlist(corner, code, p, trims, logic):
 
 def control(wave):
     currents = " ".join(f"i(V{name})" for name in SUPPLIES)
+    vectors = f"v(dfar) v(cfar) v(dpad) {PHASE_NETS} {currents}"
     return "\n".join([
         ".control",
         "set num_threads=1",
+        # Only the measured vectors are kept. With every node saved the
+        # typical run peaked at 3.1 GB, against 1.8 GB.
+        f"save {vectors}",
         # KLU takes a third off the lane's analysis time against the default
         # sparse solver, with the same time points and edges.
         "option klu",
@@ -155,7 +159,7 @@ def control(wave):
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=17",
-        f"wrdata {wave} v(dfar) v(cfar) v(dpad) {PHASE_NETS} {currents}",
+        f"wrdata {wave} {vectors}",
         "echo lane_done = 1",
         "rusage all",
         ".endc",
@@ -176,6 +180,7 @@ def bench(corner):
         "dac_code": code,
         "dac_p": p,
         "check_mhz": start.check_mhz,
+        "final_check_mhz": start.final_mhz,
         "start_model_mhz": start.model_mhz,
     })
     print("trims = " + " ".join(str(t) for t in trims), file=sys.stderr)

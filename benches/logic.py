@@ -25,9 +25,12 @@ PARALLEL = 2                        # vvp runs at once
 # benches (trim step 3.15 ps on average, line 200 ps at code 0 and 1097 ps of
 # range, 0.04 ps offset, 393 ps to resolve 1 ps, 38 ohm). The DAC table is a
 # round-number table of the intended range, with 250 MHz near code 690, and
-# not a measured one. The channel is one pole that gives 4 dB at 1 GHz.
+# not a measured one. The channel is one pole that gives 4 dB at 1 GHz. The
+# trim shares (the spacing into node k+d per ps of bank k's own step) are the
+# model bench's at tt_25C_1v80, rounded.
 
 TRIM_WEIGHTS_PS = [3.15, 6.3, 12.6, 25.2, 50.4, 100.8]
+TRIM_SHARE      = [1.0, -0.53, 0.17, -0.15, 0.40, 0.28, -0.19, 0.05]
 
 TYPICAL = {
     "ref_mhz":         250.0,
@@ -38,6 +41,7 @@ TYPICAL = {
     "kp_mhz":          0.25,
     "node_offset_ps":  [0.0] * 8,
     "trim_bit_ps":     TRIM_WEIGHTS_PS * 8,
+    "trim_share":      TRIM_SHARE,
     "mux_a_ps":        [45.0] * 8,
     "mux_b_ps":        [45.0] * 8,
     "mux_c_ps":        [45.0] * 8,

@@ -38,6 +38,7 @@ class LaneStart(NamedTuple):
     trims:         list
     model_mhz:     float     # corrected model at code, p and trims
     check_mhz:     float     # transistor ring at the first code, p = 0
+    final_mhz:     float     # transistor ring at the chosen setting before its last step
     first_code:    int
     params:        dict
     calibration:   dict
@@ -82,13 +83,18 @@ def table_mhz(params, code):
 
 
 def trim_delay(params, trims):
-    """Period change (s) of TRIMS against all 32: sum of bit weight changes."""
+    """Period change (s) of TRIMS against all 32.
+
+    Each bank's own step reaches the period through every node it moves, so
+    it counts the sum of the shares.
+    """
     weights = np.asarray(params["trim_bit_ps"], dtype=float).reshape(PHASES, TRIM_BITS)
+    reach = float(np.sum(params["trim_share"]))
     total = 0.0
     for k, trim in enumerate(trims):
         for b in range(TRIM_BITS):
             total += (((trim >> b) & 1) - ((TRIM_MID >> b) & 1)) * weights[k, b]
-    return total * 1e-12
+    return total * reach * 1e-12
 
 
 def model_period(params, code, p, trims):
@@ -170,8 +176,18 @@ def lane_start(corner, run):
         raise SpiceError("the calibration on the corrected model is not clean")
     trims = trims_of(again)
     code, p = nearest_setting(params, int(round(again["code"])), trims)
+
+    # The setting is checked once more on transistors, because the second
+    # calibration's trims and p move the period by more than the model's
+    # slope holds to (0.34 % at ss_125C_1v71). The code then moves by the
+    # integral steps that the check is away from the target, p held.
+    f_final = blockparams.ring_check(corner, code, trims, "model_check_final", p)
+    slope = params["kp_mhz"] / P_UNITS
+    step = int(round((TARGET_MHZ - f_final) / slope))
+    code = int(np.clip(code + step, 0, CODE_MAX))
+    params = corrected(params, code, trims, f_final + step * slope - p * params["kp_mhz"])
     model_mhz = 1e-6 / model_period(params, code, p, trims)
-    return LaneStart(code, p, trims, model_mhz, f_check, first, params, again)
+    return LaneStart(code, p, trims, model_mhz, f_check, f_final, first, params, again)
 
 
 def lane_agreement(run, start, vdrv, width_ui, height_mv):

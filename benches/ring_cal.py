@@ -30,30 +30,39 @@ NAME       = "ring_cal"
 # The ten typical-corner seeds of this bench ran at 198 to 244 MHz (mean 220)
 # at code 703, so every corner's code is raised by the DAC current that
 # 250 / 220 asks for. The earlier codes came from runs without mismatch at
-# code 752 (256.8, 258.9 and 259.3 MHz at tt, ss and ff).
-START_CODE = {"tt_25C_1v80": 843, "ss_125C_1v71": 826, "ff_n40C_1v89": 824}
+# code 752 (256.8, 258.9 and 259.3 MHz at tt, ss and ff). The codes are in
+# the units of the DAC with 640 fixed units, 320 below the earlier codes.
+START_CODE = {"tt_25C_1v80": 523, "ss_125C_1v71": 506, "ff_n40C_1v89": 504}
 
-# ring_dac's fixed current is 320 units and each integral code adds one
-FIXED_UNITS = 320
+# ring_dac's fixed current is 640 units and each integral code adds one
+FIXED_UNITS = 640
 
 EN_NS           = 1.0
 FIRST_STOP_NS   = 12.5    # ring within 5 % of its period, a window ahead is predictable
 TRAN_NS         = 150.0   # crash guard; the session stops itself well before
-STEP_PS         = 50.0    # largest time step
+# A 50 ps cap read the spacings up to 3.4 ps off a converged run, and any
+# pause or breakpoint moved them by as much; 20 ps reads them within 0.6 ps
+# for 14 % more iterations, as the other ring decks do.
+STEP_PS         = 20.0    # largest time step
 LINE_EDGE_NS    = 0.08
 SWITCH_NS       = 0.3     # trim edge and the node kick it causes
-LEAD_UI         = 2.0     # selection change before its first phase edge, for the decode to settle
+# The ring still speeds up over the first windows (periods of 6.2, 5.1, 4.3
+# and 4.0 ns after enable at tt_25C_1v80), so a window planned on the last
+# half period can end a quarter late; three UI planned leave the decode at
+# least two to settle before the next window's first edge.
+LEAD_UI         = 3.0     # selection change before its first phase edge, for the decode to settle
 PAUSE_UI        = 2.0     # pause after a window's a edge, before its switch
 WINDOW_UI       = 7       # selection windows, s = 0, 7, 6 .. 1
 DCDL_HIGH       = 255
 BASE_PERIODS    = 2       # spacings at trims 32 before the trim pattern
-SETTLE_PERIODS  = 1       # after the logic's trims are applied
-MEASURE_PERIODS = 2
+SETTLE_PERIODS  = 0.6     # after the logic's trims are applied, to the first ph0 read
+MEASURE_PERIODS = 2       # the codes judged
+CHECK_PERIODS   = 1       # the first codes, read to correct the model
 
-# trim pattern of one period, which the trim LSB is fitted to
-# Bit b of bank b is set (banks 0 to 4), bank 5 clears bit 5 and bank 6 does
-# both, so every bit takes part and the period hardly moves.
-TRIM_PATTERN = (33, 34, 36, 40, 48, 0, 31, 32)
+# trim pattern, held two periods, from which this seed's trim response is
+# solved (ringsim)
+TRIM_PATTERN    = ringsim.TRIM_PATTERN
+PATTERN_PERIODS = 2
 
 # Kp is two integral LSBs in ring_dac.
 KP_LSB = 2
@@ -105,6 +114,9 @@ def files(rundir):
         "cal_wave":   rundir / f"{NAME}_cal.wave",
         "cal_cir":    rundir / f"{NAME}_cal.cir",
         "cal_json":   rundir / f"{NAME}_cal.json",
+        "mid_wave":   rundir / f"{NAME}_mid.wave",
+        "fix_cir":    rundir / f"{NAME}_fix.cir",
+        "fix_json":   rundir / f"{NAME}_fix.json",
         "end_wave":   rundir / f"{NAME}_end.wave",
         "error":      rundir / f"{NAME}_error.txt",
     }
@@ -245,7 +257,15 @@ def control(rundir):
         "stop when time > $next_stop",
         "resume",
         "",
-        "* codes applied",
+        "* codes applied, the model corrected by what they left",
+        f"wrdata {paths['mid_wave']} {waves}",
+        f"shell python3 {script} correct {rundir} $high",
+        "delete all",
+        f"source {paths['fix_cir']}",
+        "stop when time > $next_stop",
+        "resume",
+        "",
+        "* codes of the corrected model applied",
         f"wrdata {paths['end_wave']} {waves}",
         f"echo {NAME}_done = 1",
         "rusage all",
@@ -415,7 +435,7 @@ def plan(rundir, vdd):
     else:
         new = line_levels(code, TRIM_PATTERN, window["s"], DCDL_HIGH)
         state["pattern_at"] = at
-        stop = at + SWITCH_NS * 1e-9 + 1.15 * period
+        stop = at + SWITCH_NS * 1e-9 + (PATTERN_PERIODS + 0.15) * 1.03 * period
     state["switch"] = at
     state["stop"] = stop
     lines = ["*ng_script"] + alter_lines(now, [(at * 1e9, new)])
@@ -462,26 +482,21 @@ def dcdl_points(path, windows, split):
     return points
 
 
-def pattern_matrix(pattern=TRIM_PATTERN):
-    """Rows: node; columns: bit; entry: change of that bit from mid code."""
-    rows = []
-    for code in pattern:
-        rows.append([((code >> b) & 1) - ((TRIM_MID >> b) & 1) for b in range(TRIM_BITS)])
-    return np.array(rows, dtype=float)
+def trim_response(base_ps, moved_ps, pattern=TRIM_PATTERN):
+    """ringsim.trim_response, failing the session step on a bad reading."""
+    try:
+        return ringsim.trim_response(base_ps, moved_ps, pattern)
+    except ValueError as error:
+        raise StepError(str(error))
 
 
-def trim_weights(base_ps, moved_ps, pattern=TRIM_PATTERN):
-    """Binary bit weights LSB 2^b (ps), LSB fitted to moved - base = M 2^b LSB.
-
-    One period of node delays carries a ps or two of load and settling noise,
-    which a fit of six separate weights would put on the small bits.
-    """
-    column = pattern_matrix(pattern) @ (2.0 ** np.arange(TRIM_BITS))
-    change = np.asarray(moved_ps, dtype=float) - np.asarray(base_ps, dtype=float)
-    lsb = float(column @ change / (column @ column))
-    if not lsb > 0:
-        raise StepError(f"the trim pattern moves the nodes the wrong way ({lsb:.3g} ps a code)")
-    return lsb * 2.0 ** np.arange(TRIM_BITS)
+def mean_node_delays(edges, start, periods):
+    """Delay into each node, mean of PERIODS whole periods from START."""
+    delays = [node_delays(edges, start)]
+    for _ in range(periods - 1):
+        start = start + np.sum(delays[-1])
+        delays.append(node_delays(edges, start))
+    return np.mean(delays, axis=0)
 
 
 def dac_table(code, mhz):
@@ -497,7 +512,9 @@ def dac_table(code, mhz):
     return codes, [mhz * (FIXED_UNITS + c) / (FIXED_UNITS + code) for c in codes]
 
 
-def model_params(table, slope, offsets, weights, legs, dcdl, detector):
+def model_params(table, slope, offsets, response, legs, dcdl, detector):
+    weights = response[0] * 2.0 ** np.arange(TRIM_BITS)
+    share = response / response[0]
     codes, mhz = table
     return {
         "ref_mhz":        TARGET_MHZ,
@@ -508,6 +525,7 @@ def model_params(table, slope, offsets, weights, legs, dcdl, detector):
         "kp_mhz":         KP_LSB * slope,
         "node_offset_ps": list(offsets),
         "trim_bit_ps":    list(np.tile(weights, PHASES)),
+        "trim_share":     list(share),
         "mux_a_ps":       list(legs["a"]),
         "mux_b_ps":       list(legs["b"]),
         "mux_c_ps":       list(legs["c"]),
@@ -542,9 +560,9 @@ def calibrate(rundir, vdd):
     delays = np.roll(base.dphi, 1)
     offsets = (delays - base.period / PHASES) * 1e12
 
-    # trim bits
-    moved = node_delays(edges, pattern_at + SWITCH_NS * 1e-9)
-    weights = trim_weights(delays * 1e12, moved * 1e12)
+    # trim response
+    moved = mean_node_delays(edges, pattern_at + SWITCH_NS * 1e-9, PATTERN_PERIODS)
+    response = trim_response(delays * 1e12, moved * 1e12)
 
     # mux legs and delay line
     legs = mux_legs(path, edges, windows)
@@ -557,7 +575,7 @@ def calibrate(rundir, vdd):
 
     detector = {"pll_offset_ps": 0.0, "dll_offset_ps": 0.0,
                 "bbpd_resolve_ps": RESOLVE_PS}
-    params = model_params((codes, mhz), slope, offsets, weights, legs, dcdl, detector)
+    params = model_params((codes, mhz), slope, offsets, response, legs, dcdl, detector)
     figures = harness.calibrate(params, rundir, f"{NAME}_model")
     clean = calibration_clean(figures)
 
@@ -565,19 +583,28 @@ def calibrate(rundir, vdd):
         "spread_before_ps": base.spread * 1e12,
         "f_code_mhz": f_code,
         "code_before": plan_["code"],
-        "mux_legs": legs, "dcdl": dcdl, "weights": weights.tolist(),
+        "mux_legs": legs, "dcdl": dcdl, "response": response.tolist(),
         "offsets": offsets.tolist(), "model": figures, "clean": clean,
     }
 
     now = line_levels(plan_["code"], TRIM_PATTERN, windows[-1]["s"], DCDL_HIGH)
+    result["params"] = params
+    apply_codes(paths["cal_json"], paths["cal_cir"], result, now, plan_, edges,
+                wave["time"][-1], CHECK_PERIODS)
+
+
+def apply_codes(json_path, cir_path, result, now, plan_, edges, pause, periods):
+    """Alter lines that apply a clean calibration's trims, and its measure window.
+
+    The trims go on at the segment-1 code: a step of the integral code
+    leaves the DAC's regulated cascodes ringing for tens of ns (the period
+    still moved 4 % two periods after a step of 100 codes), and the node
+    offsets were measured at this code. An unclean calibration quits.
+    """
     lines = ["*ng_script"]
-    if clean:
-        # The trims go on at the segment-1 code: a step of the integral code
-        # leaves the DAC's regulated cascodes ringing for tens of ns (the
-        # period still moved 4 % two periods after a step of 100 codes), and
-        # the node offsets were measured at this code.
+    if result["clean"]:
+        figures = result["model"]
         trims = tuple(int(figures[f"trim{k}"]) for k in range(PHASES))
-        pause = wave["time"][-1]
         new = line_levels(plan_["code"], trims, 0, 0, park=1)
         lines += alter_lines(now, [(pause * 1e9 + 0.1, new)])
         period = plan_["period"]
@@ -585,13 +612,64 @@ def calibrate(rundir, vdd):
         while start < pause + SETTLE_PERIODS * period:
             start += period
         start -= period / (2 * PHASES)
-        stop = start + (MEASURE_PERIODS + 0.25) * period
-        result.update({"measure_from": start, "measure_to": stop})
+        stop = start + (periods + 0.25) * period
+        result.update({"measure_from": start, "measure_to": stop, "trims": list(trims)})
         lines.append(f"set next_stop = {stop * 1e9:.4f}n")
     else:
         lines.append("quit")
-    paths["cal_json"].write_text(json.dumps(result, indent=1))
-    paths["cal_cir"].write_text("\n".join(lines) + "\n")
+    json_path.write_text(json.dumps(result, indent=1))
+    cir_path.write_text("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Step 3: the model corrected by the transistors
+# ------------------------------------------------------------------------------
+# The first codes leave a few ps to 30 ps that the model did not predict (its
+# trim response is linear, alike for every bank and binary in its bits). The
+# spacings they leave are measured, each node's offset in the model moves by
+# what the transistors left less what the model left, and the logic
+# calibrates the corrected model again from reset, as it would calibrate the
+# ring itself.
+
+def corrected_offsets(offsets, model_figures, measured_dphi, measured_period):
+    """Node offsets (ps) moved by the measured less the model's residual.
+
+    MEASURED_DPHI[k] and the model's spacing k are ph(k) to ph(k+1), the
+    delay into node k+1.
+    """
+    model_dphi = np.array([model_figures[f"spacing{k}_ps"] for k in range(PHASES)])
+    model_error = model_dphi - model_dphi.sum() / PHASES
+    measured = np.asarray(measured_dphi, dtype=float) * 1e12
+    measured_error = measured - measured_period * 1e12 / PHASES
+    if measured.shape != (PHASES,) or not np.all(np.isfinite(measured)):
+        raise StepError(f"no eight spacings to correct the model with: {measured.tolist()}")
+    return np.asarray(offsets, dtype=float) + np.roll(measured_error - model_error, 1)
+
+
+def correct(rundir, vdd):
+    import calibrate as harness
+
+    paths = files(rundir)
+    plan_ = json.loads(paths["plan_json"].read_text())
+    cal = json.loads(paths["cal_json"].read_text())
+    wave = measure.read_wrdata(paths["mid_wave"], PHASE_WAVES)
+    edges = phase_rises(wave, vdd)
+    delays = node_delays(edges, cal["measure_from"])
+    period = delays.sum()
+    if cal["measure_from"] + period > cal["measure_to"]:
+        raise StepError(f"the first codes' period ends after {cal['measure_to'] * 1e9:.4g} ns")
+
+    params = dict(cal["params"])
+    params["node_offset_ps"] = corrected_offsets(cal["offsets"], cal["model"],
+                                                 np.roll(delays, -1), period).tolist()
+    figures = harness.calibrate(params, rundir, f"{NAME}_model_corrected")
+    first_spread = float(np.max(np.abs(delays - period / PHASES))) * 1e12
+    result = {"first_spread_ps": first_spread, "first_trims": cal["trims"],
+              "offsets": params["node_offset_ps"], "model": figures,
+              "clean": calibration_clean(figures)}
+    now = line_levels(plan_["code"], cal["trims"], 0, 0, park=1)
+    apply_codes(paths["fix_json"], paths["fix_cir"], result, now, plan_, edges,
+                wave["time"][-1], MEASURE_PERIODS)
 
 
 # ------------------------------------------------------------------------------
@@ -634,12 +712,12 @@ def end_figures(corner, cal):
 def step(kind, rundir, vdd):
     """One pause of the session; any failure leaves an error file and quits it."""
     paths = files(rundir)
-    target = paths["plan_cir"] if kind == "plan" else paths["cal_cir"]
+    steps = {"plan": (plan, "plan_cir"), "calibrate": (calibrate, "cal_cir"),
+             "correct": (correct, "fix_cir")}
+    action, target = steps[kind]
+    target = paths[target]
     try:
-        if kind == "plan":
-            plan(rundir, vdd)
-        else:
-            calibrate(rundir, vdd)
+        action(rundir, vdd)
     except Exception as error:  # every failure must stop the session
         paths["error"].write_text(f"{kind}: {error}\n{traceback.format_exc()}")
         target.write_text("*ng_script\nquit\n")
@@ -661,27 +739,31 @@ def bench(corner):
     except spicerun.SpiceError:
         if paths["error"].exists():
             raise spicerun.SpiceError(paths["error"].read_text().splitlines()[0])
-        if paths["cal_json"].exists():
-            cal = json.loads(paths["cal_json"].read_text())
-            if not cal["clean"]:
+        for name in ("cal_json", "fix_json"):
+            if not paths[name].exists():
+                continue
+            stage = json.loads(paths[name].read_text())
+            if not stage["clean"]:
                 # Codes of an unclean calibration are not applied, so no
                 # spacing is printed and the spacing rows fail unmeasured.
-                model = cal["model"]
+                cal = json.loads(paths["cal_json"].read_text())
+                model = stage["model"]
                 spicerun.emit({"spread_before_ps": cal["spread_before_ps"], "cal_ok": 0,
                                "locked": model["locked"], "timeout": model["timeout"],
                                "trim_sat": model["trim_sat"], "code": model["code"],
                                "mhz_before": cal["f_code_mhz"]})
-                print("the model's calibration was not clean, so its codes were "
-                      "not applied", file=sys.stderr)
+                print(f"the model's calibration was not clean ({name}), so its codes "
+                      "were not applied", file=sys.stderr)
                 return
         raise
 
     cal = json.loads(paths["cal_json"].read_text())
+    fix = json.loads(paths["fix_json"].read_text())
     try:
-        after, windows = end_figures(corner, cal)
+        after, windows = end_figures(corner, fix)
     except (StepError, measure.MeasureError) as error:
         raise spicerun.SpiceError(f"{NAME}: {error}")
-    model = cal["model"]
+    model = fix["model"]
     figures = {
         "spread_before_ps": cal["spread_before_ps"],
         "spacing_err_ps":   after.spread * 1e12,
@@ -695,15 +777,17 @@ def bench(corner):
     figures.update({
         "mhz_before":       cal["f_code_mhz"],
         "mhz_after":        1e-6 / after.period,
+        "first_spread_ps":  fix["first_spread_ps"],
         "model_spread_ps":  model["spread_after_ps"],
         "mux_spread_ps":    max(np.ptp(v) for v in cal["mux_legs"].values()),
-        "trim_lsb_ps":      cal["weights"][0],
+        "trim_lsb_ps":      cal["response"][0],
+        "trim_next_ps":     cal["response"][1],
     })
     spicerun.emit(figures)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) == 4 and sys.argv[1] in ("plan", "calibrate"):
+    if len(sys.argv) == 4 and sys.argv[1] in ("plan", "calibrate", "correct"):
         step(sys.argv[1], sys.argv[2], float(sys.argv[3]))
     else:
         spicerun.main(bench)

@@ -24,53 +24,70 @@ EDGE      = 80e-12
 GRID      = 5e-12
 EN_AT     = 2e-9
 WORKERS   = 2
-TARGET_HZ = 250e6
-LSB_SPAN  = 8
 
-# ring decks: step cap, first edge read
+# ring decks: step cap
 # A 100 ps cap leaves the ring's edges about 10 ps of period noise, enough for
-# a frequency over several periods; the carry run needs edges to 1 ps.
+# a frequency over several periods.  The carry run needs edges to 1 ps: a
+# 40 ps cap moved its response by up to 2 ps at tt.
 STEP_MAX  = 100e-12
 STEP_FINE = 25e-12
-SETTLE    = 12e-9
 
-# fastest ring and capture: edges read before the launch, the launch itself
+# Windows are counted in ring periods.  A run is timed from a guess of the
+# period; when the ring turns out too slow for its windows, it is run once
+# more, timed from the period it showed.
+RETRIES   = 1
+MARGIN    = 0.5
+
+# fastest ring and capture: edges skipped after enable, edges read, launch
+# The request passes a flop on ph1 and one on ph5, so the lines change about
+# a period and a half after it and are captured on the ph0 that follows.
+FAST_PERIOD  = 2.9e-9
+FAST_SKIP    = 3
 FAST_EDGES   = 4
-FAST_GO      = 28e-9
-FAST_STOP    = 37e-9
+FAST_AFTER   = 3.2
 LAUNCH_LATE  = 1.5e-9
 
 # slowest ring
-SLOW_SETTLE  = 20e-9
-SLOW_EDGES   = 4
-SLOW_STOP    = 74e-9
+SLOW_PERIOD  = 12.5e-9
+SLOW_SKIP    = 2
+SLOW_EDGES   = 3
 
-# carry run: code after each event, event times, edges fitted before an event
-# The DAC's output settles with a time constant of 8 ns at tt and 13 ns at ss,
-# so a step 34 ns after the last leaves a few percent of its tail in the fit.
-CARRY_CODES  = (511, 512, 511, 510)
-CARRY_TRIMS  = TRIM_MID
-CARRY_FIRST  = 33e-9
-CARRY_GAP    = 34e-9
-FIT_BEFORE   = 4
+# carry run near 250 MHz: unit boundary, plain step, windows in periods
+# The carry crosses a unit boundary, where every binary bit and one unit
+# switch, from the code below it and back, and the run ends on a plain step
+# of bit 4 down from that code.  Its frequencies before the first event and
+# after the last give the LSB; sixteen codes keep the ring's period noise and
+# the tail of the carry before it to a few percent of the step.  The boundary
+# is the one nearest 250 MHz at tt.  When the ring runs more than 5 % away
+# from 250 MHz at it, the run is repeated at the boundary that the measured
+# frequency and the static currents point to.  The fits before each event
+# span an even number of periods, so that p's toggling does not tilt them.
+CARRY_BOUNDARY = 512
+PLAIN_BIT      = 4
+CARRY_TRIMS    = TRIM_MID
+CARRY_PERIOD   = 4.2e-9
+CARRY_SKIP     = 3
+FIT_BEFORE     = 5
+RESPONSE       = 5
+CARRY_LEAD     = 2.5
+CARRY_GAP      = 6
+LSB_SKIP       = 3
+LSB_EDGES      = 5
 
-# step run for the LSB and the power near 250 MHz
-LSB_AT       = 34e-9
-LSB_SETTLE   = 12e-9
-LSB_STOP     = 70e-9
-LSB_EDGES    = 4
-LSB_TRIES    = 2
-
-# Near 250 MHz the ring's frequency grows about as Iout to this power (ring_dac
-# runs at mid trims); it only places the first try of the LSB run.
+# power and LSB must come from a ring within 5 % of 250 MHz
+# Near 250 MHz the ring's frequency grows about as Iout to FREQ_POWER at mid
+# trims; it only picks the boundary of a second carry run.
+TARGET_HZ    = 250e6
+TARGET_SPAN  = 0.05
 FREQ_POWER   = 0.7
 
 # static sweep: dwell per code, clock after the change, settling check
 # A 63-unit jump overshoots by about 10 LSB and decays with the same time
-# constants, so 120 ns leaves under 0.02 LSB; 40 ns left up to 0.6 LSB.
+# constants, so 120 ns leaves under 0.02 LSB; 40 ns left up to 0.6 LSB.  The
+# clock falls as the next code arrives, so that each code costs the solver
+# two clusters of edges, not three.
 DWELL        = 120e-9
 CLOCK_LAG    = 1e-9
-CLOCK_HIGH   = 1e-9
 CHECK_BEFORE = 10e-9
 STATIC_MAX   = 10e-9
 DRIFT_MAX    = 0.1
@@ -87,6 +104,9 @@ GROUP_PHASE = {"b": "ph2", "u": "ph3"}
 BIAS_GUESS = (".nodeset v(iref)=0.59 v(xdac.sum)=0.46 v(xdac.spill)=0.46 "
               "v(xdac.go)=1.19 v(xdac.gd)=1.12 v(ictl)=0.87 v(iout)=0.87")
 
+# first guess of a current cell's common node, near sum and spill
+CELL_NODE = 0.45
+
 # kit flop nodes that hold Q (level of Q) and its complement
 FLOP_TRUE  = ("a_891_413#", "a_634_159#")
 FLOP_FALSE = ("a_1059_315#", "a_466_413#")
@@ -102,6 +122,17 @@ def levels(code, p=0):
     if p not in (0, 1):
         raise ValueError(f"p must be 0 or 1, not {p}")
     return dict(zip(LINES, [p] + binary + unary))
+
+
+def carry_codes(boundary=CARRY_BOUNDARY):
+    """Codes of a carry run at unit BOUNDARY: start, carry, back, plain step."""
+    if boundary % 64 or not 64 <= boundary <= CODE_MAX - 63:
+        raise ValueError(f"{boundary} is not a unit boundary")
+    start = boundary - 1
+    return start, boundary, start, start - (1 << PLAIN_BIT)
+
+
+CARRY_CODES = carry_codes()
 
 
 def on_grid(t):
@@ -150,6 +181,22 @@ def flop_state(flops, vdd):
     return ".ic " + " ".join(nodes)
 
 
+def cell_guess(code, vdd, p=0):
+    """.nodeset line that starts every current cell at its code's levels.
+
+    Without it the operating point on KLU falls back to gmin or source
+    stepping, which took up to 140 s at code 0.
+    """
+    nodes = []
+    for line, bit in levels(code, p).items():
+        high, low = (vdd, 0.0) if bit else (0.0, vdd)
+        cell = "xcp" if line == "p" else f"xc{line}"
+        nodes += [f"v(xdac.go{line})={high:g}", f"v(xdac.gs{line})={low:g}",
+                  f"v(xdac.{cell}.qx)={low:g}", f"v(xdac.{cell}.qt)={high:g}",
+                  f"v(xdac.{cell}.qc)={low:g}", f"v(xdac.{cell}.c)={CELL_NODE:g}"]
+    return ".nodeset " + " ".join(nodes)
+
+
 def dac_flops(code, p=0):
     """Flop paths of the DAC register with their Q nets and levels."""
     flops = {}
@@ -171,13 +218,13 @@ def kit_pair(name, source, out):
             "sky130_fd_sc_hd__inv_1"]
 
 
-def netlist(vdd, code, trims=TRIM_MID, changes=None, hold=False, clock=None,
+def netlist(vdd, code, trims=TRIM_MID, changes=None, hold=False, clock=None, high=1e-9,
             toggle_p=False, logic=(), starts=()):
     """Ring, DAC, phase buffers and lane load.
 
     CHANGES maps a code line to its (time, level) list.  HOLD keeps the ring
     stopped.  CLOCK, a list of rise times, clocks the DAC from the bench in
-    place of ph0.  TOGGLE_P drives p from a kit flop on ph0 that toggles every
+    place of ph0, each pulse HIGH long.  TOGGLE_P drives p from a kit flop on ph0 that toggles every
     period, as the logic does.  LOGIC holds extra deck lines (bench flops)
     and STARTS the (launcher, level) pairs whose flops start at a level.
     """
@@ -243,7 +290,7 @@ def netlist(vdd, code, trims=TRIM_MID, changes=None, hold=False, clock=None,
         points = ["0", "0"]
         for t in clock:
             t = on_grid(t)
-            fall = t + CLOCK_HIGH
+            fall = on_grid(t + high)
             points += [f"{t * 1e9:.4f}n", "0", f"{(t + EDGE) * 1e9:.4f}n", "{vdd}",
                        f"{fall * 1e9:.4f}n", "{vdd}", f"{(fall + EDGE) * 1e9:.4f}n", "0"]
         add(f"Vck    ckx    vss    pwl({' '.join(points)})")
@@ -266,6 +313,7 @@ def netlist(vdd, code, trims=TRIM_MID, changes=None, hold=False, clock=None,
         flops[f"xl{name}"] = (f"{name}q", level)
     add(flop_state(flops, vdd))
     add(BIAS_GUESS)
+    add(cell_guess(code, vdd))
     return "\n".join(lines)
 
 
@@ -310,8 +358,12 @@ def launcher(name, phase, steps, lines, sync="ph6", invert=(), buffered=False):
 # ------------------------------------------------------------------------------
 
 def control(stop, step_max, vectors, wave="wave.txt", extra=()):
-    """Transient, waveform file of VECTORS, extra lines, rusage."""
-    lines = [".control", "set num_threads=1", "set wr_singlescale",
+    """Transient on KLU, waveform file of VECTORS, extra lines, rusage.
+
+    KLU cut the slow run's matrix factor and solve time at tt from 56 s on
+    the default sparse solver to 7 s, with the same time points.
+    """
+    lines = [".option klu", ".control", "set num_threads=1", "set wr_singlescale",
              "set wr_vecnames", "set numdgt=17",
              f"tran 10p {stop * 1e9:.6g}n 0 {step_max * 1e12:g}p",
              f"wrdata {wave} " + " ".join(vectors)]
@@ -432,35 +484,44 @@ def response(edges, event, length):
     return np.array([edges[n] - fit_value(line, n) for n in numbers])
 
 
-def carry_hit(carry, plain, scale):
+def carry_hit(carry, plain, scale, nominal):
     """Largest departure (s) of a carry's response from a plain step's.
 
     Both responses start at the edge that captured the step.  The plain
-    one-code step, times SCALE (the ratio of the two steps' static currents),
-    is the trend that a clean carry follows; the figure is the carry's
-    largest distance from it.
+    step, times SCALE (the ratio of the two steps' static currents, near
+    NOMINAL, the ratio of their codes), is the trend that a clean carry
+    follows; the figure is the carry's largest distance from it.
     """
     carry = np.asarray(carry, dtype=float)
     plain = np.asarray(plain, dtype=float)
     if carry.size != plain.size or carry.size == 0:
         raise SpiceError(f"responses of {carry.size} and {plain.size} edges")
-    if not (np.isfinite(scale) and 0.25 < abs(scale) < 4):
-        raise SpiceError(f"the carry's current step is {scale:.3g} times a plain step's")
+    if not (np.isfinite(scale) and 0.25 < scale / nominal < 4):
+        raise SpiceError(f"the carry's current step is {scale:.3g} times a plain "
+                         f"step's, not near {nominal:.3g}")
     return float(np.max(np.abs(carry - scale * plain)))
 
 
-def step_scales(currents):
-    """Carry steps over the plain step 511 to 510, from static currents.
+def nominal_scales(codes=CARRY_CODES):
+    """Code ratios of the carry up and back down over the plain step."""
+    start, carry, _, plain = codes
+    return (carry - start) / (plain - start), (start - carry) / (plain - start)
 
-    Returns the ratios for the carry up (511 to 512) and down (512 to 511).
+
+def step_scales(currents, codes=CARRY_CODES):
+    """Carry steps over the plain step, from static currents.
+
+    CODES are the carry run's codes: start, carry, back and plain step.
+    Returns the ratios for the carry up (start to carry) and back down.
     """
-    for code in (510, 511, 512):
+    start, carry, _, plain_code = codes
+    for code in (start, carry, plain_code):
         if code not in currents:
             raise SpiceError(f"no static current for code {code}")
-    plain = currents[510] - currents[511]
+    plain = currents[plain_code] - currents[start]
     if not plain < 0:
         raise SpiceError(f"the plain step down moved Iout by {plain:.3g} A")
-    up = currents[512] - currents[511]
+    up = currents[carry] - currents[start]
     return up / plain, -up / plain
 
 
@@ -472,8 +533,9 @@ def static_pairs():
 
 
 def static_codes():
-    """Codes of the static pairs, the ends and 510, the carry run's plain step."""
-    return sorted({c for pair in static_pairs() for c in pair} | {510, CODE_MAX})
+    """Codes of the static pairs, the ends and the carry run's codes."""
+    return sorted({c for pair in static_pairs() for c in pair}
+                  | set(CARRY_CODES) | {CODE_MAX})
 
 
 def monotonic(currents, lsb):
@@ -506,27 +568,72 @@ def settled_value(wave, vector, end, before=CHECK_BEFORE):
 # Runs
 # ------------------------------------------------------------------------------
 
-def run_fast(corner):
+class TooSlow(SpiceError):
+    """The ring was too slow for a run's windows; PERIOD is what it showed."""
+
+    def __init__(self, message, period):
+        super().__init__(message)
+        self.period = period
+
+
+def shown_period(edges):
+    """Period (s) of the last rising edges of a run, for timing a retry."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise SpiceError(f"{edges.size} ph0 edges give no period to retry with")
+    return float(np.median(np.diff(edges[-3:])))
+
+
+def with_retry(run, corner, period, *args):
+    """RUN(corner, period, *ARGS), once more at the period shown if too slow."""
+    for attempt in range(RETRIES + 1):
+        try:
+            return run(corner, period, *args)
+        except TooSlow as slow:
+            if attempt == RETRIES or not slow.period > period:
+                raise
+            print(f"{run.__name__}: {slow}; run again at a "
+                  f"{slow.period * 1e9:.3f} ns period", file=sys.stderr)
+            period = slow.period * (1 + MARGIN / 4)
+
+
+def edge_window(edges, skip, count, before, what):
+    """Edges SKIP to SKIP + COUNT - 1 of EDGES, all earlier than BEFORE."""
+    edges = np.asarray(edges, dtype=float)
+    read = edges[skip:skip + count]
+    if read.size < count or read[-1] >= before:
+        early = edges[edges < before]
+        raise TooSlow(f"{min(read.size, np.count_nonzero(read < before))} of "
+                      f"{count} ph0 edges after the first {skip} {what}",
+                      shown_period(early if early.size > 1 else edges))
+    return read
+
+
+def fast_times(period):
+    """Request and stop times of the fast run for a ring PERIOD."""
+    go = EN_AT + (FAST_SKIP + FAST_EDGES + 1) * period
+    return go, go + FAST_AFTER * period
+
+
+def run_fast(corner, period=FAST_PERIOD):
     """Code 1023 and trims 0: fastest ring, then a latest launch of every line.
 
     All 22 code lines fall and p rises, launched on ph5 (later than the 1.5 ns
     at which the logic's code settles), and must be captured on the next ph0.
     """
     vdd = corner.vdd
+    go, stop = fast_times(period)
     start = levels(CODE_MAX)
     code_lines = [line for line in LINES[1:] if start[line]]
-    logic = launcher("go", "ph5", [(0, 1), (FAST_GO, 0)], code_lines + ["p"],
+    logic = launcher("go", "ph5", [(0, 1), (go, 0)], code_lines + ["p"],
                      sync="ph1", invert=("p",), buffered=True)
     body = netlist(vdd, CODE_MAX, trims=0, logic=logic, starts=[("go", 1)])
     vectors = ["v(ph0)", "v(b0)", "i(vdac)", "i(vout)"] + [f"v(xdac.q{line})" for line in LINES]
-    wave = run_wave(corner, "ring_dac_fast", body, FAST_STOP, STEP_MAX, vectors)
+    wave = run_wave(corner, "ring_dac_fast", body, stop, STEP_MAX, vectors)
 
-    edges = rises(wave, "v(ph0)", vdd / 2)
-    read = edges[edges > SETTLE][:FAST_EDGES + 1]
-    if read.size < FAST_EDGES + 1 or read[-1] >= FAST_GO:
-        raise SpiceError(f"{read.size} ph0 edges between {SETTLE * 1e9:g} and "
-                         f"{FAST_GO * 1e9:g} ns at code 1023")
-    launch = first_cross(wave, "v(b0)", vdd / 2, FAST_GO)
+    edges = rises(wave, "v(ph0)", vdd / 2, EN_AT)
+    read = edge_window(edges, FAST_SKIP, FAST_EDGES + 1, go, "before the launch at code 1023")
+    launch = first_cross(wave, "v(b0)", vdd / 2, go)
     captures = []
     for line in LINES:
         try:
@@ -541,88 +648,153 @@ def run_fast(corner):
     return frequency(read), lead, good, latest, power
 
 
-def run_slow(corner):
+def run_slow(corner, period=SLOW_PERIOD):
     """Code 0 and trims 63: slowest ring."""
+    stop = EN_AT + (SLOW_SKIP + SLOW_EDGES - 1 + MARGIN) * period
     body = netlist(corner.vdd, 0, trims=TRIM_MAX)
-    wave = run_wave(corner, "ring_dac_slow", body, SLOW_STOP, STEP_MAX, ["v(ph0)"])
-    edges = rises(wave, "v(ph0)", corner.vdd / 2, SLOW_SETTLE)
-    if edges.size < SLOW_EDGES:
-        raise SpiceError(f"{edges.size} ph0 edges after {SLOW_SETTLE * 1e9:g} ns "
-                         f"at code 0 and trims 63")
-    return frequency(edges[:SLOW_EDGES])
+    wave = run_wave(corner, "ring_dac_slow", body, stop, STEP_MAX, ["v(ph0)"])
+    edges = rises(wave, "v(ph0)", corner.vdd / 2, EN_AT)
+    read = edge_window(edges, SLOW_SKIP, SLOW_EDGES, stop, "at code 0 and trims 63")
+    return frequency(read)
 
 
-def carry_logic():
-    """Launchers of the carry run: b0, b1 to b5 and u7 in their two groups."""
-    steps = {"b0": [], "b1": [], "u7": []}
-    for i, code in enumerate(CARRY_CODES):
-        now = levels(code)
-        at = 0.0 if i == 0 else CARRY_FIRST + (i - 1) * CARRY_GAP
-        for line in steps:
-            steps[line].append((at, now[line]))
-    logic = launcher("lb0", GROUP_PHASE["b"], steps["b0"], ["b0"])
-    logic += launcher("lb1", GROUP_PHASE["b"], steps["b1"], [f"b{b}" for b in range(1, 6)])
-    logic += launcher("lu7", GROUP_PHASE["u"], steps["u7"], ["u7"])
-    starts = [(name, steps[line][0][1]) for name, line in
-              (("lb0", "b0"), ("lb1", "b1"), ("lu7", "u7"))]
+def carry_unit(codes=CARRY_CODES):
+    """Thermometer line that turns on in the carry CODES[0] to CODES[1]."""
+    below, above = levels(codes[0]), levels(codes[1])
+    turned = [f"u{k}" for k in range(15) if above[f"u{k}"] > below[f"u{k}"]]
+    if len(turned) != 1 or any(above[f"b{b}"] for b in range(6)):
+        raise ValueError(f"{codes[0]} to {codes[1]} is not a carry into one unit")
+    return turned[0]
+
+
+def carry_times(period):
+    """Request times of the carry run's three events and its stop, for PERIOD."""
+    first = EN_AT + (CARRY_SKIP + LSB_EDGES + MARGIN - 2) * period
+    events = [first + i * CARRY_GAP * period for i in range(3)]
+    tail = max(RESPONSE, LSB_SKIP + LSB_EDGES - 1)
+    return events, events[-1] + (CARRY_LEAD + tail + MARGIN) * period
+
+
+def carry_groups(codes=CARRY_CODES):
+    """Code lines of the carry run grouped by their levels through CODES.
+
+    Returns (name, lines, levels) for every group of lines that change, in
+    port order; lines of one group share a launcher.
+    """
+    groups = {}
+    for line in LINES[1:]:
+        trace = tuple(levels(code)[line] for code in codes)
+        if len(set(trace)) > 1:
+            groups.setdefault((line[0], trace), []).append(line)
+    return [(f"l{lines[0]}", lines, trace) for (_, trace), lines in groups.items()]
+
+
+def event_lines(codes=CARRY_CODES):
+    """For each event of CODES, the first code line that changes in it."""
+    lines = []
+    for before, after in zip(codes, codes[1:]):
+        old, new = levels(before), levels(after)
+        changed = [line for line in LINES[1:] if old[line] != new[line]]
+        if not changed:
+            raise ValueError(f"{before} to {after} changes no line")
+        lines.append(changed[0])
+    return lines
+
+
+def carry_logic(period=CARRY_PERIOD, codes=CARRY_CODES):
+    """Launchers of the carry run, one for each group of code lines."""
+    times, _ = carry_times(period)
+    logic, starts = [], []
+    for name, lines, trace in carry_groups(codes):
+        steps = [(0.0 if i == 0 else times[i - 1], level) for i, level in enumerate(trace)]
+        logic += launcher(name, GROUP_PHASE[lines[0][0]], steps, lines)
+        starts.append((name, trace[0]))
     return logic, starts
 
 
-def run_carry(corner):
-    """Carry 511 to 512, carry back to 511 and plain step to 510, p toggling.
+def carry_events(edges, captures):
+    """Numbers of the edges that captured each event and the response length.
 
-    Returns the responses of ph0 to the three steps and the ring's frequency
-    at 511 and 510.
+    CAPTURES are the times the DAC register changed, in order.  Every event
+    needs FIT_BEFORE edges up to it and RESPONSE edges after it before the
+    next, and the last one LSB_SKIP + LSB_EDGES - 1 after it.
+    """
+    events = [event_edge(edges, t) for t in captures]
+    if any(b <= a for a, b in zip(events, events[1:])):
+        raise SpiceError(f"events out of order at edges {events}")
+    first = events[0] - max(FIT_BEFORE, LSB_EDGES) + 1
+    if first < CARRY_SKIP:
+        raise TooSlow(f"the first event at edge {events[0]} leaves too few "
+                      f"settled edges before it", shown_period(edges[:events[0] + 1]))
+    gaps = [b - a for a, b in zip(events, events[1:])]
+    gaps.append(len(edges) - 1 - events[-1])
+    if min(gaps[:-1]) < RESPONSE or gaps[-1] < max(RESPONSE, LSB_SKIP + LSB_EDGES - 1):
+        raise TooSlow(f"{gaps} ph0 edges after the events of the carry run",
+                      shown_period(edges))
+    return events
+
+
+def lsb_step(f_before, f_after, steps=1):
+    """Frequency step of one LSB as a percentage of the mean frequency."""
+    if not (f_before > 0 and f_after > 0):
+        raise SpiceError(f"frequencies {f_before:.4g} and {f_after:.4g} Hz")
+    return (f_before - f_after) / steps / ((f_before + f_after) / 2) * 100
+
+
+def near_target(f):
+    """Whether frequency F lies within TARGET_SPAN of TARGET_HZ."""
+    return abs(f / TARGET_HZ - 1) <= TARGET_SPAN
+
+
+def run_carry(corner, period=CARRY_PERIOD, codes=CARRY_CODES):
+    """Carry up, carry back and plain step down of CODES, p toggling.
+
+    Returns the responses of ph0 to the three steps, the frequencies before
+    the first step and after the last, and the DAC's power and the phase
+    buffers' skew before the first step.
     """
     vdd = corner.vdd
-    logic, starts = carry_logic()
-    body = netlist(vdd, CARRY_CODES[0], trims=CARRY_TRIMS, toggle_p=True, logic=logic,
+    carry_unit(codes)
+    logic, starts = carry_logic(period, codes)
+    times, stop = carry_times(period)
+    body = netlist(vdd, codes[0], trims=CARRY_TRIMS, toggle_p=True, logic=logic,
                    starts=starts)
-    stop = CARRY_FIRST + (len(CARRY_CODES) - 1) * CARRY_GAP
-    vectors = ["v(ph0)", "v(xdac.qu7)", "v(xdac.qb0)"]
+    watched = [f"v(xdac.q{line})" for line in event_lines(codes)]
+    vectors = ["v(ph0)"] + sorted(set(watched)) + ["i(vdac)", "i(vout)"]
+    vectors += [f"v(ph{k})" for k in range(1, PHASES)] + [f"v(n{k})" for k in range(PHASES)]
     wave = run_wave(corner, "ring_dac_carry", body, stop, STEP_FINE, vectors)
 
     # edge that captured each step
-    edges = rises(wave, "v(ph0)", vdd / 2, SETTLE)
-    events = []
-    for i, vector in enumerate(["v(xdac.qu7)", "v(xdac.qu7)", "v(xdac.qb0)"]):
-        after = CARRY_FIRST + (i - 0.5) * CARRY_GAP
-        events.append(event_edge(edges, first_cross(wave, vector, vdd / 2, after)))
-    ends = events[1:] + [edges.size - 1]
-    length = min(b - a for a, b in zip(events, ends))
-    responses = [response(edges, e, length) for e in events]
+    edges = rises(wave, "v(ph0)", vdd / 2, EN_AT)
+    captures = [first_cross(wave, vector, vdd / 2, at) for vector, at in zip(watched, times)]
+    events = carry_events(edges, captures)
+    responses = [response(edges, e, RESPONSE) for e in events]
 
-    # settled frequencies at 511, before the first step, and 510, at the end
-    before = np.arange(events[0] - FIT_BEFORE + 1, events[0] + 1)
-    f511 = 1 / fit_edges(before, edges[before])[1]
-    tail = np.arange(edges.size - FIT_BEFORE, edges.size)
-    f510 = 1 / fit_edges(tail, edges[tail])[1]
+    # settled frequencies at the start code and after the plain step
+    before = edges[events[0] - LSB_EDGES + 1:events[0] + 1]
+    tail = edges[events[-1] + LSB_SKIP:events[-1] + LSB_SKIP + LSB_EDGES]
+    f_high, f_low = frequency(before), frequency(tail)
 
-    return responses, f511, f510
+    power = window_power(wave, before[0], before[-1], vdd)
+    skew = buffer_skew(wave, vdd, before[0], before[-1])
+    return responses, f_high, f_low, power, skew
 
 
-def lsb_centre(points, currents):
-    """Code whose static current gives TARGET_HZ at mid trims.
+def boundary_near_target(f, code, currents):
+    """Unit boundary whose code gives about TARGET_HZ, from F at CODE.
 
-    POINTS are (code, frequency) pairs measured at mid trims.  With one
-    point the frequency is taken to grow as Iout to FREQ_POWER, with two it
-    is a line through both; the code is then read from the static CURRENTS.
+    CURRENTS are static currents (A) by code; the frequency is taken to grow
+    as Iout to FREQ_POWER.
     """
     codes = sorted(currents)
     values = [currents[c] for c in codes]
     if any(b <= a for a, b in zip(values, values[1:])):
         raise SpiceError("the static currents do not rise with code")
-    if len(points) == 1:
-        (code, f), = points
-        want = np.interp(code, codes, values) * (TARGET_HZ / f) ** (1 / FREQ_POWER)
-    else:
-        (c1, f1), (c2, f2) = points[-2:]
-        i1, i2 = np.interp([c1, c2], codes, values)
-        if f1 == f2 or i1 == i2:
-            raise SpiceError(f"codes {c1} and {c2} give no slope")
-        want = i1 + (TARGET_HZ - f1) * (i2 - i1) / (f2 - f1)
-    centre = int(round(float(np.interp(want, values, codes))))
-    return min(CODE_MAX - LSB_SPAN, max(LSB_SPAN, centre))
+    if not f > 0:
+        raise SpiceError(f"no frequency at code {code}")
+    want = np.interp(code, codes, values) * (TARGET_HZ / f) ** (1 / FREQ_POWER)
+    target = float(np.interp(want, values, codes))
+    return int(min(CODE_MAX - 63, max(64, 64 * round(target / 64))))
 
 
 def trapezoid(y, x):
@@ -640,33 +812,6 @@ def window_power(wave, t0, t1, vdd):
     return vdd * (supply + IREF + output)
 
 
-def run_lsb(corner, centre):
-    """Codes centre - 8 and centre + 8 in one run: LSB, power, buffer skew."""
-    vdd = corner.vdd
-    low, high = centre - LSB_SPAN, centre + LSB_SPAN
-    changes = sweep_changes([low, high], LSB_AT)
-    body = netlist(vdd, low, trims=TRIM_MID, changes=changes)
-    vectors = ["i(vdac)", "i(vout)"] + [f"v(ph{k})" for k in range(PHASES)]
-    vectors += [f"v(n{k})" for k in range(PHASES)]
-    wave = run_wave(corner, "ring_dac_lsb", body, LSB_STOP, STEP_FINE, vectors)
-
-    edges = rises(wave, "v(ph0)", vdd / 2)
-    before = edges[(edges > SETTLE) & (edges < LSB_AT)][-(LSB_EDGES + 1):]
-    after = edges[edges > LSB_AT + LSB_SETTLE][:LSB_EDGES + 1]
-    if before.size < LSB_EDGES + 1 or after.size < LSB_EDGES + 1:
-        raise SpiceError(f"{before.size} and {after.size} ph0 edges around the step")
-    f_low, f_high = frequency(before), frequency(after)
-    lsb_pct = (f_high - f_low) / (2 * LSB_SPAN) / ((f_low + f_high) / 2) * 100
-    power = (window_power(wave, before[0], before[-1], vdd)
-             + window_power(wave, after[0], after[-1], vdd)) / 2
-    return f_low, f_high, lsb_pct, power, buffer_skew(wave, vdd, after[0], after[-1])
-
-
-def near_target(f_low, f_high):
-    """Whether F_LOW and F_HIGH bracket TARGET_HZ within 5 %."""
-    return f_low < TARGET_HZ * 1.05 and f_high > TARGET_HZ * 0.95
-
-
 def buffer_skew(wave, vdd, t0, t1):
     """Spread (s) of the phase buffers' mean rising delays from n(k) to ph(k)."""
     delays = []
@@ -680,12 +825,13 @@ def buffer_skew(wave, vdd, t0, t1):
     return max(delays) - min(delays)
 
 
-def run_static(corner):
+def run_static(corner, codes=None):
     """Iout at every static code, ring held, DAC clocked from the bench."""
-    codes = static_codes()
+    codes = codes or static_codes()
     changes = sweep_changes(codes, DWELL)
     clock = [i * DWELL + CLOCK_LAG for i in range(len(codes))]
-    body = netlist(corner.vdd, codes[0], changes=changes, hold=True, clock=clock)
+    body = netlist(corner.vdd, codes[0], changes=changes, hold=True, clock=clock,
+                   high=DWELL - CLOCK_LAG)
     # Trapezoidal steps of a few ns ring by 10 LSB on the held DAC; Gear damps
     # them and leaves the settled currents as they are.
     body += "\n.option method=gear"
@@ -709,27 +855,32 @@ def in_pairs(jobs):
 
 
 def bench(corner):
-    (responses, f511, _), (currents, drifts) = in_pairs(
-        [(run_carry, corner), (run_static, corner)])
+    carry, (currents, drifts) = in_pairs(
+        [(with_retry, run_carry, corner, CARRY_PERIOD), (run_static, corner)])
+    jobs = [(with_retry, run_fast, corner, FAST_PERIOD),
+            (with_retry, run_slow, corner, SLOW_PERIOD)]
 
-    # LSB near 250 MHz; a second try starts from the first one's frequency
-    points = [(511, f511)]
-    for attempt in range(LSB_TRIES):
-        centre = lsb_centre(points, currents)
-        print(f"lsb measured around code {centre}", file=sys.stderr)
-        jobs = [(run_lsb, corner, centre)]
-        if attempt == 0:
-            jobs += [(run_fast, corner), (run_slow, corner)]
-            (f_low, f_high, lsb_pct, power, skew), fast, f_min = in_pairs(jobs)
-        else:
-            (f_low, f_high, lsb_pct, power, skew), = in_pairs(jobs)
-        if near_target(f_low, f_high):
-            break
-        points.append((centre, (f_low + f_high) / 2))
-    else:
-        raise SpiceError(f"no code near {TARGET_HZ / 1e6:g} MHz in {LSB_TRIES} runs: "
-                         f"{f_low / 1e6:.1f}..{f_high / 1e6:.1f} MHz at code {centre}")
+    # LSB and power are read near 250 MHz
+    codes = CARRY_CODES
+    if not near_target(carry[1]):
+        codes = carry_codes(boundary_near_target(carry[1], codes[0], currents))
+        print(f"carry run at {carry[1] / 1e6:.1f} MHz; run again at "
+              f"{codes[0]} to {codes[1]}", file=sys.stderr)
+        jobs += [(with_retry, run_carry, corner, 1 / TARGET_HZ, codes),
+                 (run_static, corner, sorted(set(codes)))]
+    results = in_pairs(jobs)
+    fast, f_min = results[:2]
+    if len(results) > 2:
+        carry = results[2]
+        currents.update(results[3][0])
+        drifts.update(results[3][1])
+    responses, f_high, f_low, power, skew = carry
     f_max, lead, good, latest, power_fmax = fast
+    for f in (f_high, f_low):
+        if not near_target(f):
+            raise SpiceError(f"the carry run's ring ran at {f / 1e6:.1f} MHz, more "
+                             f"than {TARGET_SPAN:.0%} from {TARGET_HZ / 1e6:g} MHz")
+    lsb_pct = lsb_step(f_high, f_low, codes[0] - codes[-1])
 
     # static sweep, trusted only once settled
     nominal = (currents[CODE_MAX] - currents[0]) / CODE_MAX
@@ -741,13 +892,15 @@ def bench(corner):
 
     # carry hits against the plain step, scaled by the static steps
     up, down, plain = responses
-    scale_up, scale_down = step_scales(currents)
-    hits = [carry_hit(up, plain, scale_up), carry_hit(down, plain, scale_down)]
+    scale_up, scale_down = step_scales(currents, codes)
+    nominal_up, nominal_down = nominal_scales(codes)
+    hits = [carry_hit(up, plain, scale_up, nominal_up),
+            carry_hit(down, plain, scale_down, nominal_down)]
 
     spicerun.emit({
         "f_min_mhz": f_min / 1e6,
         "f_max_mhz": f_max / 1e6,
-        "f_carry_mhz": f511 / 1e6,
+        "f_carry_mhz": f_high / 1e6,
         "lsb_pct": lsb_pct,
         "dac_monotonic": flag,
         "dac_step_min_lsb": smallest,

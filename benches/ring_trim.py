@@ -24,16 +24,21 @@ CODE_MAX  = ringsim.CODE_MAX
 # ------------------------------------------------------------------------------
 # A DAC code step takes about 20 ns to settle within 0.05 %, so the code is
 # not searched inside the run. Each corner starts from a code near 250 MHz,
-# and a run whose base segment lands more than FREQ_TOL off is repeated once
-# at the code that the ring's current law gives: frequency proportional to
-# the code plus CURVE_UNITS, a fit of the typical corner.
+# and a run whose base segment lands more than FREQ_TOL off is repeated. The
+# second code comes from the ring's current law, frequency proportional to
+# the code plus CURVE_UNITS (a fit of the typical corner), and every later
+# one from the secant of the last two runs, because the law is off by over
+# 1 % at the skewed corners. The crossed corners start where their searches
+# ended, and sf_25C_1v80 at full code, where its ring runs at 222.5 MHz.
 
 TARGET_HZ   = 250e6
-START_CODES = {"tt_25C_1v80": 842, "ss_125C_1v71": 869, "ff_n40C_1v89": 815}
-CODE_FIRST  = 842
-CURVE_UNITS = 744
+START_CODES = {"tt_25C_1v80": 522, "ss_125C_1v71": 549, "ff_n40C_1v89": 495,
+               "sf_25C_1v80": 1023, "fs_25C_1v80": 322, "ss_n40C_1v71": 627,
+               "ff_125C_1v71": 542}
+CODE_FIRST  = 522
+CURVE_UNITS = 1064
 FREQ_TOL    = 0.01
-RUNS        = 2
+RUNS        = 4
 
 # ------------------------------------------------------------------------------
 # Segments
@@ -56,34 +61,39 @@ SEGMENTS = (("bottom", 0, 1, 0), ("base", 32, 2, 1), ("bit0", 33, 1, 0),
             ("bit1", 35, 1, 0), ("bit2", 39, 1, 0), ("bit3", 47, 1, 0),
             ("top", 63, 1, 0), ("carry", 31, 2, 1))
 
+# The segments are laid out for the ring's period at mid code, the target's
+# on the first run and the one expected at the new code on a repeat, so a
+# ring that runs slow is measured at its own pace and not cut short.
+
 FIRST_NS     = 12.0      # first segment starts, 10 ns after en
-PERIOD_NS    = 4.0       # at mid code
+PERIOD_NS    = 1e9 / TARGET_HZ
 PERIOD_SLOPE = 0.009     # per code, all banks at an LSB of 4.5 ps
 SETTLE_NS    = 2.0       # after a trim change, before edges count
 EDGE_PS      = ringsim.EN_EDGE_PS
 SPARE        = 0.2       # of a period, after the periods measured
 
 
-def period_bound(code):
+def period_bound(code, period_ns=PERIOD_NS):
     """Longest period in ns at CODE; below mid code the mid period bounds it."""
-    return PERIOD_NS * (1 + PERIOD_SLOPE * max(0, code - TRIM_MID))
+    return period_ns * (1 + PERIOD_SLOPE * max(0, code - TRIM_MID))
 
 
-def settle_ns(code, extra):
-    return SETTLE_NS + extra * period_bound(code)
+def settle_ns(code, extra, period_ns=PERIOD_NS):
+    return SETTLE_NS + extra * period_bound(code, period_ns)
 
 
-def segment_ns(code, periods, extra):
+def segment_ns(code, periods, extra, period_ns=PERIOD_NS):
     """Length of a segment: settling, then PERIODS periods and a spacing."""
-    return settle_ns(code, extra) + (periods + SPARE) * period_bound(code)
+    return (settle_ns(code, extra, period_ns)
+            + (periods + SPARE) * period_bound(code, period_ns))
 
 
-def segment_starts():
+def segment_starts(period_ns=PERIOD_NS):
     """Start time in ns of each segment, and the end of the run."""
     starts, t = [], FIRST_NS
     for _, code, periods, extra in SEGMENTS:
         starts.append(t)
-        t += segment_ns(code, periods, extra)
+        t += segment_ns(code, periods, extra, period_ns)
     return starts, t
 
 
@@ -98,9 +108,8 @@ LOAD_NODES = (0, 4)
 
 WAVE = "ring_trim_wave.txt"
 
-# kit flop nodes that hold Q (at Q's level) and its complement
-FLOP_TRUE  = ("a_891_413#", "a_634_159#")
-FLOP_FALSE = ("a_1059_315#", "a_466_413#")
+# kit flop node that holds Q, at Q's level, while the clock is low
+FLOP_SLAVE = "a_891_413#"
 CODE_LINES = (["p"] + [f"b{b}" for b in range(ringsim.DAC_BITS)]
               + [f"u{u}" for u in range(ringsim.DAC_UNARY)])
 
@@ -119,19 +128,20 @@ def initial_state(code):
     """.ic lines that start every DAC flop holding its line's level.
 
     Without them the operating point leaves the flops at full code, and the
-    ring needs over 20 ns to settle after the first capture.
+    ring needs over 20 ns to settle after the first capture. Only the slave's
+    storage node is set: ph0 is low at the operating point, so the master
+    follows its line. Each .ic node adds to every Newton iteration of the
+    transient's operating point, which took about 40 s at ff_n40C_1v89 with
+    five nodes a flop and takes about 18 s with one.
     """
     lines = []
     for name, bit in code_levels(code).items():
-        high, low = ("{vdd}", "0") if bit else ("0", "{vdd}")
-        nodes = [f"v(xdac.q{name})={high}"]
-        nodes += [f"v(xdac.xf{name}.{n})={high}" for n in FLOP_TRUE]
-        nodes += [f"v(xdac.xf{name}.{n})={low}" for n in FLOP_FALSE]
-        lines.append(".ic " + " ".join(nodes))
+        level = "{vdd}" if bit else "0"
+        lines.append(f".ic v(xdac.xf{name}.{FLOP_SLAVE})={level}")
     return lines
 
 
-def netlist(code):
+def netlist(code, period_ns=PERIOD_NS):
     """The ring deck of ringsim with every trim line behind a kit inverter.
 
     Each trim line of each bank has its own inverter, as it would have its
@@ -150,7 +160,7 @@ def netlist(code):
     add = lines.append
     add("* trim lines, one level source a bit for the eight banks")
     for b in range(TRIM_BITS):
-        add(level_source(b))
+        add(level_source(b, period_ns))
         for k in range(PHASES):
             add(f"Xd_t{k}_{b} dx_tb{b} vss vss vdd vdd t{k}_{b} sky130_fd_sc_hd__inv_1")
     add("")
@@ -163,7 +173,7 @@ def netlist(code):
     return "\n".join(lines)
 
 
-def level_source(b):
+def level_source(b, period_ns=PERIOD_NS):
     """The source ahead of bit B's inverters.
 
     Its DC level sets mid code for the node load, and its PWL steps through
@@ -174,7 +184,7 @@ def level_source(b):
     def level(code):
         return "0" if ringsim.trim_levels(code)[b] else "{vdd}"
 
-    starts, _ = segment_starts()
+    starts, _ = segment_starts(period_ns)
     codes = [code for _, code, *_ in SEGMENTS]
     points = ["0", level(codes[0])]
     for start, before, after in zip(starts[1:], codes, codes[1:]):
@@ -189,11 +199,16 @@ def saved():
     return [f"v(ph{k})" for k in range(PHASES)] + [f"v(n{k})" for k in range(PHASES)]
 
 
-def control():
-    _, stop = segment_starts()
+def control(period_ns=PERIOD_NS):
+    _, stop = segment_starts(period_ns)
     w = f"(2 * pi * {LOAD_HZ:g})"
     first, second = LOAD_NODES
-    lines = [".control", "set num_threads=1"]
+    # solver, for all three operating points and the transient
+    # Without the first plain Newton attempt, which fails under the flops'
+    # .ic, an operating point takes half the time. KLU solves the DAC's
+    # 6,300 equations faster than the default solver: the first 25 ns at tt
+    # take 40 % less time, and no edge moves by 0.01 ps.
+    lines = [".control", "set num_threads=1", "option noopiter", "option klu"]
 
     # node load at mid code
     lines += [f"ac lin 1 {LOAD_HZ:g} {LOAD_HZ:g}",
@@ -206,10 +221,7 @@ def control():
               f"print load_n{second}"]
 
     # segments, in one transient
-    # Without the first plain Newton attempt, which fails under the flops'
-    # .ic, the operating point takes half the time.
-    lines += ["option noopiter",
-              f"tran 5p {stop:.4g}n 0 {ringsim.STEP_PS:g}p",
+    lines += [f"tran 5p {stop:.4g}n 0 {ringsim.STEP_PS:g}p",
               "set wr_singlescale", "set wr_vecnames", "set numdgt=17",
               f"wrdata {WAVE} " + " ".join(saved()),
               "rusage all", ".endc"]
@@ -220,12 +232,12 @@ def control():
 # Edges
 # ------------------------------------------------------------------------------
 
-def segment_window(j):
+def segment_window(j, period_ns=PERIOD_NS):
     """Time span in s where segment J's edges count."""
-    start = segment_starts()[0][j]
+    start = segment_starts(period_ns)[0][j]
     _, code, periods, extra = SEGMENTS[j]
-    return ((start + settle_ns(code, extra)) * 1e-9,
-            (start + segment_ns(code, periods, extra)) * 1e-9)
+    return ((start + settle_ns(code, extra, period_ns)) * 1e-9,
+            (start + segment_ns(code, periods, extra, period_ns)) * 1e-9)
 
 
 def spacings(rises, start, stop):
@@ -253,13 +265,14 @@ def spacings(rises, start, stop):
     return result
 
 
-def segment_spacings(wave, vdd):
-    """{code: eight spacings in s} of every segment."""
+def segment_spacings(wave, vdd, period_ns=PERIOD_NS, names=None):
+    """{code: eight spacings in s} of the segments NAMES, all by default."""
     rises = [measure.crossings(wave["time"], wave[f"v(ph{k})"], vdd / 2, "rise")
              for k in range(PHASES)]
     table = {}
-    for j, (_, code, *_) in enumerate(SEGMENTS):
-        table[code] = spacings(rises, *segment_window(j))
+    for j, (name, code, *_) in enumerate(SEGMENTS):
+        if names is None or name in names:
+            table[code] = spacings(rises, *segment_window(j, period_ns))
     return table
 
 
@@ -334,7 +347,7 @@ def bit_means(banks):
 # Start-up
 # ------------------------------------------------------------------------------
 
-def starts(wave, vdd):
+def starts(wave, vdd, period_ns=PERIOD_NS):
     """1 when n0 is held low and n4 high before en, and every node swings."""
     t = wave["time"]
     hold = HOLD_AT_NS * 1e-9
@@ -342,7 +355,7 @@ def starts(wave, vdd):
     n4 = np.interp(hold, t, wave["v(n4)"])
     held = n0 < HOLD_MARGIN * vdd and n4 > (1 - HOLD_MARGIN) * vdd
     base = [code for _, code, *_ in SEGMENTS].index(TRIM_MID)
-    start, stop = segment_window(base)
+    start, stop = segment_window(base, period_ns)
     inside = (t >= start) & (t <= stop)
     if not inside.any():
         raise SpiceError("no time point in the base segment")
@@ -355,9 +368,9 @@ def starts(wave, vdd):
 # Bench
 # ------------------------------------------------------------------------------
 
-def run(corner, code, name="ring_trim"):
+def run(corner, code, name="ring_trim", period_ns=PERIOD_NS):
     """One ngspice session at DAC code CODE: (printed figures, waveform)."""
-    body = netlist(code) + "\n" + control()
+    body = netlist(code, period_ns) + "\n" + control(period_ns)
     values = spicerun.run(corner, name, body, [f"load_n{k}" for k in LOAD_NODES])
     try:
         wave = measure.read_wrdata(corner.rundir / WAVE, ["time"] + saved())
@@ -366,25 +379,64 @@ def run(corner, code, name="ring_trim"):
     return values, wave
 
 
-def next_code(code, frequency):
-    """The code for the target from one measured point and the current law."""
-    new = round((code + CURVE_UNITS) * TARGET_HZ / frequency - CURVE_UNITS)
-    return min(CODE_MAX, max(0, new))
+def next_code(runs):
+    """The code for the target, and the frequency expected there.
+
+    RUNS holds (code, frequency) of every run so far. One run gives the
+    current law's code, two or more the secant of the last two, unless they
+    share a frequency or do not rise with code.
+    """
+    code, frequency = runs[-1]
+    law = (code + CURVE_UNITS) * TARGET_HZ / frequency - CURVE_UNITS
+    new, slope = law, None
+    if len(runs) > 1:
+        before, f_before = runs[-2]
+        if code != before:
+            slope = (frequency - f_before) / (code - before)
+        if slope is not None and slope > 0:
+            new = code + (TARGET_HZ - frequency) / slope
+    new = min(CODE_MAX, max(0, round(new)))
+    if slope is not None and slope > 0:
+        expected = frequency + slope * (new - code)
+    else:
+        expected = frequency * (new + CURVE_UNITS) / (code + CURVE_UNITS)
+    return new, expected
+
+
+def on_target(frequency):
+    return abs(frequency / TARGET_HZ - 1) <= FREQ_TOL
+
+
+def schedule_period(expected):
+    """Mid-code period in ns to lay a run out for, never under the target's."""
+    if not expected > 0:
+        return PERIOD_NS
+    return max(PERIOD_NS, 1e9 / expected)
 
 
 def bench(corner):
     code = START_CODES.get(corner.name, CODE_FIRST)
+    period_ns, runs = PERIOD_NS, []
+
+    # code search, on the base segment alone
+    # The base segment is read first because a ring far off the target can
+    # outrun the other segments' windows, and such a run is repeated anyway.
     for attempt in range(RUNS):
-        values, wave = run(corner, code, f"ring_trim_{attempt}")
-        table = segment_spacings(wave, corner.vdd)
-        base = table[TRIM_MID]
+        values, wave = run(corner, code, f"ring_trim_{attempt}", period_ns)
+        base = segment_spacings(wave, corner.vdd, period_ns, ("base",))[TRIM_MID]
         frequency = 1 / sum(base)
-        if abs(frequency / TARGET_HZ - 1) <= FREQ_TOL:
+        runs.append((code, frequency))
+        if on_target(frequency):
             break
-        code = next_code(code, frequency)
-    else:
-        raise SpiceError(f"{RUNS} runs ended at {frequency / 1e6:.2f} MHz, "
-                         f"not within {FREQ_TOL:.0%} of {TARGET_HZ / 1e6:g} MHz")
+        new, expected = next_code(runs)
+        if new == code:
+            break
+        code, period_ns = new, schedule_period(expected)
+    if not on_target(frequency):
+        tried = ", ".join(f"{c} at {f / 1e6:.2f} MHz" for c, f in runs)
+        raise SpiceError(f"no code within {FREQ_TOL:.0%} of {TARGET_HZ / 1e6:g} MHz, "
+                         f"tried {tried}")
+    table = segment_spacings(wave, corner.vdd, period_ns)
 
     loads = [values[f"load_n{k}"] for k in LOAD_NODES]
     for k, load in zip(LOAD_NODES, loads):
@@ -392,7 +444,7 @@ def bench(corner):
             raise SpiceError(f"n{k} load {load:.4g} F is not a node load")
 
     banks = bank_figures(table)
-    figures = {"dac_code": code, "runs": attempt + 1, "f_mhz": frequency / 1e6}
+    figures = {"dac_code": code, "runs": len(runs), "f_mhz": frequency / 1e6}
     figures.update(summary(banks))
     figures.update(bit_means(banks))
     for k, bank in enumerate(banks):
@@ -400,7 +452,7 @@ def bench(corner):
         figures[f"dnl_lsb_{k}"] = max(abs(d) for d in bank["dnl"])
     figures["node_load_ff"] = np.mean(loads) * 1e15
     figures["spread_mid_ps"] = max(abs(s - sum(base) / PHASES) for s in base) * 1e12
-    figures["ring_starts"] = starts(wave, corner.vdd)
+    figures["ring_starts"] = starts(wave, corner.vdd, period_ns)
     spicerun.emit(figures)
 
 

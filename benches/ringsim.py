@@ -88,6 +88,48 @@ class RingRun:
 
 
 # ------------------------------------------------------------------------------
+# Trim response
+# ------------------------------------------------------------------------------
+# A bank loads its own node, which delays the edge into it and, through that
+# edge and its stage pair, the edges after it: the spacing into node k+d
+# moves by r[d] for each code of bank k. With every bank moved by c[k] codes
+# at once the spacings move by the circular convolution of r and c, which is
+# solved for r. The pattern is chosen so that no bin of the discrete Fourier
+# transform of c is small (32 codes at the lowest, the sum, which moves the
+# period by about 2.5 %), so no part of r takes more than its share of the
+# reading noise. Binary bit weights are assumed, as every bank's DNL is
+# under one LSB.
+TRIM_PATTERN = (52, 20, 44, 43, 52, 48, 17, 12)
+
+
+def pattern_matrix(pattern=TRIM_PATTERN):
+    """A[j, d] = c[j - d]: spacing j's change per ps a code of response r[d]."""
+    c = [code - TRIM_MID for code in pattern]
+    return [[float(c[(j - d) % PHASES]) for d in range(PHASES)] for j in range(PHASES)]
+
+
+def trim_response(base_ps, moved_ps, pattern=TRIM_PATTERN):
+    """Response r[d] (ps a code) of the spacing into node k+d to bank k's code.
+
+    BASE_PS and MOVED_PS are the eight delays into nodes 0 to 7 before and
+    under PATTERN. Raises ValueError when a code does not delay its own node
+    or moves another node more than its own.
+    """
+    import numpy as np
+
+    change = np.asarray(moved_ps, dtype=float) - np.asarray(base_ps, dtype=float)
+    if change.shape != (PHASES,) or not np.all(np.isfinite(change)):
+        raise ValueError(f"need eight finite node delay changes, got {change.tolist()}")
+    response = np.linalg.solve(np.array(pattern_matrix(pattern)), change)
+    if not response[0] > 0:
+        raise ValueError(f"a trim code does not delay its own node ({response[0]:.3g} ps)")
+    if np.any(np.abs(response[1:]) >= response[0]):
+        raise ValueError("a trim moves another node more than its own: "
+                         f"{np.round(response, 3).tolist()} ps a code")
+    return response
+
+
+# ------------------------------------------------------------------------------
 # Code lines
 # ------------------------------------------------------------------------------
 

@@ -102,57 +102,48 @@ Cw_ck ck vss 27f
 * ------------------------------------------------------------------------------
 * Current cells
 * ------------------------------------------------------------------------------
-* A cell has one switch driver for every four units. Lighter cells are padded
-* to that ratio, and every drive net carries the load of 16 drivers, so that
-* all cells switch with the same edges after their flop.
+* Every cell has the same drive and the same minimum steering pair, whatever
+* its weight, so all cells switch with the same edges after their flop and no
+* cell needs padding.
 
-* fixed current, 320 units
-* 16 uA keeps code 0 under 180 MHz with the trims at 0, at tt and ss.
-XMSF  sum   iref  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=320
+* fixed current, 640 units
+* LOCK runs with every trim at mid code, where 16 uA left the ring at 273 MHz
+* at code 1023 (tt) and short of 250 MHz for slow mismatch seeds; 32 uA
+* moves the range up without changing the step, and code 0 with trims 63
+* stays under 180 MHz.
+XMSF  sum   iref  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=640
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * proportional path, Kp = 2 LSB
 * Twice the integral step, so the proportional correction leads in the
 * bang-bang loop, while the 8 ps it moves the phase in one period stays under
 * 2 % of a UI.
-XCP   qp    qnp    qnlp    qdp    qdlp    gop   gsp   sum spill iref vdd vss dac_cell units=2  drivers=1
+XCP   qp    gop   gsp   sum spill iref vdd vss dac_cell units=2
 
 * binary bits
-XCB0  qb0   qnb0   qnlb0   qdb0   qdlb0   gob0  gsb0  sum spill iref vdd vss dac_cell units=1  drivers=1
-XCB1  qb1   qnb1   qnlb1   qdb1   qdlb1   gob1  gsb1  sum spill iref vdd vss dac_cell units=2  drivers=1
-XCB2  qb2   qnb2   qnlb2   qdb2   qdlb2   gob2  gsb2  sum spill iref vdd vss dac_cell units=4  drivers=1
-XCB3  qb3   qnb3   qnlb3   qdb3   qdlb3   gob3  gsb3  sum spill iref vdd vss dac_cell units=8  drivers=2
-XCB4  qb4   qnb4   qnlb4   qdb4   qdlb4   gob4  gsb4  sum spill iref vdd vss dac_cell units=16 drivers=4
-XCB5  qb5   qnb5   qnlb5   qdb5   qdlb5   gob5  gsb5  sum spill iref vdd vss dac_cell units=32 drivers=8
+XCB0  qb0   gob0  gsb0  sum spill iref vdd vss dac_cell units=1
+XCB1  qb1   gob1  gsb1  sum spill iref vdd vss dac_cell units=2
+XCB2  qb2   gob2  gsb2  sum spill iref vdd vss dac_cell units=4
+XCB3  qb3   gob3  gsb3  sum spill iref vdd vss dac_cell units=8
+XCB4  qb4   gob4  gsb4  sum spill iref vdd vss dac_cell units=16
+XCB5  qb5   gob5  gsb5  sum spill iref vdd vss dac_cell units=32
 
 * thermometer units
-XCU0  qu0   qnu0   qnlu0   qdu0   qdlu0   gou0  gsu0  sum spill iref vdd vss dac_cell units=64 drivers=16
-XCU1  qu1   qnu1   qnlu1   qdu1   qdlu1   gou1  gsu1  sum spill iref vdd vss dac_cell units=64 drivers=16
-XCU2  qu2   qnu2   qnlu2   qdu2   qdlu2   gou2  gsu2  sum spill iref vdd vss dac_cell units=64 drivers=16
-XCU3  qu3   qnu3   qnlu3   qdu3   qdlu3   gou3  gsu3  sum spill iref vdd vss dac_cell units=64 drivers=16
-XCU4  qu4   qnu4   qnlu4   qdu4   qdlu4   gou4  gsu4  sum spill iref vdd vss dac_cell units=64 drivers=16
-XCU5  qu5   qnu5   qnlu5   qdu5   qdlu5   gou5  gsu5  sum spill iref vdd vss dac_cell units=64 drivers=16
-XCU6  qu6   qnu6   qnlu6   qdu6   qdlu6   gou6  gsu6  sum spill iref vdd vss dac_cell units=64 drivers=16
-XCU7  qu7   qnu7   qnlu7   qdu7   qdlu7   gou7  gsu7  sum spill iref vdd vss dac_cell units=64 drivers=16
-XCU8  qu8   qnu8   qnlu8   qdu8   qdlu8   gou8  gsu8  sum spill iref vdd vss dac_cell units=64 drivers=16
-XCU9  qu9   qnu9   qnlu9   qdu9   qdlu9   gou9  gsu9  sum spill iref vdd vss dac_cell units=64 drivers=16
-XCU10 qu10  qnu10  qnlu10  qdu10  qdlu10  gou10 gsu10 sum spill iref vdd vss dac_cell units=64 drivers=16
-XCU11 qu11  qnu11  qnlu11  qdu11  qdlu11  gou11 gsu11 sum spill iref vdd vss dac_cell units=64 drivers=16
-XCU12 qu12  qnu12  qnlu12  qdu12  qdlu12  gou12 gsu12 sum spill iref vdd vss dac_cell units=64 drivers=16
-XCU13 qu13  qnu13  qnlu13  qdu13  qdlu13  gou13 gsu13 sum spill iref vdd vss dac_cell units=64 drivers=16
-XCU14 qu14  qnu14  qnlu14  qdu14  qdlu14  gou14 gsu14 sum spill iref vdd vss dac_cell units=64 drivers=16
-
-* padding
-* The p cell switches every period and never in a carry. It is left unpadded,
-* which saves about 70 uW at 250 MHz.
-XPDB0 qnb0  qnlb0  qdb0  qdlb0  vdd vss dac_drive_pad count=15
-XPDB1 qnb1  qnlb1  qdb1  qdlb1  vdd vss dac_drive_pad count=15
-XPDB2 qnb2  qnlb2  qdb2  qdlb2  vdd vss dac_drive_pad count=15
-XPDB3 qnb3  qnlb3  qdb3  qdlb3  vdd vss dac_drive_pad count=14
-XPDB4 qnb4  qnlb4  qdb4  qdlb4  vdd vss dac_drive_pad count=12
-XPDB5 qnb5  qnlb5  qdb5  qdlb5  vdd vss dac_drive_pad count=8
-XPGB0 gob0  gsb0   vss dac_gate_pad count=3
-XPGB1 gob1  gsb1   vss dac_gate_pad count=2
+XCU0  qu0   gou0   gsu0   sum spill iref vdd vss dac_cell units=64
+XCU1  qu1   gou1   gsu1   sum spill iref vdd vss dac_cell units=64
+XCU2  qu2   gou2   gsu2   sum spill iref vdd vss dac_cell units=64
+XCU3  qu3   gou3   gsu3   sum spill iref vdd vss dac_cell units=64
+XCU4  qu4   gou4   gsu4   sum spill iref vdd vss dac_cell units=64
+XCU5  qu5   gou5   gsu5   sum spill iref vdd vss dac_cell units=64
+XCU6  qu6   gou6   gsu6   sum spill iref vdd vss dac_cell units=64
+XCU7  qu7   gou7   gsu7   sum spill iref vdd vss dac_cell units=64
+XCU8  qu8   gou8   gsu8   sum spill iref vdd vss dac_cell units=64
+XCU9  qu9   gou9   gsu9   sum spill iref vdd vss dac_cell units=64
+XCU10 qu10  gou10  gsu10  sum spill iref vdd vss dac_cell units=64
+XCU11 qu11  gou11  gsu11  sum spill iref vdd vss dac_cell units=64
+XCU12 qu12  gou12  gsu12  sum spill iref vdd vss dac_cell units=64
+XCU13 qu13  gou13  gsu13  sum spill iref vdd vss dac_cell units=64
+XCU14 qu14  gou14  gsu14  sum spill iref vdd vss dac_cell units=64
 
 * output wiring
 * About 150 um from the regulated cascode to the ring's ictl diode.
@@ -163,134 +154,63 @@ Cw_iout iout vss 23f
 * ------------------------------------------------------------------------------
 * Steering cell
 * ------------------------------------------------------------------------------
-* Every device scales with the cell's units, so a cell's switching charge is in
-* proportion to its current. The switches make before they break: the new
-* side's switch closes first and the old side's opens a delay later, so the
-* cell's common node always stays tied to a regulated node at the same
-* voltage and each switch forms and gives back its channel under the same
-* conditions. A cell turning off then returns to sum the charge that a cell
-* turning on takes from it, at every corner, with no dummy to balance.
+* Only the source scales with the cell's units. The steering pair is one
+* minimum device a side, which drops 11 mV at 3.2 uA, so the gate charge a
+* cell moves when it switches is small and the same for every weight. A carry
+* moves that of seven pairs, not that of 127 units, and kicks sum by about
+* 2 mV instead of 19 mV (tt), which the slow regulation loop follows without
+* slewing. The switches make before they break: each gate rises through a
+* strong PMOS and falls through a weak NMOS, so the new side closes before the
+* old side opens and the common node stays tied to a regulated node.
 
-.subckt dac_cell q qn qnl qd qdl gout gspill sum spill vbn vdd vss units=1 drivers=1
+.subckt dac_cell q gout gspill sum spill vbn vdd vss units=1
 
 * flop buffer
-* The flop sees one small inverter, so its output rises as fast as it falls and
-* cells turning on switch together with cells turning off.
+* The flop sees one small inverter, so its output rises as fast as it falls.
 XMBN  qx     q     vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBP  qx     q     vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMCN  qr     qx    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=4
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMCP  qr     qx    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m=4
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * complementary drive, inverter against a matched pass gate
-XMAN  qn     qr    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=4
+XMAN  qt     qx    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMAP  qn     qr    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m=4
+XMAP  qt     qx    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMTN  qd     vdd   qr    vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=4
+XMTN  qc     vdd   qx    vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTP  qd     vss   qr    vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=4
+XMTP  qc     vss   qx    vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* delayed copies, for the break edge
-XMEN  qne    qn    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* switch drivers, fast rise and slow fall
+* The 1 um NMOS falls in about 110 ps against a 45 ps rise (tt), so the two
+* gates cross near 1.5 V and both switches conduct through the change.
+XMGP  gout   qc    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMGN  gout   qc    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMEP  qne    qn    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XMHP  gspill qt    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMFN  qnl    qne   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=4
+XMHN  gspill qt    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMFP  qnl    qne   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m=4
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMJN  qde    qd    vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMJP  qde    qd    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMKN  qdl    qde   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=4
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMKP  qdl    qde   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m=4
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* switch drivers, make before break
-* A NAND of each drive net and its delayed copy: the gate rises on the first
-* input to fall and falls only once both inputs are high.
-XMGA  gout   qn    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m={drivers}
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMGB  gout   qnl   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m={drivers}
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMGC  gout   qnl   gx    vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 m={drivers}
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMGD  gx     qn    vss   vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 m={drivers}
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHA  gspill qd    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m={drivers}
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHB  gspill qdl   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m={drivers}
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHC  gspill qdl   hx    vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 m={drivers}
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHD  hx     qd    vss   vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 m={drivers}
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * source
 XMS   c      vbn   vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m={units}
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * steering pair
-XMO   sum    gout   c    vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m={units}
+XMO   sum    gout   c    vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD   spill  gspill c    vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m={units}
+XMD   spill  gspill c    vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* cell wiring, about 1 um of wire a unit
+* cell wiring, about 1 um of wire a unit along the sources
 Cw_q      q      vss 2f
 Cw_qx     qx     vss 1f
-Cw_qr     qr     vss 2f
-Cw_qn     qn     vss 2f
-Cw_qd     qd     vss 2f
-Cw_qne    qne    vss 1f
-Cw_qnl    qnl    vss 2f
-Cw_qde    qde    vss 1f
-Cw_qdl    qdl    vss 2f
-Cw_gout   gout   vss {0.15f*units+0.3f}
-Cw_gspill gspill vss {0.15f*units+0.3f}
+Cw_qt     qt     vss 1f
+Cw_qc     qc     vss 1f
+Cw_gout   gout   vss 0.5f
+Cw_gspill gspill vss 0.5f
 Cw_c      c      vss {0.15f*units+0.3f}
 
 .ends dac_cell
-
-* ------------------------------------------------------------------------------
-* Padding of a light cell
-* ------------------------------------------------------------------------------
-* The count goes to the kit devices' own m, because an instance's m does not
-* reach them.
-
-* switch driver inputs
-.subckt dac_drive_pad qn qnl qd qdl vdd vss count=1
-XMQN  vss   qn    vss   vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 m={count}
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMQP  vdd   qn    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m={count}
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMRN  vss   qnl   vss   vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 m={count}
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMRP  vdd   qnl   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m={count}
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMSN  vss   qd    vss   vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 m={count}
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMSP  vdd   qd    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m={count}
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMTN  vss   qdl   vss   vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 m={count}
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMTP  vdd   qdl   vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 m={count}
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-.ends dac_drive_pad
-
-* unit switch gates
-.subckt dac_gate_pad gout gspill vss count=1
-XMY   vss   gout   vss  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m={count}
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMZ   vss   gspill vss  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m={count}
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cw_gout   gout   vss {0.15f*count}
-Cw_gspill gspill vss {0.15f*count}
-.ends dac_gate_pad

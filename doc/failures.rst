@@ -220,17 +220,29 @@ can rise late in the period. The model now lets the sampler flop settle to
 either level there, as a real flop does, and counts only dll detector
 samples in the window as errors (design review R1).
 
-7.5 Trim response of the model. On transistors one trim code moves the
-trimmed edge, about +2.6 ps on the spacing before it and -2.0 ps on the one
-after (fit over six typical mismatch seeds in ``ring_cal``), while the model
-adds a trim to its own node's delay alone. Calibrated on the model, the
-trims leave 21 to 71 ps of spacing error on transistors. Not solved: the
-model needs the measured edge response, and the model bench needs to step
-one bank at a time. First attempt recorded.
+7.5 Trim response of the model. On transistors a bank's step does not stay
+in its own node. It delays the edge into that node and, through that edge
+and its stage pair, moves the spacings after it: at tt_25C_1v80 the spacing
+after it moves by -0.53 of the bank's own step and the spacings four and
+five nodes on, in the same stage pairs, by +0.40 and +0.28 (model bench).
+The model added a trim to its own node's delay alone, so trims found on the
+model left 21 to 71 ps on transistors (sign-off run of 6bb2169). The ring
+model now spreads each bank's own step over the nodes by a share vector,
+which the model bench and ``ring_cal`` read from a pattern of trim codes held
+for two periods and solve through the circulant matrix of the pattern. With
+it and the preset of 7.6, seven seeds calibrated on their models read 10.8
+to 28.6 ps on transistors (``signoff sim`` of ``ring_cal`` at tt_25C_1v80,
+before the correction of 7.11). Second attempt.
 
-7.6 Mismatch past the trim range. Mismatch seed 8 leaves one node 84 ps
-(tt) and 93 ps (ss) off T/8 before calibration, so a trim saturates and
-``cal_ok`` reads 0. Not solved.
+7.6 Mismatch past the trim range. With the shares of 7.5 the first spatial
+harmonic of a spacing error needs about 2.5 times the trim that a single
+node would, and the pairwise searches converge on it by only 0.56 to 0.82
+of the error a pass, so two of the first four seeds walked a trim to 0 or 63
+within the four passes. TRIM now presets every trim from the eight measured K by the
+inverse of the spread (coefficients from ``model/decouple.py``) before the
+searches, and ``trim_sat`` marks a trim that ends at either end rather than
+one that a search passes through. Seeds whose mismatch needs more than the
+range in that harmonic still end with a trim at 63 (third attempt, see 7.11).
 
 7.7 DAC register state at start. With the code register on ph0, low at the
 operating point, the flops came out of it in either state and the ring took
@@ -242,6 +254,44 @@ slave-latch nodes; holding the output alone let the latch flip.
 ph0 edge, the co-simulated logic's registers never saw a reset edge and the
 data stayed unknown for the whole run (hand run of the lane deck to 66 ns).
 Reset is now held over the first ph0 edge and released at 5.4 ns.
+
+7.9 Trims in a limit cycle. On a ring without offsets, the pairwise searches
+end one code either way of 33 (spread up to 3.4 ps) and thirty calibrations
+end on different trims and integral codes. The logic bench's spread bound is
+now one LSB times one plus the magnitudes of the other shares (each search
+leaves its own spacing within one LSB and the banks searched later move it
+by their shares), its drift check compares the means of the first and last
+ten runs, and the relocked period is read over 1024 periods, the lock
+check's window, because a 64-period mean strayed by up to 0.29 % while the
+integral code moved between 694 and 700 in the first 1.5 us after one
+calibration.
+
+7.10 Selection windows planned on a ring still speeding up. After enable the
+ring's period at tt runs 6.2, 5.1, 4.3 and 4.0 ns, and ``ring_cal`` planned
+its first windows on the last half period, so one seed's selection change
+came 0.4 ns before the next window's first edge while the decode from 0 to
+7 was still settling. Its mux leg read 104 ps against 79 to 85 ps for the
+others, and the model's calibration left 24 ps on that node. Windows now
+plan three UI of lead.
+
+7.11 Model error at large trims. The share vector is linear, alike for every
+bank and binary in its bits, so trims 20 to 30 codes from mid left up to
+28.6 ps on transistors where the model left 3.8 to 9.8 ps. ``ring_cal`` now
+applies the first codes for one period, moves each node's offset in the
+model by what the transistors left less what the model left, lets the logic
+calibrate the corrected model from reset, and judges those codes, as the
+logic would converge on the ring itself. Third attempt on
+``phase_spacing`` and ``phase_cal_clean``.
+
+7.12 Lane period at the slow corner. With the logic's codes the lane's
+forwarded clock ran 0.341 % fast at ss_125C_1v71 (code 869, p 1): the check
+at the first code read 251.6 MHz, and the model's step from there to the
+second calibration's code, p and trims was off by about 0.3 %. The setting
+is now checked once more on transistors and the code moved by the steps it
+is away from 250 MHz (251.1 MHz, six LSB), which leaves 0.274 %. The check
+deck runs 23 ns from its operating point with lumped phase loads, while the
+ring in the lane keeps speeding up over the run (about 2 ps of period over
+the record at ss). Not solved; second attempt.
 
 8 Blocks repaired for this release
 ----------------------------------
@@ -262,10 +312,19 @@ that the bank adds up at the 31 to 32 carry.
 8.4 Carry phase hit. The tuned-dummy steering cell moved -7 to -8.7 fC out
 of iout on a carry in both directions, about 0.06 fC a unit switched, so the
 charge comes from switching, not the dummy balance. Make-before-break cells
-bring the charge to +0.5 to -4.5 fC in DAC-only runs, but closing all units
-at once kicks sum and spill together, and ph0 still slows 54 to 65 ps after a
-carry at every corner. Not solved; two attempts recorded. Complementary
-dummies driven by inverted gates are the next step.
+bring the charge to +0.5 to -4.5 fC in DAC-only runs, but their make edge
+closed 64 units' output switches while 63 units' were still closed, lifting
+sum by 19 mV for 200 ps, and the weak-inversion output cascode then cut iout
+from 41 to 29 uA, about 3 fC a carry: ph0 still slowed 54 to 65 ps at every
+corner. Every cell now has one minimum steering pair driven by skewed
+inverters (a strong rise, a slow fall, so it makes before it breaks), and
+only its source scales with its weight, so a carry moves the gate charge of
+seven small pairs and sum about 2 mV. The hit falls to 13.6, 15.3 and
+17.3 ps at tt, ss and ff (``ring_dac``). What remains is antisymmetric,
+about 2.5 ps a cell switched, which no longer cancels between weights.
+Per-unit switches with their output edges aligned through a delay chain
+gave about 200 ps, because the chain's rise and fall differed by 150 ps and
+the regulation loop slewed for nanoseconds. Not solved; third attempt.
 
 8.5 DAC settling and monotonicity. The DAC's output follows a 64-unit step
 with a time constant of 8 ns at tt and 13 ns at ss, so the old 40 ns dwell
@@ -285,6 +344,13 @@ estimated.
 
 8.8 Selection slow once park was added. The new enable gate reached only
 1.1 V 0.75 ns after a select change at ss. Its series PMOS was widened.
+
+8.9 Range at mid trims. LOCK runs with every trim at 32, where the ring at
+code 1023 reached 273 MHz at tt, 222.5 MHz at sf_25C_1v80, and short of
+250 MHz for two of fourteen mismatch seeds (215 and 211 MHz at the start
+code, ``ring_cal``), whose calibrations timed out in LOCK. The DAC's fixed
+current is now 640 units instead of 320, which moves the range up by 320
+units without changing the step: 136 to 404 MHz at tt (``ring_dac``).
 
 9 Bench cost
 ------------
@@ -318,6 +384,37 @@ or more.
 
 9.5 Ring benches at crossed corners. At sf_25C_1v80 the ring, DAC and model
 benches could not measure the ring at their start codes, because slow NMOS
-starves the ring below their windows, and at ss_n40C_1v71 the DAC's f_min
-window and the model's detector bisection failed. Not solved; listed as
-``crossed_corners``.
+starves the ring below their fixed windows, and at ss_n40C_1v71 the DAC's
+f_min window and the model's detector bisection failed. The ring, DAC and
+trim benches now count their windows in measured periods and repeat a run
+at the period or code the ring showed, and the trim bench's code search
+takes the secant of its last two runs after the first. Near its flip the
+detector latch resolves with a time constant of about 0.13 ns at
+ss_n40C_1v71, so a step within 0.07 ps of the flip was still undecided at
+the 3.4 ns reading and repeated itself; such a step is now read again at
+4.9 ns.
+
+9.6 Trim bench cost. The trim deck ran 4,312 time points at its 20 ps cap,
+about four Newton iterations each, and most of its time was device
+evaluation. KLU, ``noopiter`` on every operating point and one initial
+condition a DAC flop (the slave's storage node) instead of five halve it on
+the same netlist (366 to 198 s at tt, 385 to 182 s at ff), with figures
+within 0.03 LSB. Device bypass was 17 % faster but moved spacings by up to
+1.5 ps.
+
+9.7 DAC bench cost and a one-code LSB. The separate LSB run is folded into
+the carry run, whose plain step after the carry back is 16 codes: read from
+a one-code step the LSB came out at 0.034 % against 0.06 %, because period
+noise and the tail of the carry swamped it. Windows count periods, decks
+run on KLU, and the static sweep's clock falls as the next code arrives. At
+tt the bench fell from 1,496 to 482 s under the same load. With the new
+cell KLU's operating point failed Newton at code 0 and fell to 140 s of
+source stepping; a nodeset on every cell's nodes brings it to about 10 s.
+
+9.8 Step cap of the calibration deck. At its 50 ps cap ``ring_cal`` read the
+phase spacings 2.7 to 3.4 ps from a converged run (seeds 1 and 2 at tt), and
+any pause or breakpoint moved them by 3.8 to 5.5 ps, because truncation
+control lets the step grow to the cap between edges and the first step into
+an edge is rejected (28 % of points). At 20 ps the spacings are within
+0.6 ps for 14 % more iterations. Trapezoidal damping (xmu 0.4) moved the
+ring's period by 22.6 ps and is not used.

@@ -81,8 +81,28 @@ module cal_seq #(
     localparam logic [5:0] TRIM_MAX   = 6'd63;
     localparam logic [2:0] MAX_PASSES = 3'd4;
 
+    // A trim moves the spacings after its own node too (share[d] of its own
+    // step into node k+d), so searches alone converge slowly on some rings.
+    // Before the searches, each trim moves by the inverse of that spread
+    // applied to the measured spacings, -S^-1 e, with e held as
+    // 8 K(k) - sum K. The coefficients are in 1/2048 of a trim code and come
+    // from model/decouple.py (shares, delay-line and trim steps of the model
+    // bench at tt_25C_1v80); the searches take out what they leave.
+    function automatic logic signed [5:0] decouple(input logic [2:0] d);
+        case (d)
+            3'd0:    return  6'sd18;
+            3'd1:    return  6'sd16;
+            3'd2:    return  6'sd11;
+            3'd3:    return  6'sd10;
+            3'd4:    return  6'sd0;
+            3'd5:    return -6'sd13;
+            3'd6:    return -6'sd10;
+            default: return -6'sd8;
+        endcase
+    endfunction
+
     typedef enum logic [3:0] {
-        IDLE, LOAD, SEARCH, SETTLING, CHECKING, MEASURE, AVERAGE, TRIM, DONE, FAILED
+        IDLE, LOAD, SEARCH, SETTLING, CHECKING, MEASURE, AVERAGE, PRESET, TRIM, DONE, FAILED
     } state_t;
 
     typedef enum logic [1:0] {FIRST, RAISE, LOWER} search_t;
@@ -116,6 +136,11 @@ module cal_seq #(
     logic [5:0]  levels [8];
     logic [11:0] k_value [8];
     logic [14:0] k_total;
+    logic [2:0]  bank;
+    logic signed [17:0] spacing_error [8];
+    logic signed [26:0] correction;
+    logic signed [26:0] preset_code;
+    logic [5:0]  preset_level;
 
     logic        go;
     logic        decide;
@@ -128,7 +153,7 @@ module cal_seq #(
     // ---------------------------------------------------------------------------
     assign busy   = !(state == IDLE || state == DONE || state == FAILED);
     assign go     = !busy && cal_en && ((start && !start_last) || (armed && auto_start));
-    assign park   = !(state == MEASURE || state == AVERAGE || state == TRIM);
+    assign park   = !(state == MEASURE || state == AVERAGE || state == PRESET || state == TRIM);
     assign decide = (wait_count == '0) && (dll_early ^ dll_late);
     assign node   = pair + 3'd1;
     assign level  = levels[node];
@@ -147,6 +172,20 @@ module cal_seq #(
         any_sat = 1'b0;
         for (int k = 0; k < 8; k++)
             any_sat = any_sat || levels[k] == '0 || levels[k] == TRIM_MAX;
+    end
+
+    // preset of one bank: 32 - round(sum_n G[bank - n] e(n) / 2048), e(n) of
+    // the spacing into node n, K(n - 1)
+    always_comb begin
+        for (int n = 0; n < 8; n++)
+            spacing_error[n] = $signed({3'b0, k_value[(n + 7) % 8], 3'b0}) - $signed({3'b0, k_total});
+        correction = '0;
+        for (int n = 0; n < 8; n++)
+            correction = correction + 27'(decouple(3'(bank - 3'(n)))) * 27'(spacing_error[n]);
+        preset_code = 27'sd32 - ((correction + 27'sd1024) >>> 11);
+        if (preset_code < 0)                    preset_level = '0;
+        else if (preset_code > 27'(TRIM_MAX))   preset_level = TRIM_MAX;
+        else                                    preset_level = 6'(preset_code);
     end
 
     // next trim of the searched node, and the end of its search
@@ -182,7 +221,7 @@ module cal_seq #(
 
     // the loop follows its enable outside a calibration and holds during TRIM
     assign loop_run    = busy ? (state != LOAD && state != SEARCH) : pll_en;
-    assign loop_freeze = (state == TRIM);
+    assign loop_freeze = (state == PRESET || state == TRIM);
 
     // ---------------------------------------------------------------------------
     // sequencer
@@ -211,6 +250,7 @@ module cal_seq #(
             sum          <= '0;
             search       <= FIRST;
             trim_start   <= TRIM_MID;
+            bank         <= '0;
             max_move     <= '0;
             passes       <= '0;
             cal_ok       <= 1'b0;
@@ -235,7 +275,8 @@ module cal_seq #(
                 step_timer <= step_timer + 13'd1;
                 cal_timer  <= cal_timer + 14'd1;
             end
-            if ((state == TRIM || relock) && any_sat)
+            // a trim that ends at either end; a search may pass through one
+            if (relock && any_sat)
                 trim_sat <= 1'b1;
             if (pll_early && !pll_late) seen_early <= 1'b1;
             if (pll_late && !pll_early) seen_late  <= 1'b1;
@@ -376,7 +417,8 @@ module cal_seq #(
                         locked     <= 1'b0;
                         dcdl_avg   <= 8'((k_total + 15'd64) >> 7);
                         dcdl_code  <= 8'((k_total + 15'd64) >> 7);
-                        state      <= TRIM;
+                        state      <= PRESET;
+                        bank       <= '0;
                         step       <= STEP_TRIM;
                         step_timer <= '0;
                         pair       <= '0;
@@ -386,6 +428,17 @@ module cal_seq #(
                         max_move   <= '0;
                         passes     <= 3'd1;
                         wait_count <= DLL_WAIT;
+                    end
+
+                    // one bank a cycle, the loop frozen
+                    PRESET: begin
+                        levels[bank] <= preset_level;
+                        bank         <= bank + 3'd1;
+                        if (bank == 3'd7) begin
+                            state      <= TRIM;
+                            trim_start <= levels[1];
+                            wait_count <= DLL_WAIT;
+                        end
                     end
 
                     // Trim t(k+1) sets dphi(k). Each search ends on the lowest

@@ -11,10 +11,8 @@ module lane_tx #(
     output logic [7:0] d
 );
 
-    logic [3:0]  sync250;
-    logic [1:0]  sync125;
+    logic [1:0]  sync250;
     logic        rst250_n;
-    logic        clear125_n;
     logic        rst125_n;
     logic        div;
     logic        clk125;
@@ -23,15 +21,9 @@ module lane_tx #(
     // reset synchroniser, fast domain
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) sync250 <= '0;
-        else        sync250 <= {sync250[2:0], 1'b1};
+        else        sync250 <= {sync250[0], 1'b1};
     end
     assign rst250_n = sync250[1];
-
-    // The slow clock stops while the divider is in reset, and a reset held
-    // from power-up gives no falling edge, so the slow synchroniser stays
-    // clear until two fast cycles after the divider starts. The first slow
-    // edges then clear it even where its reset was never seen falling.
-    assign clear125_n = sync250[3];
 
     // divide by two
     always_ff @(posedge clk250 or negedge rst250_n) begin
@@ -40,12 +32,11 @@ module lane_tx #(
     end
     assign clk125 = div;
 
-    // reset synchroniser, slow domain
-    always_ff @(posedge clk125 or negedge clear125_n) begin
-        if (!clear125_n) sync125 <= '0;
-        else             sync125 <= {sync125[0], 1'b1};
-    end
-    assign rst125_n = sync125[1];
+    // The slow clock is the divider's output and is held low in reset, so its
+    // first rising edge comes one fast period after the fast domain's release.
+    // That release is therefore synchronous to the slow clock as well, and
+    // the first word is ready for the first load without a slow synchroniser.
+    assign rst125_n = rst250_n;
 
     // word source
     prbs7 #(.SEED(SEED)) u_prbs7 (

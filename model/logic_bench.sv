@@ -45,11 +45,24 @@ module logic_bench;
     localparam real WATCH_PS         = 2.0e6;
     localparam real START_LIMIT_PS   = 2.0e6;
     localparam real CAL_LIMIT_PS     = 70.0e6;
-    localparam int  SPACING_PERIODS  = 64;
+    // The lock check's own window: near lock the pll detector's unresolved
+    // samples make the integral code wander by up to 3 LSB over a few
+    // hundred periods, so a 64-period mean strays by up to 0.3 %.
+    localparam int  SPACING_PERIODS  = 1024;
     localparam real PERIOD_TOLERANCE = 0.0025;     // relocked period against the reference
     localparam int  RECALIBRATIONS   = 30;
-    localparam int  CODE_DRIFT       = 4;          // integral LSB, the bang-bang dither
-    localparam int  TRIM_DRIFT       = 1;
+    // Drift is the change of the mean over the first and last ten runs. The
+    // spans allow what a single run may end on: the trims' one-code limit
+    // cycle (each search moves the next nodes by their shares, so the final
+    // trims land one code either way of a mean) and the integral code as
+    // the loop holds it at the end of RELOCK, up to 4 LSB from where it
+    // settles 100 ns later on the coupled model, plus the 1 to 2 LSB by
+    // which the trims' cycle moves the period.
+    localparam int  DRIFT_RUNS       = 10;
+    localparam real CODE_DRIFT       = 1.0;        // integral LSB
+    localparam real TRIM_DRIFT       = 0.5;        // trim or dcdl code
+    localparam int  CODE_SPAN        = 12;
+    localparam int  TRIM_SPAN        = 2;
     localparam int  SIGN_SAMPLES     = 8;
     localparam real SIGN_MARGIN_PS   = 150.0;
     localparam int  PRBS_PERIODS     = 40;
@@ -204,9 +217,13 @@ module logic_bench;
                 result_spread = $abs(spacing[k] - result_period / 8.0);
     endtask
 
-    // one trim LSB of node 0 at lock, the resolution a calibration can reach
-    function automatic real trim_lsb_ps();
-        return trim_bit_ps[0];
+    // Resolution a calibration can reach: each search leaves its own spacing
+    // within one LSB, and the banks searched after it move that spacing by
+    // their shares, one code each at most in the last pass.
+    function automatic real trim_resolution_ps();
+        real reach = 1.0;
+        for (int d = 1; d < 8; d++) reach += $abs(trim_share[d]);
+        return trim_bit_ps[0] * reach;
     endfunction
 
     // clean status, relocked period and spacing spread of the last run
@@ -216,8 +233,8 @@ module logic_bench;
         if (!clean(status)) return status_text(status);
         if ($abs(result_period - reference_ps) > PERIOD_TOLERANCE * reference_ps)
             return $sformatf("relocked period %0.1f ps", result_period);
-        if (result_spread > trim_lsb_ps())
-            return $sformatf("spread after %0.2f ps, above one trim step", result_spread);
+        if (result_spread > trim_resolution_ps())
+            return $sformatf("spread after %0.2f ps, above the trims' resolution", result_spread);
         if (u_model.dll_window_hits != 0)
             return $sformatf("%0d dll detector samples inside the unsettled window",
                              u_model.dll_window_hits);
@@ -382,10 +399,20 @@ module logic_bench;
         int    high_trim [8];
         int    low_avg   = 256;
         int    high_avg  = -1;
+        real   code_sum  [2];
+        real   avg_sum   [2];
+        real   trim_sum  [2][8];
+        int    group;
+        real   drift;
         string reason    = "";
         for (int k = 0; k < 8; k++) begin
             low_trim[k]  = 64;
             high_trim[k] = -1;
+        end
+        for (int g = 0; g < 2; g++) begin
+            code_sum[g] = 0.0;
+            avg_sum[g]  = 0.0;
+            for (int k = 0; k < 8; k++) trim_sum[g][k] = 0.0;
         end
         for (int run = 0; run < RECALIBRATIONS && reason == ""; run++) begin
             start_calibration();
@@ -403,14 +430,37 @@ module logic_bench;
                 if (result_trim[k] < low_trim[k])  low_trim[k]  = result_trim[k];
                 if (result_trim[k] > high_trim[k]) high_trim[k] = result_trim[k];
             end
+
+            // first and last runs
+            group = (run < DRIFT_RUNS) ? 0 : (run >= RECALIBRATIONS - DRIFT_RUNS) ? 1 : -1;
+            if (group >= 0) begin
+                code_sum[group] += result_code;
+                avg_sum[group]  += result_dcdl_avg;
+                for (int k = 0; k < 8; k++) trim_sum[group][k] += result_trim[k];
+            end
         end
-        if (reason == "" && high_code - low_code > CODE_DRIFT)
-            reason = $sformatf("code moved over %0d..%0d", low_code, high_code);
-        if (reason == "" && high_avg - low_avg > TRIM_DRIFT)
-            reason = $sformatf("dcdl_avg moved over %0d..%0d", low_avg, high_avg);
+
+        // spans
+        if (reason == "" && high_code - low_code > CODE_SPAN)
+            reason = $sformatf("code spread over %0d..%0d", low_code, high_code);
+        if (reason == "" && high_avg - low_avg > 1)
+            reason = $sformatf("dcdl_avg spread over %0d..%0d", low_avg, high_avg);
         for (int k = 0; k < 8 && reason == ""; k++)
-            if (high_trim[k] - low_trim[k] > TRIM_DRIFT)
-                reason = $sformatf("trim %0d moved over %0d..%0d", k, low_trim[k], high_trim[k]);
+            if (high_trim[k] - low_trim[k] > TRIM_SPAN)
+                reason = $sformatf("trim %0d spread over %0d..%0d", k, low_trim[k], high_trim[k]);
+
+        // drift of the means
+        drift = (code_sum[1] - code_sum[0]) / DRIFT_RUNS;
+        if (reason == "" && $abs(drift) > CODE_DRIFT)
+            reason = $sformatf("mean code drifted by %0.2f LSB", drift);
+        drift = (avg_sum[1] - avg_sum[0]) / DRIFT_RUNS;
+        if (reason == "" && $abs(drift) > TRIM_DRIFT)
+            reason = $sformatf("mean dcdl_avg drifted by %0.2f", drift);
+        for (int k = 0; k < 8 && reason == ""; k++) begin
+            drift = (trim_sum[1][k] - trim_sum[0][k]) / DRIFT_RUNS;
+            if ($abs(drift) > TRIM_DRIFT)
+                reason = $sformatf("mean trim %0d drifted by %0.2f", k, drift);
+        end
         conclude(name, reason, $sformatf(
                "%0d runs, code %0d..%0d", RECALIBRATIONS, low_code, high_code));
     endtask

@@ -22,6 +22,7 @@ package model_params;
     real kp_mhz;
     real node_offset_ps  [PHASES];
     real trim_bit_ps     [PHASES * TRIM_BITS];
+    real trim_share      [PHASES];
 
     // calibration path
     real mux_a_ps        [PHASES];
@@ -52,7 +53,7 @@ package model_params;
     // Every value has a slot in one flat table, so that presence can be
     // checked per name and per index (Icarus has no associative arrays).
 
-    localparam int NAMES = 23;
+    localparam int NAMES = 24;
     localparam int SLOTS = 192;
 
     real store [SLOTS];
@@ -83,6 +84,7 @@ package model_params;
             20: return "z0_ohm";
             21: return "line_delay_ps";
             22: return "line_tau_ps";
+            23: return "trim_share";
             default: return "";
         endcase
     endfunction
@@ -91,7 +93,8 @@ package model_params;
     function automatic int size_of(int n);
         case (n)
             3, 4, 12, 13:  return MAX_POINTS;
-            6, 8, 9, 10:   return PHASES;
+            6, 8, 9, 10,
+            23:            return PHASES;
             7:             return PHASES * TRIM_BITS;
             default:       return 0;
         endcase
@@ -243,6 +246,10 @@ package model_params;
         end
         for (int j = 0; j < PHASES * TRIM_BITS; j++)
             trim_bit_ps[j] = need("trim_bit_ps", j);
+        for (int d = 0; d < PHASES; d++)
+            trim_share[d] = need("trim_share", d);
+        if (trim_share[0] != 1.0)
+            $fatal(1, "parameter file: trim_share[0] must be 1, the bank's own node");
         if (ref_mhz <= 0) $fatal(1, "parameter file: ref_mhz must be positive");
 
         // delay line and detectors

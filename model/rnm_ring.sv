@@ -18,9 +18,14 @@ module rnm_ring (
     int  k;
 
     real extra [8];
+    real own   [8];
 
-    // d_k = T0/8 + s * (node_offset_ps[k] + sum_b (bit_b(trim_k) - bit_b(32)) * w[6k+b]),
-    // T0 = 1/f, s = T0 * ref_mhz
+    // d_k = T0/8 + s * (node_offset_ps[k] + sum_d share[d] * own(k - d)),
+    // own(m) = sum_b (bit_b(trim_m) - bit_b(32)) * w[6m+b], T0 = 1/f,
+    // s = T0 * ref_mhz
+    // A bank loads its own node, which delays the edge into it (share[0] = 1)
+    // and, through that edge and the stage pair it belongs to, the edges
+    // after it (share[1] to share[7], measured).
     function real node_delay(int node);
         real period_ps;
         period_ps = 1.0e6 / freq_mhz;
@@ -32,16 +37,21 @@ module rnm_ring (
     // mid code.
     task sum_trims();
         logic [5:0] code;
-        for (int node = 0; node < 8; node++) begin
-            code        = trim[TRIM_BITS * node +: TRIM_BITS];
-            extra[node] = node_offset_ps[node];
+        for (int bank = 0; bank < 8; bank++) begin
+            code      = trim[TRIM_BITS * bank +: TRIM_BITS];
+            own[bank] = 0.0;
             if ($isunknown(code)) begin
                 unknown_trims = unknown_trims + 1;
                 code          = 6'd32;
             end
             for (int bit_index = 0; bit_index < TRIM_BITS; bit_index++)
-                extra[node] += (real'(code[bit_index]) - real'((32 >> bit_index) & 1))
-                               * trim_bit_ps[TRIM_BITS * node + bit_index];
+                own[bank] += (real'(code[bit_index]) - real'((32 >> bit_index) & 1))
+                             * trim_bit_ps[TRIM_BITS * bank + bit_index];
+        end
+        for (int node = 0; node < 8; node++) begin
+            extra[node] = node_offset_ps[node];
+            for (int d = 0; d < 8; d++)
+                extra[node] += trim_share[d] * own[(node - d + 8) % 8];
         end
     endtask
 

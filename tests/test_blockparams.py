@@ -15,7 +15,7 @@ from spicerun import SpiceError  # noqa: E402
 PS = 1e-12
 NS = 1e-9
 OFFSETS = np.array([3.0, -2.0, 1.0, 0.5, -1.5, 2.0, -1.0, -2.0]) * PS
-WEIGHTS = np.outer(1 + 0.02 * np.arange(8), [3.1, 6.3, 12.4, 25.0, 50.2, 99.0]) * PS
+WEIGHTS = np.outer(np.ones(8), 3.1 * 2.0 ** np.arange(6)) * PS
 
 
 # ------------------------------------------------------------------------------
@@ -37,17 +37,18 @@ def ring_edges(delays_at, stop, start=3 * NS):
     return np.array(times), np.array(labels)
 
 
-RHO = 0.4
+# share of bank k's own step in the spacing into node k+d, unequal at every d
+SHARE = np.array([1.0, -0.55, 0.08, 0.03, 0.35, -0.2, 0.05, -0.02])
 
 
-def trim_change(trims, rho=RHO):
-    """Node delay changes at TRIMS against 32: own weight, and rho of the bank before."""
+def trim_change(trims, share=SHARE):
+    """Node delay changes at TRIMS against 32: own weights spread by the shares."""
     own = np.array([WEIGHTS[k] @ np.array([((trims[k] >> b) & 1) - ((32 >> b) & 1)
                                            for b in range(6)]) for k in range(8)])
-    return own + rho * np.roll(own, 1)
+    return sum(share[d] * np.roll(own, d) for d in range(8))
 
 
-def lock_delays(period=4 * NS, kp_share=0.002, rho=RHO):
+def lock_delays(period=4 * NS, kp_share=0.002, share=SHARE):
     base = period / 8 + OFFSETS
 
     def delays(t):
@@ -55,10 +56,9 @@ def lock_delays(period=4 * NS, kp_share=0.002, rho=RHO):
         if t_ns < bp.p_start():
             return base
         fast = base / (1 + kp_share)
-        for segment, trims in enumerate(bp.SEGMENT_TRIMS):
-            if bp.segment_start(segment) <= t_ns < bp.segment_start(segment + 1):
-                return fast + trim_change(trims, rho)
-        return fast
+        if t_ns < bp.pattern_start():
+            return fast
+        return fast + trim_change(bp.ringsim.TRIM_PATTERN, share)
     return delays
 
 
@@ -111,30 +111,28 @@ def synthetic_ring(low_period=6 * NS, high_period=3.4 * NS):
 
 def test_ring_figures_known_answer():
     ring = synthetic_ring()
-    assert ring.dac_code == [256, 768, 1023]
+    assert ring.dac_code == [bp.LOW_CODE, bp.LOCK_CODE, bp.HIGH_CODE]
     assert ring.dac_mhz == pytest.approx([1e3 / 6, 250.0, 1e3 / 3.4], rel=1e-9)
     assert ring.kp_mhz == pytest.approx(250.0 * 0.002, rel=1e-6)
     assert np.allclose(ring.offset_ps, OFFSETS / PS, atol=1e-6)
     assert np.allclose(ring.trim_bit_ps, WEIGHTS / PS, rtol=1e-6)
-    assert ring.rho == pytest.approx(RHO, rel=1e-6)
+    assert np.allclose(ring.share, SHARE, atol=1e-6)
 
 
-def test_ring_weights_keep_their_banks():
-    # a swapped bank or bit would move these two entries
+def test_shares_keep_their_direction():
+    # the spacing after the trimmed node falls and the one before it does
+    # not: a share read backwards would swap share[1] and share[7]
     ring = synthetic_ring()
-    assert ring.trim_bit_ps[7, 0] > ring.trim_bit_ps[0, 0]
-    assert ring.trim_bit_ps[0, 5] > ring.trim_bit_ps[0, 4]
+    assert ring.share[1] == pytest.approx(-0.55, abs=1e-6)
+    assert ring.share[7] == pytest.approx(-0.02, abs=1e-6)
 
 
-def test_bit_weights_without_coupling():
-    steps = np.zeros((8, 7))
-    steps[:, :5] = WEIGHTS[:, :5] / PS
-    even = np.arange(8) % 2 == 0
-    steps[:, 5] = np.where(even, -WEIGHTS[:, 5] / PS, 0.0)
-    steps[:, 6] = np.where(even, 0.0, -WEIGHTS[:, 5] / PS)
-    weights, rho = bp.bit_weights(steps)
-    assert rho == 0.0
-    assert np.allclose(weights, WEIGHTS / PS)
+def test_bit_weights_are_binary_from_the_own_response():
+    response = np.array([3.0, -1.5, 0.2, 0.0, 0.9, -0.4, 0.1, 0.0])
+    weights, share = bp.bit_weights(response)
+    assert weights.shape == (8, 6)
+    assert np.allclose(weights[5], 3.0 * 2.0 ** np.arange(6))
+    assert np.allclose(share, response / 3.0) and share[0] == 1.0
 
 
 def test_ring_not_rising_fails():
@@ -142,17 +140,10 @@ def test_ring_not_rising_fails():
         synthetic_ring(high_period=4.5 * NS)
 
 
-def test_ring_bit_that_speeds_up_fails():
+def test_ring_trim_that_speeds_up_fails():
     high = ring_edges(even(3.4 * NS), bp.HIGH_STOP_NS * NS)
     low = ring_edges(even(6 * NS), bp.LOW_STOP_NS * NS)
-    base = lock_delays()
-
-    def broken(t):
-        delays = base(t)
-        if bp.segment_start(2) <= t / NS < bp.segment_start(3):
-            delays = delays - 3 * WEIGHTS[:, 2]
-        return delays
-    lock = ring_edges(broken, bp.lock_stop() * NS)
+    lock = ring_edges(lock_delays(share=-SHARE), bp.lock_stop() * NS)
     with pytest.raises(SpiceError):
         bp.ring_figures(high, low, lock)
 
@@ -219,7 +210,7 @@ def test_path_line_not_rising_fails():
 def params():
     return {"dac_code": [0, 768, 1023], "dac_mhz": [100.0, 250.0, 300.0],
             "dac_points": 3, "kp_mhz": 0.4,
-            "trim_bit_ps": list((WEIGHTS / PS).ravel())}
+            "trim_bit_ps": list((WEIGHTS / PS).ravel()), "trim_share": list(SHARE)}
 
 
 def test_table_between_and_beyond():
@@ -232,8 +223,9 @@ def test_table_between_and_beyond():
 def test_trim_delay_signs():
     p = params()
     assert model.trim_delay(p, [32] * 8) == 0.0
-    assert model.trim_delay(p, [33] + [32] * 7) == pytest.approx(WEIGHTS[0, 0])
-    assert model.trim_delay(p, [32] * 7 + [0]) == pytest.approx(-WEIGHTS[7, 5])
+    reach = SHARE.sum()
+    assert model.trim_delay(p, [33] + [32] * 7) == pytest.approx(WEIGHTS[0, 0] * reach)
+    assert model.trim_delay(p, [32] * 7 + [0]) == pytest.approx(-WEIGHTS[7, 5] * reach)
 
 
 def test_correction_moves_the_table_to_the_check():
@@ -323,3 +315,82 @@ def test_dropped_register_condition_fails(tmp_path):
         bp.check_register(FakeCorner(tmp_path), "ring")
     (tmp_path / "ring.log").write_text("ring_done = 1\n")
     bp.check_register(FakeCorner(tmp_path), "ring")
+
+
+# ------------------------------------------------------------------------------
+# Phase detectors
+# ------------------------------------------------------------------------------
+
+def detector_values(pll=0.31, dll=-0.42, res_p=634.0, res_d=549.0, width=None):
+    step = 2 * bp.SEARCH_PS / 2 ** bp.BISECTIONS
+    width = step if width is None else width
+    return {"pll_flip": pll * PS, "dll_flip": dll * PS, "pll_width": width * PS,
+            "dll_width": width * PS, "res_p": res_p * PS, "res_d": res_d * PS}
+
+
+class DetectorCorner:
+    vdd = 1.71
+
+    def __init__(self, rundir):
+        self.rundir = rundir
+
+
+def fake_detector(monkeypatch, tmp_path, values, log=""):
+    def run(corner, name, body, names):
+        (tmp_path / f"{name}.log").write_text(log)
+        return {n: values[n] for n in names}
+    monkeypatch.setattr(bp.spicerun, "run", run)
+
+
+@pytest.mark.parametrize("res", [(634.0, 549.0), (549.0, 634.0)])
+def test_detector_run_known_answer(monkeypatch, tmp_path, res):
+    fake_detector(monkeypatch, tmp_path, detector_values(res_p=res[0], res_d=res[1]))
+    got = bp.detector_run(DetectorCorner(tmp_path))
+    assert got["pll_offset_ps"] == pytest.approx(0.31)
+    assert got["dll_offset_ps"] == pytest.approx(-0.42)
+    assert got["bbpd_resolve_ps"] == pytest.approx(634.0)
+
+
+@pytest.mark.parametrize("flag", ["preset_failed_p", "undecided_d", "end_not_early",
+                                  "end_not_late"])
+def test_detector_run_fails_on_a_flag(monkeypatch, tmp_path, flag):
+    fake_detector(monkeypatch, tmp_path, detector_values(), log=f"{flag} = 1\n")
+    with pytest.raises(SpiceError):
+        bp.detector_run(DetectorCorner(tmp_path))
+
+
+def test_detector_run_fails_when_open_or_not_a_delay(monkeypatch, tmp_path):
+    fake_detector(monkeypatch, tmp_path, detector_values(width=0.08))
+    with pytest.raises(SpiceError, match="did not close"):
+        bp.detector_run(DetectorCorner(tmp_path))
+    fake_detector(monkeypatch, tmp_path, detector_values(res_d=-3.0))
+    with pytest.raises(SpiceError, match="not a delay"):
+        bp.detector_run(DetectorCorner(tmp_path))
+
+
+def test_detector_late_reading_only_for_an_undecided_step():
+    lines = [line.strip() for line in bp.detector_control(1.71).split("\n")]
+    late = [i for i, line in enumerate(lines) if line.startswith("tran ")
+            and f"{bp.LATE_NS + 0.05:g}n" in line]
+    assert len(late) == 1
+    opened = lines.index("if dec_p = 0 or dec_d = 0")
+    assert opened == late[0] - 1
+    # the late run is read at LATE_NS and judges only the undecided detector
+    block = lines[late[0]:late[0] + 20]
+    assert f"meas tran e2_p find v(pll_early) at={bp.LATE_NS:g}n" in block
+    assert f"meas tran l2_d find v(dll_late) at={bp.LATE_NS:g}n" in block
+    assert "if dec_d = 0" in block
+    # every bracket update follows the late run, early to lo and late to hi
+    update = lines.index("if dec_p = 1")
+    assert update > late[0]
+    assert lines[update + 1] == "let lo_p = m_p"
+    assert lines[lines.index("if dec_d = -1") + 1] == "let hi_d = m_d"
+
+
+def test_detector_judged_pulses_stay_high_past_the_late_reading():
+    deck = bp.detector_deck()
+    assert bp.DECIDE_NS < bp.LATE_NS < bp.LATE_NS + 0.05 < bp.FALL_2_NS
+    fall = f"{bp.FALL_2_NS * 1e-9:.6e} {{vdd}}"
+    for name in ("ref", "ph0", "la", "lb"):
+        source = next(line for line in deck.split("\n") if line.startswith(f"V{name} "))
+        assert source.count(fall) == 1

@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -22,21 +23,33 @@ OFFSETS_PS = [20.0, -15.0, 9.0, -30.0, 25.0, -3.0, 0.0, -6.0]
 # ------------------------------------------------------------------------------
 
 def residuals(params, figures):
-    """Each node's delay less T/8 after the trims, common part removed."""
+    """Each node's delay less T/8 after the trims, common part removed.
+
+    Bank m's own step reaches node m+d by share[d].
+    """
     weights = [params[f"trim_bit_ps[{j}]"] for j in range(48)]
+    share = [params[f"trim_share[{d}]"] for d in range(8)]
+    own = []
+    for m in range(8):
+        code = int(figures[f"trim{m}"])
+        own.append(sum((((code >> b) & 1) - ((32 >> b) & 1)) * weights[6 * m + b]
+                       for b in range(6)))
     values = []
     for k in range(8):
-        code = int(figures[f"trim{k}"])
-        change = sum((((code >> b) & 1) - ((32 >> b) & 1)) * weights[6 * k + b]
-                     for b in range(6))
+        change = sum(share[d] * own[(k - d) % 8] for d in range(8))
         values.append(params[f"node_offset_ps[{k}]"] + change)
     mean = sum(values) / 8
     return [value - mean for value in values]
 
 
+# Each search ends within one LSB of its own spacing, one-sided; the banks
+# searched after it then move that spacing by their shares, at most one code
+# each in the last pass. Without coupling the bound is one LSB.
 @pytest.mark.parametrize("name, offsets", [
     ("model_params_offsets.txt", OFFSETS_PS),
     ("model_params_offsets_reversed.txt", OFFSETS_PS[::-1]),
+    ("model_params_offsets_coupled.txt", OFFSETS_PS),
+    ("model_params_offsets_reversed_coupled.txt", OFFSETS_PS[::-1]),
 ])
 def test_trims_cancel_offsets(tmp_path, name, offsets):
     params = calibrate.read_params(CASES / name)
@@ -47,14 +60,18 @@ def test_trims_cancel_offsets(tmp_path, name, offsets):
     assert figures["trim_sat"] == 0 and figures["timeout"] == 0
     assert figures["step_reached"] == 6
     lsb = params["trim_bit_ps[0]"]
+    bound = lsb * (1 + sum(abs(params[f"trim_share[{d}]"]) for d in range(1, 8)))
     for k, value in enumerate(residuals(params, figures)):
-        assert abs(value) <= lsb, f"node {k} left {value:.2f} ps"
+        assert abs(value) <= bound, f"node {k} left {value:.2f} ps"
 
-    # a slow node takes trim away, a fast one adds it
-    slowest = offsets.index(max(offsets))
-    fastest = offsets.index(min(offsets))
-    assert figures[f"trim{slowest}"] < 32 < figures[f"trim{fastest}"]
-    assert figures["spread_after_ps"] <= lsb
+    # a slow node takes trim away, a fast one adds it, through the shares:
+    # the own steps that cancel the offsets solve S own = -offset
+    share = [params[f"trim_share[{d}]"] for d in range(8)]
+    matrix = [[share[(j - m) % 8] for m in range(8)] for j in range(8)]
+    wanted = list(np.linalg.solve(np.array(matrix), -np.array(offsets)))
+    least, most = wanted.index(min(wanted)), wanted.index(max(wanted))
+    assert figures[f"trim{least}"] < 32 < figures[f"trim{most}"]
+    assert figures["spread_after_ps"] <= bound
     assert figures["period_ps"] == pytest.approx(4000.0, rel=2.5e-3)
     assert figures["spread_after_ps"] == pytest.approx(
         max(abs(figures[f"spacing{k}_ps"] - figures["period_ps"] / 8) for k in range(8)),

@@ -165,6 +165,20 @@ def test_lane_tx_sequence_and_reset(tmp_path):
         assert stream == cosim.expected_bytes(len(stream))
 
 
+def test_lane_tx_first_byte_on_fourth_edge(tmp_path):
+    # two fast edges of synchroniser, one of divider and word, then the load
+    edges, _ = lane_edges(simulate(tmp_path, "logic_lane_tx_tb.sv",
+                                   "logic_lane_tx_tb"))
+    levels = {n: level for n, level, _ in edges}
+    data = {n: int(text, 2) for n, _, text in edges}
+    releases = [n for n in levels if levels[n] == "1" and levels.get(n - 1) == "0"]
+    assert len(releases) == 2
+    for release in releases:
+        assert [data[release + k] for k in range(3)] == [0, 0, 0]
+        assert [data[release + 3 + k] for k in range(4)] == [0x7F, 0x20, 0x18, 0x8A]
+    assert cosim.FIRST_BYTE_EDGE == 4
+
+
 def test_unknown_outputs_fail_without_reset(tmp_path):
     edges, _ = lane_edges(simulate(tmp_path, "logic_lane_tx_tb.sv", "logic_lane_tx_tb",
                                    ["-DNO_RESET"]))

@@ -76,36 +76,69 @@ def test_node_delays_refuse_phases_out_of_order():
 
 
 # ------------------------------------------------------------------------------
-# Trim bits
+# Trim response
 # ------------------------------------------------------------------------------
 
-def test_trim_weights_known_answer():
-    weights = 3.2 * 2.0 ** np.arange(6)
-    base = np.full(8, 500.0)
-    moved = base + ring_cal.pattern_matrix() @ weights
-    assert ring_cal.trim_weights(base, moved) == pytest.approx(weights, abs=1e-9)
+# ps a code into the bank's own node, then the nodes after it; unequal at
+# every distance
+RESPONSE = np.array([3.0, -1.6, 0.25, 0.1, 1.1, -0.6, 0.15, -0.05])
 
 
-def test_trim_weights_average_the_noise_of_one_node():
-    weights = 3.2 * 2.0 ** np.arange(6)
+def spread(response, pattern=ring_cal.TRIM_PATTERN):
+    """Each spacing's change under PATTERN, summed bank by bank."""
+    c = np.array(pattern) - 32
+    change = np.zeros(8)
+    for k in range(8):
+        for d in range(8):
+            change[(k + d) % 8] += response[d] * c[k]
+    return change
+
+
+def test_trim_response_known_answer():
+    base = np.full(8, 500.0) + np.arange(8)
+    moved = base + spread(RESPONSE)
+    assert ring_cal.trim_response(base, moved) == pytest.approx(RESPONSE, abs=1e-9)
+
+
+def test_trim_response_keeps_its_direction():
+    # a response read backwards would swap r[1] and r[7]
     base = np.full(8, 500.0)
-    moved = base + ring_cal.pattern_matrix() @ weights
+    got = ring_cal.trim_response(base, base + spread(RESPONSE))
+    assert got[1] == pytest.approx(-1.6, abs=1e-9)
+    assert got[7] == pytest.approx(-0.05, abs=1e-9)
+
+
+def test_trim_response_noise_of_one_node_stays_small():
+    # 2 ps on one spacing moves no part of the response by over 0.1 ps a code
+    base = np.full(8, 500.0)
+    moved = base + spread(RESPONSE)
     moved[0] += 2.0
-    assert ring_cal.trim_weights(base, moved)[0] == pytest.approx(3.2, abs=0.01)
+    assert np.max(np.abs(ring_cal.trim_response(base, moved) - RESPONSE)) < 0.1
 
 
-def test_trim_weights_refuse_a_swapped_sign():
-    weights = 3.2 * 2.0 ** np.arange(6)
+def test_trim_response_refuses_a_swapped_sign():
     base = np.full(8, 500.0)
-    moved = base + ring_cal.pattern_matrix() @ weights
+    moved = base + spread(RESPONSE)
     with pytest.raises(ring_cal.StepError):
-        ring_cal.trim_weights(moved, base)
+        ring_cal.trim_response(moved, base)
 
 
-def test_trim_pattern_moves_the_period_little():
-    matrix = ring_cal.pattern_matrix()
-    binary = 3.0 * 2.0 ** np.arange(6)
-    assert abs((matrix @ binary).sum()) <= 2 * 3.0 + 1e-9
+def test_trim_pattern_has_no_weak_bin():
+    c = np.array(ring_cal.TRIM_PATTERN) - 32
+    assert np.min(np.abs(np.fft.fft(c))) >= 32 - 1e-9
+    assert all(0 <= code <= 63 for code in ring_cal.TRIM_PATTERN)
+
+
+def test_model_params_carry_the_response():
+    params = ring_cal.model_params(([0, 800, 1023], [100.0, 250.0, 300.0]), 0.2,
+                                   [0.0] * 8, RESPONSE, {"a": [1] * 8, "b": [1] * 8,
+                                                         "c": [1] * 8},
+                                   {0: 200.0, 255: 1300.0},
+                                   {"pll_offset_ps": 0, "dll_offset_ps": 0,
+                                    "bbpd_resolve_ps": 450})
+    assert params["trim_bit_ps"][:6] == pytest.approx(3.0 * 2.0 ** np.arange(6))
+    assert params["trim_share"] == pytest.approx(RESPONSE / 3.0)
+    assert params["trim_share"][0] == 1.0
 
 
 # ------------------------------------------------------------------------------
@@ -115,7 +148,7 @@ def test_trim_pattern_moves_the_period_little():
 def test_dac_table_follows_the_dac_current():
     codes, mhz = ring_cal.dac_table(703, 210.0)
     assert codes == [0, 703, 1023]
-    assert mhz == pytest.approx([210.0 * 320 / 1023, 210.0, 210.0 * 1343 / 1023])
+    assert mhz == pytest.approx([210.0 * 640 / 1343, 210.0, 210.0 * 1663 / 1343])
 
 
 @pytest.mark.parametrize("code, mhz", [(703, 0.0), (703, -5.0), (0, 210.0), (1023, 210.0)])
@@ -291,3 +324,47 @@ def test_first_window_takes_the_next_ph0_when_the_last_is_old():
     window = ring_cal.next_window(edges, pause, 0, period, 0.0)
     assert window["a_edge"] == pytest.approx(10e-9 + T)
     assert window["start"] == pytest.approx(10e-9 + T - ring_cal.LEAD_UI * UI)
+
+
+# ------------------------------------------------------------------------------
+# Model corrected by the first codes
+# ------------------------------------------------------------------------------
+
+def model_spacings(values):
+    return {f"spacing{k}_ps": v for k, v in enumerate(values)}
+
+
+def test_corrected_offsets_known_answer():
+    # ph2 to ph3 left 10 ps long and ph5 to ph6 10 ps short on transistors,
+    # the model left none: nodes 3 and 6 move by +10 and -10 ps
+    measured = np.full(8, 500.0)
+    measured[2], measured[5] = 510.0, 490.0
+    got = ring_cal.corrected_offsets(np.arange(8.0), model_spacings([500.0] * 8),
+                                     measured * PS, 4000 * PS)
+    want = np.arange(8.0)
+    want[3] += 10.0
+    want[6] -= 10.0
+    assert got == pytest.approx(want, abs=1e-9)
+
+
+def test_corrected_offsets_take_away_the_models_own_residual():
+    # what the model already left is not counted twice, in either order
+    model = [500.0] * 8
+    model[4], model[1] = 506.0, 494.0
+    measured = np.array(model)
+    got = ring_cal.corrected_offsets(np.zeros(8), model_spacings(model), measured * PS,
+                                     4000 * PS)
+    assert got == pytest.approx(np.zeros(8), abs=1e-9)
+    swapped = [500.0] * 8
+    swapped[1], swapped[4] = 506.0, 494.0
+    got = ring_cal.corrected_offsets(np.zeros(8), model_spacings(model),
+                                     np.array(swapped) * PS, 4000 * PS)
+    assert got[2] == pytest.approx(12.0) and got[5] == pytest.approx(-12.0)
+
+
+def test_corrected_offsets_refuse_a_missing_spacing():
+    measured = np.full(8, 500.0) * PS
+    measured[3] = np.nan
+    with pytest.raises(ring_cal.StepError):
+        ring_cal.corrected_offsets(np.zeros(8), model_spacings([500.0] * 8), measured,
+                                   4000 * PS)

@@ -62,6 +62,18 @@ def test_flop_state_sets_both_latches():
     assert "v(xdac.xfp.a_891_413#)=0" in line
 
 
+def test_cell_guess_follows_the_code():
+    line = ring_dac.cell_guess(768, 1.8, p=1)
+    assert line.startswith(".nodeset ")
+    assert "v(xdac.gou11)=1.8" in line and "v(xdac.gsu11)=0" in line
+    assert "v(xdac.gob5)=0" in line and "v(xdac.gsb5)=1.8" in line
+    assert "v(xdac.gop)=1.8" in line and "v(xdac.gsp)=0" in line
+    assert "v(xdac.xcu11.qx)=0" in line and "v(xdac.xcu11.qt)=1.8" in line
+    assert "v(xdac.xcb5.qt)=0" in line and "v(xdac.xcb5.qc)=1.8" in line
+    assert "v(xdac.xcp.c)=0.45" in line
+    assert line.count("=") == 22 * 6
+
+
 def test_netlist_clocks_the_dac_on_ph0_or_the_bench():
     running = ring_dac.netlist(1.8, 511, toggle_p=True)
     assert "XDAC   iref ph0 p b0" in running
@@ -69,18 +81,41 @@ def test_netlist_clocks_the_dac_on_ph0_or_the_bench():
     held = ring_dac.netlist(1.8, 0, hold=True, clock=[1 * NS, 40 * NS])
     assert "Ven    enx    vss    0" in held
     assert "XDAC   iref ck p b0" in held
-    assert "Vck    ckx    vss    pwl(0 0 1.0000n 0 1.0800n {vdd}" in held
+    assert "Vck    ckx    vss    pwl(0 0 1.0000n 0 1.0800n {vdd} 2.0000n {vdd}" in held
+    long = ring_dac.netlist(1.8, 0, hold=True, clock=[1 * NS, 121 * NS], high=119 * NS)
+    assert "1.0800n {vdd} 120.0000n {vdd} 120.0800n 0 121.0000n 0" in long
 
 
 def test_launcher_drives_its_lines_and_nothing_else():
-    logic, starts = ring_dac.carry_logic()
-    body = ring_dac.netlist(1.8, 511, logic=logic, starts=starts)
+    logic, starts = ring_dac.carry_logic(codes=(767, 768, 767, 751))
+    body = ring_dac.netlist(1.8, 767, logic=logic, starts=starts)
     # launched lines lose their own sources, the others keep them
-    assert "Vb1 " not in body and "Vu7 " not in body
-    assert "Vu6    u6x  vss    {vdd}" in body and "Vu8    u8x  vss    0" in body
-    assert "Rb3    lb1q   b3  1000" in body
-    assert "XLlu7   ph3 lu7s" in body and "XLlb0   ph2 lb0s" in body
-    assert starts == [("lb0", 1), ("lb1", 1), ("lu7", 0)]
+    assert "Vb1 " not in body and "Vb4 " not in body and "Vu11 " not in body
+    assert "Vu10   u10x  vss    {vdd}" in body and "Vu12   u12x  vss    0" in body
+    assert "Rb3    lb0q   b3  1000" in body and "Rb4    lb4q   b4  1000" in body
+    assert "XLlu11   ph3 lu11s" in body and "XLlb4   ph2 lb4s" in body
+    assert starts == [("lb0", 1), ("lb4", 1), ("lu11", 0)]
+
+
+def test_carry_groups_split_the_plain_step_line():
+    groups = ring_dac.carry_groups((767, 768, 767, 751))
+    assert groups == [("lb0", ["b0", "b1", "b2", "b3", "b5"], (1, 0, 1, 1)),
+                      ("lb4", ["b4"], (1, 0, 1, 0)),
+                      ("lu11", ["u11"], (0, 1, 0, 0))]
+    assert ring_dac.event_lines((767, 768, 767, 751)) == ["b0", "b0", "b4"]
+    assert ring_dac.event_lines((512, 511)) == ["b0"]
+    with pytest.raises(ValueError):
+        ring_dac.event_lines((767, 767))
+
+
+def test_carry_unit_of_a_boundary_and_a_plain_step():
+    assert ring_dac.carry_unit() == "u7"
+    assert ring_dac.carry_unit((767, 768)) == "u11"
+    assert ring_dac.carry_unit((511, 512)) == "u7"
+    assert ring_dac.carry_unit((63, 64)) == "u0"
+    for codes in [(766, 767), (768, 767), (511, 576)]:
+        with pytest.raises(ValueError):
+            ring_dac.carry_unit(codes)
 
 
 def test_fast_launch_inverts_p_after_the_buffer():
@@ -144,7 +179,7 @@ def ideal_currents(unit=64.0, offset=20e-6):
 
 def test_static_codes_hold_every_pair_and_the_plain_step():
     codes = ring_dac.static_codes()
-    assert {0, 1, 2, 31, 32, 63, 64, 510, 511, 512, 959, 960, 1023} <= set(codes)
+    assert {0, 1, 2, 31, 32, 63, 64, 495, 511, 512, 959, 960, 1023} <= set(codes)
     assert len(ring_dac.static_pairs()) == 21
 
 
@@ -233,8 +268,9 @@ def test_response_needs_room_on_both_sides():
 def test_carry_hit_clean_steps_give_nothing():
     edges = stepped_edges([10, 24, 38], [-2 * PS, 2 * PS, 2 * PS])
     up, down, plain = (ring_dac.response(edges, e, 8) for e in (10, 24, 38))
-    assert ring_dac.carry_hit(up, plain, -1.0) < 0.01 * PS
-    assert ring_dac.carry_hit(down, plain, 1.0) < 0.01 * PS
+    # the tail of the step before leaves a few fs in a five-edge fit
+    assert ring_dac.carry_hit(up, plain, -1.0, -1.0) < 0.05 * PS
+    assert ring_dac.carry_hit(down, plain, 1.0, 1.0) < 0.05 * PS
 
 
 @pytest.mark.parametrize("size", [3 * PS, -3 * PS])
@@ -242,33 +278,69 @@ def test_carry_hit_known_blip(size):
     blip = {1: size, 2: size * 0.5, 3: size * 0.25}
     edges = stepped_edges([10, 24, 38], [-2 * PS, 2 * PS, 2 * PS], blip=blip)
     up, _, plain = (ring_dac.response(edges, e, 8) for e in (10, 24, 38))
-    assert ring_dac.carry_hit(up, plain, -1.0) == pytest.approx(abs(size), rel=0.02)
+    assert ring_dac.carry_hit(up, plain, -1.0, -1.0) == pytest.approx(abs(size), rel=0.02)
 
 
 def test_carry_hit_wrong_scale_sign_shows():
     edges = stepped_edges([10, 24, 38], [-2 * PS, 2 * PS, 2 * PS])
     up, _, plain = (ring_dac.response(edges, e, 8) for e in (10, 24, 38))
     # a swapped sign doubles the trend instead of cancelling it
-    assert ring_dac.carry_hit(up, plain, 1.0) == pytest.approx(
+    assert ring_dac.carry_hit(up, plain, 1.0, 1.0) == pytest.approx(
         2 * 2 * PS * lag(8), rel=0.02)
 
 
 def test_carry_hit_rejects_bad_inputs():
     with pytest.raises(spicerun.SpiceError):
-        ring_dac.carry_hit([1 * PS, 2 * PS], [1 * PS], -1.0)
+        ring_dac.carry_hit([1 * PS, 2 * PS], [1 * PS], -1.0, -1.0)
     with pytest.raises(spicerun.SpiceError):
-        ring_dac.carry_hit([1 * PS], [1 * PS], 10.0)
+        ring_dac.carry_hit([1 * PS], [1 * PS], 10.0, 1.0)
+    # a scale of the wrong sign against its nominal ratio
+    with pytest.raises(spicerun.SpiceError):
+        ring_dac.carry_hit([1 * PS], [1 * PS], 0.0625, -0.0625)
+
+
+def test_nominal_scales_of_the_carry_run():
+    up, down = ring_dac.nominal_scales((767, 768, 767, 751))
+    assert up == pytest.approx(-1 / 16) and down == pytest.approx(1 / 16)
+    up, down = ring_dac.nominal_scales((511, 512, 511, 510))
+    assert up == pytest.approx(-1.0) and down == pytest.approx(1.0)
 
 
 def test_step_scales_from_static_currents():
-    currents = {510: 40.80e-6, 511: 40.85e-6, 512: 40.91e-6}
+    currents = {495: 56.75e-6, 511: 57.55e-6, 512: 57.61e-6}
     up, down = ring_dac.step_scales(currents)
-    assert up == pytest.approx(-1.2)
-    assert down == pytest.approx(1.2)
+    assert up == pytest.approx(-0.075)
+    assert down == pytest.approx(0.075)
     with pytest.raises(spicerun.SpiceError):
-        ring_dac.step_scales({510: 40.9e-6, 511: 40.85e-6, 512: 40.91e-6})
+        ring_dac.step_scales({495: 57.6e-6, 511: 57.55e-6, 512: 57.61e-6})
     with pytest.raises(spicerun.SpiceError):
-        ring_dac.step_scales({511: 40.85e-6, 512: 40.91e-6})
+        ring_dac.step_scales({511: 57.55e-6, 512: 57.61e-6})
+    other = {751: 53.55e-6, 767: 54.35e-6, 768: 54.41e-6}
+    assert ring_dac.step_scales(other, (767, 768, 767, 751))[0] == pytest.approx(-0.075)
+
+
+def test_carry_codes_of_a_boundary():
+    assert ring_dac.carry_codes(832) == (831, 832, 831, 815)
+    assert ring_dac.carry_codes(64) == (63, 64, 63, 47)
+    for bad in (830, 0, 1024):
+        with pytest.raises(ValueError):
+            ring_dac.carry_codes(bad)
+
+
+def test_boundary_near_target_from_a_slow_and_a_fast_ring():
+    currents = {c: 16e-6 + c * LSB for c in ring_dac.static_codes()}
+    # 831 gives 57.55 uA; at 200 MHz the 0.7 power asks for 79.6 uA, off the
+    # top of the range, so the last boundary is taken
+    assert ring_dac.boundary_near_target(200e6, 831, currents) == 960
+    # at 260 MHz it asks for 54.4 uA, code 768
+    assert ring_dac.boundary_near_target(260e6, 831, currents) == 768
+    # at 250 MHz it keeps the code's own boundary
+    assert ring_dac.boundary_near_target(250e6, 831, currents) == 832
+    falling = {c: 60e-6 - c * LSB for c in ring_dac.static_codes()}
+    with pytest.raises(spicerun.SpiceError):
+        ring_dac.boundary_near_target(200e6, 831, falling)
+    with pytest.raises(spicerun.SpiceError):
+        ring_dac.boundary_near_target(float("nan"), 831, currents)
 
 
 def test_event_edge_is_the_last_edge_before_the_change():
@@ -277,18 +349,108 @@ def test_event_edge_is_the_last_edge_before_the_change():
         ring_dac.event_edge(EDGES, EDGES[0] - 1 * NS)
 
 
-def test_lsb_centre_from_one_and_two_points():
-    currents = {c: 16e-6 + c * LSB for c in ring_dac.static_codes()}
-    # as the current to the 0.7: 200 MHz at 41.55 uA asks for 57.16 uA
-    assert ring_dac.lsb_centre([(511, 200e6)], currents) == 823
-    # a line through two points: 100 codes gave 30 MHz, 20 MHz more asks for 67 codes
-    assert ring_dac.lsb_centre([(511, 200e6), (711, 230e6)], currents) == 844
-    assert ring_dac.lsb_centre([(711, 230e6), (511, 200e6)], currents) == 844
+def test_lsb_step_known_answer_and_sign():
+    # 250.2 to 250.0 MHz is 0.08 % of the mean
+    assert ring_dac.lsb_step(250.2e6, 250.0e6) == pytest.approx(0.2 / 250.1 * 100)
+    assert ring_dac.lsb_step(250.0e6, 250.2e6) == pytest.approx(-0.2 / 250.1 * 100)
+    assert ring_dac.lsb_step(250.8e6, 250.0e6, steps=4) == pytest.approx(0.2 / 250.4 * 100)
     with pytest.raises(spicerun.SpiceError):
-        ring_dac.lsb_centre([(511, 200e6), (711, 200e6)], currents)
-    falling = {c: 60e-6 - c * LSB for c in ring_dac.static_codes()}
+        ring_dac.lsb_step(250e6, float("nan"))
+
+
+def test_near_target_window():
+    assert ring_dac.near_target(238e6) and ring_dac.near_target(262e6)
+    assert not ring_dac.near_target(237e6) and not ring_dac.near_target(263e6)
+
+
+# ------------------------------------------------------------------------------
+# Windows counted in periods
+# ------------------------------------------------------------------------------
+
+def ring(period, count, first=2.7 * NS):
+    return np.array([first + n * period for n in range(count)])
+
+
+def test_edge_window_reads_after_the_skipped_edges():
+    edges = ring(3 * NS, 10)
+    read = ring_dac.edge_window(edges, 3, 5, 40 * NS, "here")
+    assert read == pytest.approx(edges[3:8])
+
+
+def test_edge_window_too_few_edges_reports_the_period():
+    edges = ring(5 * NS, 6)
+    with pytest.raises(ring_dac.TooSlow) as slow:
+        ring_dac.edge_window(edges, 3, 5, 40 * NS, "here")
+    assert slow.value.period == pytest.approx(5 * NS)
+    # enough edges, but the last one after the limit; the period is read
+    # from the edges before the limit, not from a slower ring after it
+    edges = np.concatenate([ring(5 * NS, 5), 22.7 * NS + ring(9 * NS, 6, first=0)])
+    with pytest.raises(ring_dac.TooSlow) as slow:
+        ring_dac.edge_window(edges, 3, 5, 22 * NS, "here")
+    assert slow.value.period == pytest.approx(5 * NS)
+
+
+def test_shown_period_needs_two_edges():
     with pytest.raises(spicerun.SpiceError):
-        ring_dac.lsb_centre([(511, 200e6)], falling)
+        ring_dac.shown_period([1 * NS])
+
+
+def test_with_retry_reruns_once_at_the_period_shown():
+    calls = []
+
+    def run(corner, period):
+        calls.append(period)
+        if period < 4 * NS:
+            raise ring_dac.TooSlow("short", 5 * NS)
+        return period
+
+    assert ring_dac.with_retry(run, None, 3 * NS) == pytest.approx(
+        5 * NS * (1 + ring_dac.MARGIN / 4))
+    assert len(calls) == 2
+
+    def hopeless(corner, period):
+        raise ring_dac.TooSlow("short", period * 2)
+
+    with pytest.raises(ring_dac.TooSlow):
+        ring_dac.with_retry(hopeless, None, 3 * NS)
+
+
+def test_fast_times_follow_the_period():
+    go, stop = ring_dac.fast_times(3 * NS)
+    assert go == pytest.approx(ring_dac.EN_AT + 8 * 3 * NS)
+    assert stop == pytest.approx(go + ring_dac.FAST_AFTER * 3 * NS)
+    assert ring_dac.fast_times(6 * NS)[0] - ring_dac.EN_AT == pytest.approx(
+        2 * (go - ring_dac.EN_AT))
+
+
+def test_carry_times_scale_with_the_period():
+    events, stop = ring_dac.carry_times(4 * NS)
+    assert len(events) == 3
+    assert np.diff(events) == pytest.approx([24 * NS, 24 * NS])
+    slow_events, slow_stop = ring_dac.carry_times(5 * NS)
+    assert slow_stop - ring_dac.EN_AT == pytest.approx(1.25 * (stop - ring_dac.EN_AT))
+
+
+def test_carry_events_known_answer():
+    edges = ring(4 * NS, 30)
+    captures = [edges[7] + 0.3 * NS, edges[13] + 0.3 * NS, edges[19] + 0.3 * NS]
+    assert ring_dac.carry_events(edges, captures) == [7, 13, 19]
+
+
+def test_carry_events_out_of_order_or_crowded_fail():
+    edges = ring(4 * NS, 30)
+    with pytest.raises(spicerun.SpiceError):
+        ring_dac.carry_events(edges, [edges[13] + 0.3 * NS, edges[7] + 0.3 * NS,
+                                      edges[19] + 0.3 * NS])
+    with pytest.raises(ring_dac.TooSlow):
+        ring_dac.carry_events(edges, [edges[3] + 0.3 * NS, edges[13] + 0.3 * NS,
+                                      edges[19] + 0.3 * NS])
+    with pytest.raises(ring_dac.TooSlow):
+        ring_dac.carry_events(edges, [edges[7] + 0.3 * NS, edges[10] + 0.3 * NS,
+                                      edges[19] + 0.3 * NS])
+    with pytest.raises(ring_dac.TooSlow):
+        ring_dac.carry_events(edges, [edges[7] + 0.3 * NS, edges[13] + 0.3 * NS,
+                                      edges[25] + 0.3 * NS])
 
 
 # ------------------------------------------------------------------------------
@@ -323,3 +485,73 @@ def test_rises_of_a_garbled_wave_fail():
     wave = {"time": np.array([0.0, 1 * NS, 2 * NS]), "v(ph0)": np.array([0.0, np.nan, 1.8])}
     with pytest.raises(spicerun.SpiceError):
         ring_dac.rises(wave, "v(ph0)", 0.9)
+
+
+# ------------------------------------------------------------------------------
+# Bench flow with stand-in runs
+# ------------------------------------------------------------------------------
+
+def stand_in_runs(monkeypatch, carry_hz, slow_first=None):
+    """Replace the bench's ngspice runs; returns the list of calls made."""
+    calls = []
+
+    def run_carry(corner, period=ring_dac.CARRY_PERIOD, codes=ring_dac.CARRY_CODES):
+        calls.append(("carry", codes))
+        f = carry_hz if codes == ring_dac.CARRY_CODES else 251e6
+        plain = np.linspace(1, 5, 5) * PS
+        return [-plain / 16, plain / 16, plain], f, f * (1 - 16 * 0.0006), 2.5e-4, 3 * PS
+
+    def run_static(corner, codes=None):
+        calls.append(("static", codes))
+        chosen = codes or ring_dac.static_codes()
+        return ({c: 16e-6 + c * LSB for c in chosen}, {c: 0.0 for c in chosen})
+
+    def run_slow(corner, period=ring_dac.SLOW_PERIOD):
+        calls.append(("slow", period))
+        if slow_first and len([c for c in calls if c[0] == "slow"]) == 1:
+            raise ring_dac.TooSlow("short", slow_first)
+        return 60e6
+
+    def run_fast(corner, period=ring_dac.FAST_PERIOD):
+        return 345e6, 2.1 * NS, 1, 0.3 * NS, 2.7e-4
+
+    emitted = {}
+    monkeypatch.setattr(ring_dac, "run_carry", run_carry)
+    monkeypatch.setattr(ring_dac, "run_static", run_static)
+    monkeypatch.setattr(ring_dac, "run_slow", run_slow)
+    monkeypatch.setattr(ring_dac, "run_fast", run_fast)
+    monkeypatch.setattr(ring_dac.spicerun, "emit", emitted.update)
+    return calls, emitted
+
+
+def test_bench_near_target_runs_each_deck_once(monkeypatch):
+    calls, emitted = stand_in_runs(monkeypatch, 248e6)
+    ring_dac.bench(None)
+    assert calls.count(("carry", (511, 512, 511, 495))) == 1
+    assert len(calls) == 3
+    assert emitted["phase_hit_ps"] == pytest.approx(0.0, abs=1e-9)
+    assert emitted["lsb_pct"] == pytest.approx(0.06, rel=0.01)
+
+
+def test_bench_off_target_moves_the_carry_and_retries_a_slow_ring(monkeypatch):
+    calls, emitted = stand_in_runs(monkeypatch, 200e6, slow_first=20 * NS)
+    ring_dac.bench(None)
+    assert ("carry", (831, 832, 831, 815)) in calls
+    assert ("static", [815, 831, 832]) in calls
+    assert [c[1] for c in calls if c[0] == "slow"] == pytest.approx(
+        [ring_dac.SLOW_PERIOD, 20 * NS * (1 + ring_dac.MARGIN / 4)])
+    assert emitted["f_carry_mhz"] == pytest.approx(251.0)
+    assert emitted["f_min_mhz"] == pytest.approx(60.0)
+
+
+def test_bench_fails_when_no_boundary_reaches_the_target(monkeypatch):
+    calls, _ = stand_in_runs(monkeypatch, 200e6)
+
+    def far(corner, period=ring_dac.CARRY_PERIOD, codes=ring_dac.CARRY_CODES):
+        calls.append(("carry", codes))
+        plain = np.linspace(1, 5, 5) * PS
+        return [-plain / 16, plain / 16, plain], 200e6, 199e6, 2.5e-4, 3 * PS
+
+    monkeypatch.setattr(ring_dac, "run_carry", far)
+    with pytest.raises(spicerun.SpiceError):
+        ring_dac.bench(None)

@@ -105,11 +105,12 @@ def test_spacings_fail_without_closing_rise():
         ring_trim.spacings(rises[:7], 10e-9, 20e-9)
 
 
-def test_segment_spacings_from_wave():
-    """Eight ramp trains whose spacings change at every segment."""
-    t = np.arange(0, ring_trim.segment_starts()[1] * 1e-9, 7 * PS)
-    table = table_of()
-    starts = [s * 1e-9 for s in ring_trim.segment_starts()[0]]
+def segment_wave(scale=1.0, period_ns=ring_trim.PERIOD_NS):
+    """Eight ramp trains whose spacings change at every segment of a run
+    laid out for PERIOD_NS, each spacing SCALE times the table's."""
+    t = np.arange(0, ring_trim.segment_starts(period_ns)[1] * 1e-9, 7 * PS)
+    table = {c: [s * scale for s in spacing] for c, spacing in table_of().items()}
+    starts = [s * 1e-9 for s in ring_trim.segment_starts(period_ns)[0]]
     corners = [[] for _ in range(8)]
     now, k = 5e-9, 0
     while now < t[-1] - 0.4e-9:
@@ -122,9 +123,38 @@ def test_segment_spacings_from_wave():
     for k in range(8):
         levels = [0.0, VDD, VDD, 0.0] * (len(corners[k]) // 4)
         wave[f"v(ph{k})"] = np.interp(t, corners[k], levels)
+    return wave, table
+
+
+def test_segment_spacings_from_wave():
+    wave, table = segment_wave()
     got = ring_trim.segment_spacings(wave, VDD)
     for code, spacing in table.items():
         assert got[code] == pytest.approx(spacing, abs=0.01 * PS)
+
+
+def test_base_segment_of_a_slow_ring_alone():
+    # 25 % slow on a run laid out for the target: the base still reads
+    wave, table = segment_wave(scale=1.25)
+    got = ring_trim.segment_spacings(wave, VDD, names=("base",))
+    assert list(got) == [32]
+    assert got[32] == pytest.approx(table[32], abs=0.01 * PS)
+    with pytest.raises(spicerun.SpiceError):
+        ring_trim.segment_spacings(wave, VDD)
+    # laid out for its own period, every segment reads
+    wave, table = segment_wave(scale=1.25, period_ns=5.0)
+    got = ring_trim.segment_spacings(wave, VDD, period_ns=5.0)
+    for code, spacing in table.items():
+        assert got[code] == pytest.approx(spacing, abs=0.01 * PS)
+
+
+def test_base_segment_without_edges_fails():
+    wave, _ = segment_wave()
+    window = ring_trim.segment_window(1)
+    inside = (wave["time"] > window[0] - 1e-9)
+    wave["v(ph3)"] = np.where(inside, 0.0, wave["v(ph3)"])
+    with pytest.raises(spicerun.SpiceError):
+        ring_trim.segment_spacings(wave, VDD, names=("base",))
 
 
 # ------------------------------------------------------------------------------
@@ -264,10 +294,13 @@ def test_netlist_drives_every_line_from_an_inverter():
     for k in range(8):
         for b in range(6):
             assert f"Xd_t{k}_{b} dx_tb{b} vss vss vdd vdd t{k}_{b} " in deck
-    # code 826: u0..u11 set, b1 b3 b4 set, and the flops start there
-    assert "v(xdac.qu11)={vdd}" in deck and "v(xdac.qu12)=0" in deck
-    assert "v(xdac.qb3)={vdd}" in deck and "v(xdac.qb2)=0" in deck
-    assert "v(xdac.xfb2.a_1059_315#)={vdd}" in deck
+    # code 826: u0..u11 set, b1 b3 b4 set, and each flop's slave starts there
+    assert ".ic v(xdac.xfu11.a_891_413#)={vdd}\n" in deck
+    assert ".ic v(xdac.xfu12.a_891_413#)=0\n" in deck
+    assert ".ic v(xdac.xfb3.a_891_413#)={vdd}\n" in deck
+    assert ".ic v(xdac.xfb2.a_891_413#)=0\n" in deck
+    assert ".ic v(xdac.xfp.a_891_413#)=0\n" in deck
+    assert deck.count(".ic ") == 1 + ringsim.DAC_BITS + ringsim.DAC_UNARY
 
 
 def test_level_sources_hold_mid_code_and_step_the_segments():
@@ -306,50 +339,142 @@ def test_control_runs_one_transient_to_the_last_segment():
     assert all(b > a for a, b in zip(starts, starts[1:]))
 
 
-def test_next_code_known_answer():
+def test_next_code_from_the_law_after_one_run():
     units = ring_trim.CURVE_UNITS
-    assert ring_trim.next_code(800, 250e6) == 800
-    assert ring_trim.next_code(800, 240e6) == round((800 + units) * 250 / 240 - units)
-    assert ring_trim.next_code(1000, 200e6) == ringsim.CODE_MAX
-    assert ring_trim.next_code(10, 400e6) == 0
+    assert ring_trim.next_code([(800, 250e6)]) == (800, pytest.approx(250e6))
+    code, expected = ring_trim.next_code([(800, 240e6)])
+    assert code == round((800 + units) * 250 / 240 - units)
+    assert expected == pytest.approx(240e6 * (code + units) / (800 + units))
+    assert ring_trim.next_code([(1000, 200e6)])[0] == ringsim.CODE_MAX
+    assert ring_trim.next_code([(10, 400e6)])[0] == 0
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_next_code_secant_after_two_runs(order):
+    # 0.2 MHz a code through (800, 246 MHz), either run the later one
+    runs = [(800, 246e6), (830, 252e6)]
+    if order:
+        runs.reverse()
+    code, expected = ring_trim.next_code(runs)
+    assert code == 820
+    assert expected == pytest.approx(250e6)
+
+
+def test_next_code_secant_not_rising_falls_back_to_the_law():
+    units = ring_trim.CURVE_UNITS
+    law = round((830 + units) * 250 / 252 - units)
+    assert ring_trim.next_code([(800, 253e6), (830, 252e6)])[0] == law
+    assert ring_trim.next_code([(830, 240e6), (830, 252e6)])[0] == law
+
+
+def test_schedule_period_never_under_the_target():
+    assert ring_trim.schedule_period(220e6) == pytest.approx(1e9 / 220e6)
+    assert ring_trim.schedule_period(260e6) == ring_trim.PERIOD_NS
+    assert ring_trim.schedule_period(-5e6) == ring_trim.PERIOD_NS
+    assert ring_trim.schedule_period(float("nan")) == ring_trim.PERIOD_NS
+
+
+def test_segments_follow_the_period():
+    starts, stop = ring_trim.segment_starts()
+    slow, slow_stop = ring_trim.segment_starts(4.4)
+    assert starts[0] == slow[0] == ring_trim.FIRST_NS
+    # every segment stretches with the period except its fixed settling
+    for j in range(1, len(starts)):
+        settle = j * ring_trim.SETTLE_NS
+        assert slow[j] - ring_trim.FIRST_NS - settle == pytest.approx(
+            1.1 * (starts[j] - ring_trim.FIRST_NS - settle))
+    assert f"tran 5p {slow_stop:.4g}n" in ring_trim.control(4.4)
+    base = [code for _, code, *_ in ring_trim.SEGMENTS].index(32)
+    assert ring_trim.segment_window(base, 4.4)[0] == pytest.approx(
+        (slow[base] + ring_trim.SETTLE_NS + 4.4) * 1e-9)
+    assert f"{slow[base]:.4f}n" in ring_trim.level_source(5, 4.4)
 
 
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 
-def fake_run(frequencies):
-    """run() stand-in: an ideal bank whose period follows FREQUENCIES."""
+def linear_ring(slope=0.2e6, at_800=246e6):
+    """Frequency of a ring that rises SLOPE a code, off the current law."""
+    return lambda code: at_800 + slope * (code - 800)
+
+
+def fake_run(frequency_of):
+    """run() stand-in: an ideal bank whose period follows FREQUENCY_OF(code).
+
+    The wave it returns is the segment table with the frequency, and a slow
+    ring's segments other than the base hold no spacing at the target's pace.
+    """
     calls = []
 
-    def run(corner, code, name="ring_trim"):
-        calls.append(code)
-        scale = 250e6 / frequencies[len(calls) - 1]
+    def run(corner, code, name="ring_trim", period_ns=ring_trim.PERIOD_NS):
+        calls.append((code, period_ns))
+        scale = 250e6 / frequency_of(code)
         table = {c: [s * scale for s in spacing] for c, spacing in table_of().items()}
-        return {"load_n0": 155e-15, "load_n4": 157e-15}, table
+        return {"load_n0": 155e-15, "load_n4": 157e-15}, (table, scale, period_ns)
     return run, calls
 
 
-def test_bench_reruns_once_off_target(monkeypatch, capsys):
-    run, calls = fake_run([240e6, 251e6])
-    monkeypatch.setattr(ring_trim, "run", run)
-    monkeypatch.setattr(ring_trim, "segment_spacings", lambda table, vdd: table)
-    monkeypatch.setattr(ring_trim, "starts", lambda wave, vdd: 1)
-    ring_trim.bench(FakeCorner())
+def fake_spacings(wave, vdd, period_ns=ring_trim.PERIOD_NS, names=None):
+    table, scale, scheduled = wave
+    if names is None and scale * ring_trim.PERIOD_NS > 1.02 * scheduled:
+        raise spicerun.SpiceError("no spacing ph0 to ph1")
+    return {ring_trim.SEGMENTS[j][1]: table[ring_trim.SEGMENTS[j][1]]
+            for j in range(len(ring_trim.SEGMENTS))
+            if names is None or ring_trim.SEGMENTS[j][0] in names}
+
+
+@pytest.fixture
+def bench_parts(monkeypatch):
+    monkeypatch.setattr(ring_trim, "segment_spacings", fake_spacings)
+    monkeypatch.setattr(ring_trim, "starts", lambda wave, vdd, period_ns: 1)
+
+    def use(frequency_of):
+        run, calls = fake_run(frequency_of)
+        monkeypatch.setattr(ring_trim, "run", run)
+        return calls
+    return use
+
+
+def test_bench_reruns_once_off_target(bench_parts, capsys):
+    units = ring_trim.CURVE_UNITS
     start = ring_trim.START_CODES["tt_25C_1v80"]
-    assert calls == [start, ring_trim.next_code(start, 240e6)]
+    # on the current law, 240 MHz at the start code
+    calls = bench_parts(lambda code: 240e6 * (code + units) / (start + units))
+    ring_trim.bench(FakeCorner())
+    code, expected = ring_trim.next_code([(start, 240e6)])
+    assert calls[0] == (start, ring_trim.PERIOD_NS)
+    assert calls[1] == (code, pytest.approx(ring_trim.schedule_period(expected)))
+    assert calls[1][1] == pytest.approx(ring_trim.PERIOD_NS, abs=0.01)
     out = capsys.readouterr().out
     assert "runs = 2" in out
     assert "node_load_ff = 156" in out
 
 
-def test_bench_fails_when_off_target_twice(monkeypatch):
-    run, calls = fake_run([240e6, 260e6])
-    monkeypatch.setattr(ring_trim, "run", run)
-    monkeypatch.setattr(ring_trim, "segment_spacings", lambda table, vdd: table)
+def test_bench_converges_off_the_law(bench_parts, capsys):
+    # a slow ring whose frequency the law overcorrects: 3 runs to the target
+    calls = bench_parts(linear_ring(slope=0.25e6, at_800=230e6))
+    ring_trim.bench(FakeCorner())
+    codes = [code for code, _ in calls]
+    assert len(codes) == 3
+    assert abs(linear_ring(0.25e6, 230e6)(codes[-1]) / 250e6 - 1) <= ring_trim.FREQ_TOL
+    assert "runs = 3" in capsys.readouterr().out
+
+
+def test_bench_fails_when_the_code_cannot_reach(bench_parts):
+    calls = bench_parts(lambda code: 200e6 + 0.01e6 * code)
+    with pytest.raises(spicerun.SpiceError, match="no code within"):
+        ring_trim.bench(FakeCorner())
+    assert calls[-1][0] == ringsim.CODE_MAX
+    assert len(calls) <= ring_trim.RUNS
+
+
+def test_bench_fails_when_off_target_every_run(bench_parts):
+    # a ring that jumps between 240 and 260 MHz never settles on the target
+    calls = bench_parts(lambda code: 240e6 if code % 2 else 260e6)
     with pytest.raises(spicerun.SpiceError):
         ring_trim.bench(FakeCorner())
-    assert len(calls) == ring_trim.RUNS
+    assert len(calls) <= ring_trim.RUNS
 
 
 def test_run_fails_on_garbled_wave(monkeypatch, tmp_path):

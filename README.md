@@ -99,24 +99,27 @@ The mux, delay line and dll detector draw 0.50 to 1.83 mW while they run
 during calibration and 1.2 uW parked (`dll_sign` bench at tt). The
 phase-spacing rows are judged in a ring bench with fixed-seed mismatch
 (`ring_cal`): each seed's ring, DAC, buffers, mux, delay line, detector and
-slice gates are measured on transistors, the logic calibrates that seed's
-model, and the codes are applied to the same transistors in the same ngspice
-session. Seeds are named by number, seed N being the sample that sign-off
+slice gates are measured on transistors, including the trim response to a
+pattern of codes, the logic calibrates that seed's model, and the codes are
+applied to the same transistors in the same ngspice session. What the first
+codes leave on transistors, less what they leave on the model, corrects each
+node's offset in the model, and the logic calibrates the corrected model
+from reset, as it would converge on the ring itself. Those codes are judged. Seeds are named by number, seed N being the sample that sign-off
 draws as its Nth.
 
 | Figure | tt_25C_1v80 (10 seeds) | ss_125C_1v71 (4 seeds) | ff_n40C_1v89 (4 seeds) | Limit |
 |---|---|---|---|---|
-| Worst spacing from T/8 before calibration, ps | 26.4 to 84.1 | 34.6 to 64.1 | 24.8 to 63.3 | printed |
-| Calibration clean on the seed's model | 9 of 10 (seed 8 saturates a trim) | 4 of 4 | 4 of 4 | every seed |
-| Worst spacing from T/8 after calibration, ps | 22.8 to 70.9 | 33.4 to 44.9 | 20.8 to 54.6 | at most 25, open |
-| Worst slice window against T/8, ps | 34.0 to 81.7 | 42.0 to 71.8 | 38.6 to 78.1 | |
+| Worst spacing from T/8 before calibration, ps | 26.2 to 84.9 | 39.4 to 86.5 | 33.8 to 62.4 | printed |
+| Calibration clean on the seed's model | 10 of 10 | 4 of 4 | 3 of 4 (seed 3 saturates trim 2) | every seed |
+| Worst spacing from T/8 after calibration, ps | 3.05 to 8.54 | 3.79 to 5.72 | 4.90 to 10.2 (seed 3 not applied) | at most 25 (stretch 10 at tt) |
+| Worst slice window against T/8, ps | 20.9 to 26.9 | 26.8 to 30.6 | 28.1 to 33.6 (seed 3 not applied) | |
 
-The calibration leaves the spacings no better than it found them on
-transistors, although it brings every seed's model within 3 to 9 ps. The
-model adds a trim only to its own node's delay, while on transistors one
-trim code moves the trimmed edge, lengthening the spacing before it by about
-2.6 ps and shortening the one after by about 2.0 ps, so the model's trims do
-not carry over (failure note 7.5). These rows are open on the pending list.
+Seed 3 at ff_n40C_1v89 needs trim 2 past 63 once its model is corrected by
+the transistors (60 on the first pass, which left 11.4 ps). Its node 2 is about 49 ps fast and
+its node 7 about 57 ps fast, and in the ring's first spatial harmonic a
+bank's step reaches the spacing by only 0.39 of its own weight (section
+4.6), so this seed's mismatch is past the trim range there (failure notes
+7.6 and 7.11). The same seed is clean at tt and ss.
 
 The block benches of the same run gave the figures below. Rows marked open
 are on `signoff/pending` with their reasons.
@@ -182,13 +185,13 @@ whole calibration.
 | LOCK | 1 | All eight trims are loaded with 32. The fll searches the integral code, then the bang-bang loop runs until a 1024-period count is within 1024 +- 1 and early and late toggle. About 12.2 us. |
 | MEASURE | 2 | For each k, the mux selects (ph(k), ph(k+1)) and the dcdl is locked on that spacing. K(k) is the sum of 16 dithering codes. |
 | AVERAGE | 3 | The dcdl is set to the rounded mean of the eight K. |
-| TRIM | 4 | The loop is frozen, and each trim t(k+1) is searched until dphi(k) dithers about the dcdl delay. Passes repeat until no trim moves more than one code, four passes at most. |
+| TRIM | 4 | The loop is frozen. Each trim is first preset from the eight K by the decoupling coefficients (section 4.6), then each trim t(k+1) is searched until dphi(k) dithers about the dcdl delay. Passes repeat until no trim moves more than one code, four passes at most. |
 | RELOCK | 5 | The fll search and the bang-bang loop run again, which scales every spacing alike. |
 | DONE | 6 | cal_ok is set only when every step finished before its time-out with trim_sat clear. The mux and dcdl are parked (cal_park). |
 
 A failed step sets the fail flag and keeps the step reached, with cal_ok
 low, so no bench takes codes from an unclean calibration. trim_sat is set
-when any trim reaches 0 or 63. The mux and dcdl are parked except during
+when any trim ends TRIM at 0 or 63; a search may pass through either end. The mux and dcdl are parked except during
 MEASURE, AVERAGE and TRIM, so they draw only leakage while data run.
 
 ### 4.2 Frequency search
@@ -243,32 +246,55 @@ bit 15 set. Unmapped reads return 0. The registers are listed below.
 
 ### 4.5 Training trace
 
-The trace below is one calibration on the model of mismatch seed 3 at the
+The trace below is one calibration on the model of mismatch seed 2 at the
 typical corner, with the parameters that the `ring_cal` bench measured on
-transistors for that seed in the sign-off run of commit 6bb2169. The fll
-search starts from code 512 and the loop holds the code at 786 to 787 by
-7 us. MEASURE walks the delay line to each spacing, TRIM moves the trims
-(node 5 to 10, nodes 4 and 6 to 47 and 45), and RELOCK searches the code
-again. On the model the worst spacing error falls from 63 ps to 4.6 ps in
-35 us. The same trims leave 40.5 ps on transistors (section 2), because the
-model's trim response is not yet the transistors' (failure note 7.5). The
+transistors for that seed and corrected by what its first codes left (the
+pre-sign-off run of this release's `ring_cal` at tt_25C_1v80). The fll
+search starts from code 512 and the loop holds the code at about 625 by
+7 us. MEASURE walks the delay line to each spacing, TRIM presets the trims
+at 22 us and three passes of searches follow, and RELOCK searches the code
+again. On the model the worst spacing error falls from 81 ps to 2.4 ps in
+36 us; the same seed's codes leave 4.6 ps on transistors (section 2). The
 plot is made by `model/plot_trace.py` from the trace that
 `model/calibrate.py --trace` writes.
 
 ![training trace](doc/training_trace.png)
+
+### 4.6 Trim decoupling
+
+A trim bank loads its own node, which delays the edge into that node, and
+through that edge and its stage pair it moves the spacings after it too. The
+model bench reads the spread as shares of a bank's own step (the spacing into
+node k+d moves by share[d] of bank k's own step). At tt_25C_1v80 they are
+1, -0.53, 0.17, -0.15, 0.40, 0.28, -0.19 and 0.05. Because the two rails of
+a stage answer together, the first spatial harmonic of a spacing error needs
+about 2.5 times the trim that a single node would, and a pairwise search
+converges on it by only 0.56 to 0.82 of the error a pass. TRIM therefore
+first moves every trim by the inverse of the spread applied to the measured
+spacings (e(n) = 8 K(n-1) - sum K), with eight coefficients in 1/2048 of a
+trim code. They are computed by `model/decouple.py` from the model bench's
+shares and the ratio of the delay-line step to the trim step at
+tt_25C_1v80, and the searches then take out what the preset leaves,
+including the change of these figures over the corners.
+
+| d | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Coefficient, 1/2048 code | 18 | 16 | 11 | 10 | 0 | -13 | -10 | -8 |
 
 ## 5 Model
 
 The real-number model (`model/rnm_*.sv`) closes the logic's loops in Icarus.
 The DAC model captures the code on ph0 and gives the ring frequency from a
 table of measured points, the ring model makes eight edges whose node delays
-are T0/8 plus each node's offset and trim, the mux adds each leg's measured
+are T0/8 plus each node's offset and the trims spread by their shares
+(section 4.6), the mux adds each leg's measured
 skew, and the detector model gives an unknown output from the first input's
 rise until its resolve time after the second. Every parameter comes from
 block simulations that the `model` and `lane` benches make at their own
 corner through the sign-off header and netlist (`benches/blockparams.py`):
 the ring with the DAC, the phase buffers and the lane's loads at several
-codes, every trim bit, the mux and delay line, the detector's offset and
+codes, the trim response to a pattern of codes held for two periods, the mux
+and delay line, the detector's offset and
 resolve time, the driver's resistance and edges, and the channel's pulse.
 Parameters are written in the run folder only. `model/eye.py` gives the
 statistical eye at a BER of 1e-12 from the pulse response, 4 ps rms of
@@ -304,21 +330,25 @@ failures as the bench reported them.
 | bbpd: offset ps, resolve ns | 0.05, 0.41 | 0.04, 0.39 | 0.09, 0.61 | 0.04, 0.34 |
 | dll_sign: wrong signs of 16 | 0 | 0 | 0 | 0 |
 | retimer: setup, hold margin, ps | 1538, 755 | 1622, 693 | 1402, 788 | 1592, 701 |
-| ring_dac: f at code 0 trims 63, f at 1023 trims 0, MHz | failed: 5 ph0 edges between 12 and 28 ns at code 1023 | 101.7, 389.2 | failed: 3 ph0 edges after 20 ns at code 0 and trims 63 | 85.3, 351.3 |
-| ring_dac: carry phase hit, ps | not reached | 41.3 (over 5) | not reached | 65.1 (over 5) |
-| ring_trim: step ps, range ps, DNL LSB | failed: no spacing ph0 to ph1 between 35.6 and 40.4 ns | failed: two runs ended at 252.77 MHz, not within 1 % of 250 MHz | 2.88 to 2.95, 90.2, 0.73 | 3.52 to 3.56, 109.4, 0.31 |
-| model: locked, BER eye width UI | failed: trim segment 0 too short for its period | 1, 0.791 | failed: detector bisection undecided | 1, 0.786 |
+| ring_dac: f at code 0 trims 63, f at 1023 trims 0, MHz | 98.9, 336.6 (under 340) | 159.4, 445.4 | 124.8, 373.4 | not rerun |
+| ring_dac: 250 MHz code region, MHz at carry 511 to 512 | 256.5 | 249.7 | 251.8 | not rerun |
+| ring_dac: carry phase hit, ps | 10.2 (over 5) | 17.2 (over 5) | 10.6 (over 5) | not rerun |
+| ring_trim: step ps, range ps, DNL LSB | failed with the earlier DAC: no code within 1 % of 250 MHz, 222.5 MHz at code 1023; not rerun | 3.16 to 3.24, 98.3, 0.64 | 2.89 to 2.96, 90.5, 0.87 | 3.52 to 3.56, 109.4, 0.28 |
+| model: locked, BER eye width UI | 1, 0.742 | 1, 0.791 | 1, 0.637 | 1, 0.786 |
 
-Every block whose bench ran holds its rows at these corners, except the
-known misses (off-state pad load and carry phase hit) and the DAC's power at
-ff_125C_1v71 (0.343 mW against 0.3 mW, a row set at the typical corner).
-The ring benches fail to measure at sf, and the ring_dac and model benches
-at ss_n40C_1v71. At sf the ring runs slower than the windows of these
-benches allow at their start codes (slow NMOS starves the ring), and at
-ss_n40C_1v71 the ring at code 0 is too slow for the f_min window and the
-detector's bisection does not close. Whether the ring still reaches
-250 MHz with margin at sf is not shown, so these cases are listed on the
-pending list (`crossed_corners`).
+The ring_dac rows at sf_25C_1v80, fs_25C_1v80 and ss_n40C_1v71 and the
+model row at sf come from runs of this release, with the DAC's 640 fixed
+units. The ring_trim rows and the model row at ss_n40C_1v71 come from this
+release's benches with the earlier DAC (320 fixed units), and the other
+rows from the sign-off run of commit 6bb2169 and the work just before it.
+Before the change the ring could not reach 250 MHz with mid trims at sf_25C_1v80 (222.5 MHz at code
+1023) and the DAC's full scale missed 340 MHz at ss_n40C_1v71 (319.4 MHz);
+the fixed current was raised for that (failure note 8.9). With it the
+model locks at sf with a BER eye of 0.742 UI, and the ring runs 256.5 MHz
+at code 511, near the middle of the range. Every block holds its rows at
+these corners except the known misses (off-state pad load and carry phase
+hit) and the ring at code 1023 with trims 0 at sf_25C_1v80, 336.6 MHz
+against 340 MHz, which is listed as `crossed_corners` on the pending list.
 
 ## 7 Cost of the sign-off run
 
