@@ -12,7 +12,7 @@ The plan was reviewed before any design work by reviewers who had no part in
 it, working concrete cases through it at the worst corner. Each fault below
 was fixed in the plan without easing a limit. The last column names the run
 that shows it closed, or says plainly why it is still open. Its figures come
-from ``signoff run signoff/cicada8.toml`` at commit 6bb2169 in a clean
+from ``signoff run signoff/cicada8.toml`` at commit 20e3afc in a clean
 clone, on the schematic netlists, unless a run is named.
 
 .. list-table::
@@ -69,16 +69,16 @@ clone, on the schematic netlists, unless a run is named.
      - medium
      - Separate unary proportional sink, thermometer top bits, all code lines
        retimed inside ``ring_dac``.
-     - ``ring_dac`` bench (``phase_hit_ps``): 62 to 65 ps at tt, 54 to 55
-       at ss and 58 to 59 at ff after make-before-break steering cells,
-       still open (pending, failure note 8.4).
+     - ``ring_dac`` bench (``phase_hit_ps``): 12.8, 14.8 and 15.7 ps at
+       tt, ss and ff with one minimum steering pair a cell, still open
+       after three attempts (pending, failure note 8.4).
    * - R6
      - A driver window up to 70 ohm gives about 80 mV of eye at the slow
        corner, against 120 mV.
      - high
      - Rs at most 52 ohm at the slow corner and at least 28 ohm at the fast.
      - ``driver_rl`` bench: Rs 49.4 ohm at ss and 30.6 ohm at ff; lane eye
-       height 156 mV at ss.
+       height 154.3 mV at ss.
    * - R7
      - The clock's wave returns from its open end and couples onto data,
        about 2 Kb vdrv, more than the height budget had left.
@@ -91,10 +91,12 @@ clone, on the schematic netlists, unless a run is named.
      - high
      - 6-bit banks, LSB 2.5 to 4 ps, range at least 75 ps each way, node load
        150 to 160 fF.
-     - ``ring_trim`` in the sign-off run: step 3.26 to 3.32, 3.50 to 3.56
-       and 2.94 to 3.01 ps, range at least 101.7, 109.0 and 91.9 ps each
-       way, worst DNL 0.48, 0.38 and 0.74 LSB at tt, ss and ff. Mismatch
-       seed 8 still saturates a trim (pending ``phase_cal_clean``).
+     - ``ring_trim`` in the sign-off run: step 3.27 to 3.32, 3.52 to 3.57
+       and 2.95 to 3.01 ps, range at least 101.8, 109.5 and 92.1 ps each
+       way, worst DNL 0.49, 0.33 and 0.72 LSB at tt, ss and ff. Mismatch
+       seed 3 at ff saturates a trim, because a bank's step reaches the
+       ring's first spatial harmonic by only 0.39 of its own weight
+       (pending ``phase_cal_clean_corners``).
    * - R9
      - Ring power grows 6.5 mW per pF of node load.
      - medium
@@ -201,9 +203,11 @@ form.
        ngspice session a bench or seed with cases stepped by ``alter``, the
        lane on the KLU solver and started from the logic's codes, the first
        calibration search out of CI.
-     - README section 7: the sign-off run of 6bb2169 took 287
-       CPU-minutes against 574 before, still over the 200 CPU-minute budget
-       (pending ``ci_time``).
+     - README section 7: the sign-off run of 20e3afc took 293
+       CPU-minutes and 45 minutes on 8 cores, against 574 and 287 in the
+       two runs before it, still over the 200 CPU-minute budget (pending
+       ``ci_time``); the calibration bench grew when its step cap was made
+       accurate.
    * - T3
      - The first search put the open-loop lane 2 to 4 % below 250 MHz, and
        closing the bang-bang loop on transistors to pull that in would take
@@ -211,19 +215,23 @@ form.
      - high
      - After the logic picks a code on the model, the transistor ring with
        the lane's loads is run at that code, the model's frequency offset
-       and slope are corrected and the search is run again on the model.
+       and slope are corrected and the search is run again on the model;
+       the final code, p and trims are checked once more on transistors
+       and the code moved by the steps the check is away from 250 MHz.
      - Project row ``lane_period``: the forwarded clock's period is within
-       0.186, 0.219 and 0.166 % of 4 ns at tt, ss and ff.
+       0.072 and 0.104 % of 4 ns at tt and ff, and 0.274 % at ss, over
+       0.25 % (pending ``lane_period``: the check deck's ring runs slower
+       than the lane's over its 167 ns).
    * - T4
      - The DAC's code register on ph6 fails its setup at the fastest ring
        the logic can command (493 MHz at ss, code 1023, trims 0).
      - medium
      - The code is captured on the following ph0, a full period after
        launch, and the phases are padded again for the moved flops.
-     - ``ring_dac`` bench: every code line launched 2.06 to 2.25 ns after
+     - ``ring_dac`` bench: every code line launched 1.78 to 2.03 ns after
        ph0 is captured on the next ph0 at code 1023 and trims 0
-       (``capture_ok`` 1 at every corner). The ring with its new trim bank
-       reaches about 348 MHz there.
+       (``capture_ok`` 1 at every corner), where the ring with the DAC's
+       640 fixed units reaches 395 to 407 MHz.
    * - T5
      - The phase buffers are padded for one lane. With eight lanes ph0
        carries 64 more flop clock pins than ph1, about 46 ps of skew at ss,

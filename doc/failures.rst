@@ -194,8 +194,8 @@ the reader refuses any other layout.
 --------------------------
 
 Figures in this section come from ``signoff sim signoff/cicada8.toml BENCH
---corner CORNER`` runs of the schematic netlists at commit 6bb2169 or just
-before it, unless a hand run is named.
+--corner CORNER`` runs of the schematic netlists at commit 6bb2169, at
+commit 20e3afc or in the work between them, unless a hand run is named.
 
 7.1 Frequency search could not undo a wrong coarse step. With a plain binary
 search over all ten bits, a ring locking at code 13.5 ended at 33 (1.2 %
@@ -418,3 +418,13 @@ control lets the step grow to the cap between edges and the first step into
 an edge is rejected (28 % of points). At 20 ps the spacings are within
 0.6 ps for 14 % more iterations. Trapezoidal damping (xmu 0.4) moved the
 ring's period by 22.6 ps and is not used.
+
+9.9 Lane deck waiting on the logic. The first PRBS7 byte left the logic on
+the tenth ph0 edge after reset, so a quarter of the lane deck ran before any
+compared bit. The transmit logic now releases its slow domain from the fast
+domain's synchronised reset, which its divided clock, held low in reset,
+follows by a whole fast period, and the first byte leaves on the fourth
+edge. The deck stops at 167.4 ns instead of 191.4 ns with the same 272
+compared bits, and saving only the measured vectors cut its peak memory
+from 3.1 to 1.8 GB. On the same circuit at tt the deck took 12.8 % fewer
+iterations and its eye, energy and period moved by under 0.5 %.

@@ -43,33 +43,30 @@ ring, as drawn below.
 All figures below come from ngspice runs of the schematic netlists with
 estimated wire loads, or from the real-number model where marked, made by
 `.ci/run` (which runs `signoff run signoff/cicada8.toml`) on a clean clone of
-commit 6bb2169 with an empty HOME. No block is drawn yet, so no figure comes
-from an extracted layout. The commits after it change documents, the
-pending list, the plot scripts, a Makefile target, one planted-fault
-patch and a consistency tolerance of the model bench that applies only where the delay
-line's step is under 2 ps. None of them changes a deck that the sign-off run
-writes at the three corners. The lane
-figures are listed first, at the three corners of the specification (vdrv
-0.25, 0.2375 and 0.2625 V). Each lane run starts at the code, p and trims
-that the logic found on the model at that corner, with the model's frequency
-corrected on the transistor ring first.
+commit 20e3afc with an empty HOME. No block is drawn yet, so no figure comes
+from an extracted layout. The commit after it changes documents and the
+pending list only. The lane figures are listed first, at the three corners
+of the specification (vdrv 0.25, 0.2375 and 0.2625 V). Each lane run starts
+at the code, p and trims that the logic found on the model at that corner,
+with the model's frequency corrected on the transistor ring first and the
+final setting checked once more.
 
 | Figure | Source | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Limit |
 |---|---|---|---|---|---|
 | PRBS7 bits compared at the far end | schematic | 272 | 272 | 272 | at least 254 |
 | Bit errors | schematic | 0 | 0 | 0 | 0 |
-| Far-end eye width, UI | schematic | 0.907 | 0.911 | 0.885 | at least 0.70 at ss |
-| Far-end eye height, mV | schematic | 183.8 | 154.7 | 190.7 | at least 120 at ss |
-| Energy, pJ/bit (one data bit, clock, ring once) | schematic | 2.68 | 2.52 | 2.86 | at most 4 at tt (stretch 2.5, missed) |
-| Forwarded clock period against 4 ns, % | schematic | 0.186 | 0.219 | 0.166 | at most 0.25 (project) |
-| Worst spacing from T/8 during the lane run, ps | schematic | 2.42 | 5.34 | 3.45 | at most 25 (project) |
-| Model's PRBS7 eye width against the lane's, % | model and schematic | 0.98 | 3.65 | 1.91 | at most 20 |
-| Model's eye height against the lane's, % | model and schematic | 0.56 | 13.2 | 0.45 | stretch 20 |
-| Logic's code on the model, corrected start code and p | model | 869; 856, 1 | 880; 872, 1 | 815; 818, 1 | |
+| Far-end eye width, UI | schematic | 0.913 | 0.908 | 0.880 | at least 0.70 at ss |
+| Far-end eye height, mV | schematic | 183.7 | 154.3 | 189.1 | at least 120 at ss |
+| Energy, pJ/bit (one data bit, clock, ring once) | schematic | 2.69 | 2.53 | 2.87 | at most 4 at tt (stretch 2.5, missed) |
+| Forwarded clock period against 4 ns, % | schematic | 0.072 | 0.274 | 0.104 | at most 0.25 (project), open at ss |
+| Worst spacing from T/8 during the lane run, ps | schematic | 3.04 | 3.40 | 3.54 | at most 25 (project) |
+| Model's PRBS7 eye width against the lane's, % | model and schematic | 2.00 | 5.40 | 1.06 | at most 20 |
+| Model's eye height against the lane's, % | model and schematic | 0.79 | 12.6 | 0.72 | stretch 20 |
+| Logic's code on the model, start code and p after the checks | model and schematic | 544; 536, 1 | 564; 547, 1 | 502; 490, 1 | |
 | Calibration on the model, locked | model | 1 | 1 | 1 | 1 |
-| Spread after calibration on the model, ps | model | 0.59 | 2.33 | 1.51 | |
-| Calibration time on the model, us | model | 35.0 | 30.0 | 33.1 | at most 60 |
-| Eye width at BER 1e-12, UI (4 ps rms jitter, calibrated spacings) | model estimate | 0.772 | 0.714 | 0.740 | at least 0.40 |
+| Spread after calibration on the model, ps | model | 2.04 | 2.38 | 3.24 | |
+| Calibration time on the model, us | model | 31.4 | 30.0 | 33.1 | at most 60 |
+| Eye width at BER 1e-12, UI (4 ps rms jitter, calibrated spacings) | model estimate | 0.769 | 0.714 | 0.740 | at least 0.40 |
 
 A short run proves no low error rate: each lane run compares 272 bits, and
 ngspice adds no device noise in a transient. The BER figure is a model
@@ -92,7 +89,7 @@ parked as the logic leaves it.
 | vdrv_clk | clock driver rail | 0.25 |
 | vdrv_data | data driver rail | 0.18 |
 | vdd_ret | tx_retimer | 0.18 |
-| vdd_dac | ring_dac with its 10 uA reference | 0.13 |
+| vdd_dac | ring_dac with its 10 uA reference | 0.16 |
 | vdd_cal | pll detector and its buffers running, mux, dcdl and dll detector parked | 0.03 |
 
 The mux, delay line and dll detector draw 0.50 to 1.83 mW while they run
@@ -104,7 +101,8 @@ pattern of codes, the logic calibrates that seed's model, and the codes are
 applied to the same transistors in the same ngspice session. What the first
 codes leave on transistors, less what they leave on the model, corrects each
 node's offset in the model, and the logic calibrates the corrected model
-from reset, as it would converge on the ring itself. Those codes are judged. Seeds are named by number, seed N being the sample that sign-off
+from reset, as it would converge on the ring itself. Those codes are judged.
+Seeds are named by number, seed N being the sample that sign-off
 draws as its Nth.
 
 | Figure | tt_25C_1v80 (10 seeds) | ss_125C_1v71 (4 seeds) | ff_n40C_1v89 (4 seeds) | Limit |
@@ -140,17 +138,17 @@ are on `signoff/pending` with their reasons.
 | Mux leg skew with mismatch, sigma over 8 seeds, ps | 0.52 | | | at most 3 (project) | met |
 | dll detector sign, wrong of 16 cases | 0 | 0 | 0 | 0 (project) | met |
 | Retimer setup and hold margin, ps | 1582, 716 | 1468, 798 | 1641, 672 | at least 150 (project) | met |
-| Ring at code 0 and trims 63, MHz | 84.3 | 84.0 | 92.3 | at most 180 (project) | met |
-| Ring at code 1023 and trims 0, MHz | 348.6 | 347.7 | 348.2 | at least 340 (project) | met |
-| DAC LSB near 250 MHz, % | 0.067 | 0.061 | 0.068 | at most 0.1 (project) | met |
+| Ring at code 0 and trims 63, MHz | 136.4 | 135.3 | 141.1 | at most 180 (project) | met |
+| Ring at code 1023 and trims 0, MHz | 403.7 | 395.0 | 406.8 | at least 340 (project) | met |
+| DAC LSB near 250 MHz (16-code step at 511), % | 0.060 | 0.055 | 0.063 | at most 0.1 (project) | met |
 | DAC monotonic, 120 ns a code | yes | yes | yes | (project) | met |
 | DAC code captured on ph0 at the fastest ring | yes | yes | yes | (project) | met |
-| DAC carry phase hit, ps | 65.0 | 55.4 | 59.4 | at most 5 (project) | open |
-| DAC power near 250 MHz, mW | 0.24 | | | at most 0.3 (project) | met |
-| Trim step, all banks at one code, ps | 3.26 to 3.32 | 3.50 to 3.56 | 2.94 to 3.01 | 2.5 to 4 (project) | met |
-| Trim range each way, ps | 101.7 | 109.0 | 91.9 | at least 75 (project) | met |
-| Trim DNL, worst bit of any bank, LSB | 0.48 | 0.38 | 0.74 | at most 1 (project) | met |
-| Ring node load at mid code, fF | 161.5 | 183.0 | 144.0 | 150 to 160 (target) | open |
+| DAC carry phase hit, 511 to 512 and back, ps | 12.8 | 14.8 | 15.7 | at most 5 (project) | open |
+| DAC power near 250 MHz, mW | 0.285 | | | at most 0.3 (project) | met |
+| Trim step, all banks at one code, ps | 3.27 to 3.32 | 3.52 to 3.57 | 2.95 to 3.01 | 2.5 to 4 (project) | met |
+| Trim range each way, ps | 101.8 | 109.5 | 92.1 | at least 75 (project) | met |
+| Trim DNL, worst bit of any bank, LSB | 0.49 | 0.33 | 0.72 | at most 1 (project) | met |
+| Ring node load at mid code, fF | 160.4 | 181.8 | 143.4 | 150 to 160 (target) | open |
 | Logic bench cases, failures, unknown outputs after reset | 18, 0, 0 | | | at least 8, 0, 0 | met |
 
 ## 3 Use
@@ -249,7 +247,7 @@ bit 15 set. Unmapped reads return 0. The registers are listed below.
 The trace below is one calibration on the model of mismatch seed 2 at the
 typical corner, with the parameters that the `ring_cal` bench measured on
 transistors for that seed and corrected by what its first codes left (the
-pre-sign-off run of this release's `ring_cal` at tt_25C_1v80). The fll
+sign-off run of commit 20e3afc, `ring_cal` at tt_25C_1v80). The fll
 search starts from code 512 and the loop holds the code at about 625 by
 7 us. MEASURE walks the delay line to each spacing, TRIM presets the trims
 at 22 us and three passes of searches follow, and RELOCK searches the code
@@ -352,43 +350,46 @@ against 340 MHz, which is listed as `crossed_corners` on the pending list.
 
 ## 7 Cost of the sign-off run
 
-The sign-off run of commit 6bb2169 (`.ci/run` on a clean clone with an empty
-HOME, on an 8-core machine) took 58.5 minutes from start to verdict and
-287 CPU-minutes in all (user and system time of `.ci/run` and everything it
-started). The table below gives each bench's ngspice time at each corner,
-summed from the `Total elapsed time` that `rusage all` prints at the end of
-every deck. Each ngspice run uses one thread, but two to four runs of
-`make crossed` shared the machine with the sign-off run, so these times add
-up to more than the CPU time. The logic bench runs Icarus, not ngspice, and
-costs about one CPU-minute.
+The sign-off run of commit 20e3afc (`.ci/run` on a clean clone with an empty
+HOME, on an 8-core machine with nothing else running) took 45.0 minutes from
+start to verdict and 293 CPU-minutes in all (user and system time of
+`.ci/run` and everything it started, measured with `/usr/bin/time`): 37.6
+minutes for the sign-off rows and 6.7 for the three planted faults. The
+table below gives each bench's ngspice time at each corner, summed from the
+`Total elapsed time` that `rusage all` prints at the end of every deck.
+Eight or more decks shared the eight cores for most of the run, so these
+times add up to more than the CPU time. The logic bench runs Icarus, not
+ngspice, and costs about two CPU-minutes.
 
 | Bench | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Total, minutes |
 |---|---|---|---|---|
-| lane (model part, frequency check, lane deck) | 39.8 | 39.1 | 44.9 | 123.7 |
-| ring_cal (10, 4 and 4 seeds) | 42.2 | 13.5 | 25.1 | 80.8 |
-| ring_dac | 18.6 | 16.9 | 30.2 | 65.7 |
-| model | 9.4 | 9.9 | 11.9 | 31.1 |
-| ring_trim | 5.9 | 5.6 | 7.5 | 19.1 |
-| retimer | 2.5 | 2.5 | 3.0 | 7.9 |
-| dcdl | 2.2 | 2.6 | 2.2 | 7.1 |
-| dll_sign | 1.7 | 1.5 | 1.8 | 5.0 |
-| mux_mismatch (8 seeds) | 3.7 | | | 3.7 |
-| driver_rl | 0.7 | 0.6 | 1.0 | 2.3 |
-| bbpd | 0.7 | 0.7 | 0.8 | 2.2 |
-| bbpd_mismatch (8 seeds) | 1.5 | | | 1.5 |
-| channel | 0.3 | | | 0.3 |
-| planted faults (three, each on its own row) | | | | 18.7 |
-| Total of ngspice time | | | | 369 |
+| lane (model part, two frequency checks, lane deck) | 33.4 | 31.1 | 39.4 | 103.9 |
+| ring_cal (10, 4 and 4 seeds) | 52.9 | 18.7 | 19.4 | 90.9 |
+| ring_dac | 8.9 | 7.9 | 12.8 | 29.6 |
+| model | 8.6 | 8.3 | 10.3 | 27.3 |
+| retimer | 3.2 | 3.3 | 4.0 | 10.5 |
+| ring_trim | 3.1 | 2.7 | 3.5 | 9.3 |
+| dcdl | 2.8 | 2.8 | 3.3 | 8.9 |
+| dll_sign | 2.2 | 2.3 | 2.7 | 7.3 |
+| mux_mismatch (8 seeds) | 6.2 | | | 6.2 |
+| bbpd | 1.1 | 0.9 | 0.8 | 2.8 |
+| driver_rl | 0.7 | 0.8 | 1.0 | 2.4 |
+| bbpd_mismatch (8 seeds) | 2.0 | | | 2.0 |
+| channel | 0.6 | | | 0.6 |
+| Total of ngspice time, sign-off rows | | | | 301.7 |
 
-The run is over its budget of 200 CPU-minutes, so it fits the 8-core
-machine but would not fit 120 minutes on 2 cores (pending `ci_time`). The lane deck
-alone costs about 25 minutes a corner for 190 ns at about 7 s a simulated ns
-on KLU, and the model part adds about 10 a corner, which the lane bench
-repeats because benches share no results. ring_dac's carry deck (135 ns of
-ring and DAC at 25 ps steps) and ring_cal's 57 ns a seed are the next
-largest. The earlier run of commit 4a33e62 cost 574 CPU-minutes, with the
-first calibration search, the retimer's 90 decks and the DAC's separate
-decks as its largest items.
+The run is still over its budget of 200 CPU-minutes, so it fits the 8-core
+machine but would not fit 120 minutes on 2 cores (pending `ci_time`). Since
+the run of commit 6bb2169 (287 CPU-minutes) the DAC bench fell from 66 to
+30 minutes of ngspice time (the LSB run folded into the carry run, windows
+in periods, KLU), the trim bench from 19 to 9 (KLU, one initial condition a
+flop) and the lane deck by 24 ns a corner (the first byte on the fourth
+edge), but the calibration bench grew from 81 to 91 minutes: its step cap
+went from 50 to 20 ps, because 50 ps misread the spacings by up to 3.4 ps,
+and each seed now applies its codes twice to correct the model by the
+transistors. The DAC is about 4,350 of a ring deck's 9,800 equations, and a
+calibration seed costs about 4 CPU-minutes for 70 simulated ns, so the
+eighteen seeds and the three lane decks are two thirds of the run.
 
 ## 8 Layout of the repository
 
