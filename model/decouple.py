@@ -9,15 +9,17 @@ steps that cancel spacing errors e are -S^-1 e, with S the circulant matrix
 of the shares. The sequencer holds e as 8 K(k) - sum K (K(k) is a sum of 16
 delay-line codes, so one unit is step/128 ps) and applies the inverse in
 1/2048 of a trim code: G[d] = q[d] 16 step / lsb, q the first column of
-S^-1. The defaults are the model bench's figures at tt_25C_1v80.
+S^-1. The defaults are the model bench's figures at tt_25C_1v80 in the
+sign-off run of commit 20e3afc (block_trim_share1 to 7, block_trim_lsb_ps,
+block_dcdl_range_ps over 255 codes).
 """
 import argparse
 
 import numpy as np
 
-SHARE    = [1.0, -0.535, 0.169, -0.150, 0.400, 0.278, -0.191, 0.050]
+SHARE    = [1.0, -0.5325, 0.1699, -0.1470, 0.3995, 0.2796, -0.1893, 0.0506]
 STEP_PS  = 4.229     # delay-line step, 1078.4 ps over 255 codes
-LSB_PS   = 2.849     # trim step into the bank's own node
+LSB_PS   = 2.855     # trim step into the bank's own node
 SCALE    = 2048
 BITS     = 6
 

@@ -437,20 +437,18 @@ def test_carry_events_known_answer():
     assert ring_dac.carry_events(edges, captures) == [7, 13, 19]
 
 
-def test_carry_events_out_of_order_or_crowded_fail():
+# capture edges, then the failure: out of order, the first too early, the
+# second too close to the first, the last too close to the end
+@pytest.mark.parametrize("picks, error", [
+    ((13, 7, 19), spicerun.SpiceError),
+    ((3, 13, 19), ring_dac.TooSlow),
+    ((7, 10, 19), ring_dac.TooSlow),
+    ((7, 13, 25), ring_dac.TooSlow),
+])
+def test_carry_events_out_of_order_or_crowded_fail(picks, error):
     edges = ring(4 * NS, 30)
-    with pytest.raises(spicerun.SpiceError):
-        ring_dac.carry_events(edges, [edges[13] + 0.3 * NS, edges[7] + 0.3 * NS,
-                                      edges[19] + 0.3 * NS])
-    with pytest.raises(ring_dac.TooSlow):
-        ring_dac.carry_events(edges, [edges[3] + 0.3 * NS, edges[13] + 0.3 * NS,
-                                      edges[19] + 0.3 * NS])
-    with pytest.raises(ring_dac.TooSlow):
-        ring_dac.carry_events(edges, [edges[7] + 0.3 * NS, edges[10] + 0.3 * NS,
-                                      edges[19] + 0.3 * NS])
-    with pytest.raises(ring_dac.TooSlow):
-        ring_dac.carry_events(edges, [edges[7] + 0.3 * NS, edges[13] + 0.3 * NS,
-                                      edges[25] + 0.3 * NS])
+    with pytest.raises(error):
+        ring_dac.carry_events(edges, [edges[k] + 0.3 * NS for k in picks])
 
 
 # ------------------------------------------------------------------------------

@@ -264,10 +264,13 @@ A trim bank loads its own node, which delays the edge into that node, and
 through that edge and its stage pair it moves the spacings after it too. The
 model bench reads the spread as shares of a bank's own step (the spacing into
 node k+d moves by share[d] of bank k's own step). At tt_25C_1v80 they are
-1, -0.53, 0.17, -0.15, 0.40, 0.28, -0.19 and 0.05. Because the two rails of
+1, -0.53, 0.17, -0.15, 0.40, 0.28, -0.19 and 0.05 (model bench in the
+sign-off run of commit 20e3afc). Because the two rails of
 a stage answer together, the first spatial harmonic of a spacing error needs
 about 2.5 times the trim that a single node would, and a pairwise search
-converges on it by only 0.56 to 0.82 of the error a pass. TRIM therefore
+converges on it by only 0.56 to 0.82 of the error a pass (the spectral
+radius of the search as an iteration, for these shares and for those that
+`ring_cal` read on one seed in the work before that commit). TRIM therefore
 first moves every trim by the inverse of the spread applied to the measured
 spacings (e(n) = 8 K(n-1) - sum K), with eight coefficients in 1/2048 of a
 trim code. They are computed by `model/decouple.py` from the model bench's
