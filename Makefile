@@ -4,13 +4,14 @@
 SHELL       := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 CONFIG      := signoff/cicada8.toml
+RING        := signoff/ring_vco.toml
 CORNER      ?= tt_25C_1v80
 CROSSED     := sweeps/crossed.toml
 CROSSED_CORNERS := sf_25C_1v80 fs_25C_1v80 ss_n40C_1v71 ff_125C_1v71
 CROSSED_BENCHES := driver_rl dcdl bbpd dll_sign retimer ring_dac ring_trim model
 JOBS        ?= $(shell nproc)
 
-.PHONY: lane bench test pytest signoff pending plots budget crossed clean
+.PHONY: lane bench test pytest signoff pending plots budget crossed clean layout layout-plot
 
 # lane at one corner
 lane:
@@ -21,14 +22,34 @@ bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # tests, sign-off and the open items
-test: pytest signoff pending
+test: pytest layout signoff pending
 
 pytest:
 	python3 -m pytest -q tests
 
+# both configurations run, then the target fails if either did
 signoff:
 	mkdir -p build
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
+	status=0; \
+	signoff run $(RING) 2>&1 | tee build/signoff_ring_vco.log || status=1; \
+	signoff run $(CONFIG) 2>&1 | tee build/signoff.log || status=1; \
+	exit $$status
+
+# the ring VCO drawn in Magic from the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/ring_vco.gds
+
+build/layout/ring_vco.gds: layout/ring_vco.tcl layout/merge_fingers.py
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ring_vco.tcl \
+	    > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	test -s $@
+	python3 layout/merge_fingers.py build/layout/ring_vco_ext.spice build/layout/ring_vco.spice ring_vco
+
+# layout plot of the built GDS
+layout-plot: build/layout/ring_vco.gds
+	python3 layout/plot_layout.py build/layout/ring_vco.gds doc/ring_vco_layout.png
 
 pending:
 	@echo "Open items (signoff/pending):"

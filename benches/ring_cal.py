@@ -27,12 +27,9 @@ NAME       = "ring_cal"
 # Run plan
 # ------------------------------------------------------------------------------
 # DAC code for about 250 MHz with trims 32
-# The ten typical-corner seeds of this bench ran at 198 to 244 MHz (mean 220)
-# at code 703, so every corner's code is raised by the DAC current that
-# 250 / 220 asks for. The earlier codes came from runs without mismatch at
-# code 752 (256.8, 258.9 and 259.3 MHz at tt, ss and ff). The codes are in
-# the units of the DAC with 640 fixed units, 320 below the earlier codes.
-START_CODE = {"tt_25C_1v80": 523, "ss_125C_1v71": 506, "ff_n40C_1v89": 504}
+# Near the trim bench's codes for 250 MHz without mismatch on the drawn ring
+# (444, 402 and 557 at tt, ss and ff).
+START_CODE = {"tt_25C_1v80": 445, "ss_125C_1v71": 402, "ff_n40C_1v89": 566}
 
 # ring_dac's fixed current is 640 units and each integral code adds one
 FIXED_UNITS = 640
@@ -53,7 +50,12 @@ SWITCH_NS       = 0.3     # trim edge and the node kick it causes
 LEAD_UI         = 3.0     # selection change before its first phase edge, for the decode to settle
 PAUSE_UI        = 2.0     # pause after a window's a edge, before its switch
 WINDOW_UI       = 7       # selection windows, s = 0, 7, 6 .. 1
-DCDL_HIGH       = 255
+# The delay line's second point. Its output must rise within the half period
+# its window leaves after the a edge: at code 255 the line takes about
+# 1.85 ns at ss_125C_1v71, past that half period for seeds whose drawn ring
+# runs over 265 MHz; code 160 takes about 1.26 ns. The model extends the line
+# from its two points, and the logic's lock codes stay under 130.
+DCDL_HIGH       = 160
 BASE_PERIODS    = 2       # spacings at trims 32 before the trim pattern
 SETTLE_PERIODS  = 0.6     # after the logic's trims are applied, to the first ph0 read
 MEASURE_PERIODS = 2       # the codes judged

@@ -28,15 +28,16 @@ CODE_MAX  = ringsim.CODE_MAX
 # second code comes from the ring's current law, frequency proportional to
 # the code plus CURVE_UNITS (a fit of the typical corner), and every later
 # one from the secant of the last two runs, because the law is off by over
-# 1 % at the skewed corners. The crossed corners start where their searches
-# ended, and sf_25C_1v80 at full code, where its ring runs at 222.5 MHz.
+# 1 % at the skewed corners. The three corners start where their searches
+# ended on the drawn ring. The crossed corners start where their searches
+# ended on the schematic ring with the 50 nA DAC unit, not yet run again.
 
 TARGET_HZ   = 250e6
-START_CODES = {"tt_25C_1v80": 522, "ss_125C_1v71": 549, "ff_n40C_1v89": 495,
+START_CODES = {"tt_25C_1v80": 444, "ss_125C_1v71": 402, "ff_n40C_1v89": 557,
                "sf_25C_1v80": 1023, "fs_25C_1v80": 322, "ss_n40C_1v71": 627,
                "ff_125C_1v71": 542}
-CODE_FIRST  = 522
-CURVE_UNITS = 1064
+CODE_FIRST  = 444
+CURVE_UNITS = 1100
 FREQ_TOL    = 0.01
 RUNS        = 4
 

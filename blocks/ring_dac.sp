@@ -7,14 +7,16 @@
 * ------------------------------------------------------------------------------
 * Reference and bias
 * ------------------------------------------------------------------------------
-* Every current is a multiple of one unit, a 0.42/4 source at 50 nA. The
-* reference is 200 units, so 10 uA into iref sets it.
+* Every current is a multiple of one unit, a 0.42/4 source at 72 nA. The
+* reference is 139 units, so 10 uA into iref sets it. The unit was 50 nA
+* until the ring was drawn: its wiring needs about 1.45 times the current
+* for 250 MHz, and 72 nA keeps 250 MHz near the same code.
 
 * reference diode
-XMSR  iref  iref  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=200
+XMSR  iref  iref  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=139
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* amplifier loads, 1.25 uA each
+* amplifier loads, 1.8 uA each
 XMSB  nb    iref  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=25
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPB  nb    nb    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=2
@@ -107,8 +109,8 @@ Cw_ck ck vss 27f
 * cell needs padding.
 
 * fixed current, 640 units
-* LOCK runs with every trim at mid code, where 16 uA left the ring at 273 MHz
-* at code 1023 (tt) and short of 250 MHz for slow mismatch seeds; 32 uA
+* LOCK runs with every trim at mid code, where 320 units left the ring at
+* 273 MHz at code 1023 (tt) and short of 250 MHz for slow mismatch seeds; 640
 * moves the range up without changing the step, and code 0 with trims 63
 * stays under 180 MHz.
 XMSF  sum   iref  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=640

@@ -42,11 +42,6 @@ XMEN2 enp   enb   vss  vss sky130_fd_pr__nfet_01v8 W=2    L=0.15
 XMEP2 enp   enb   vdd  vdd sky130_fd_pr__pfet_01v8 W=4    L=0.15
 + ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-Cw_ictl   ictl   vss 6f
-Cw_nbias  nbias  vss 6f
-Cw_enb    enb    vss 4f
-Cw_enp    enp    vss 4f
-
 * ------------------------------------------------------------------------------
 * Ring
 * ------------------------------------------------------------------------------
@@ -112,17 +107,6 @@ XT5 n5 t5_0 t5_1 t5_2 t5_3 t5_4 t5_5 vss ring_trim
 XT6 n6 t6_0 t6_1 t6_2 t6_3 t6_4 t6_5 vss ring_trim
 XT7 n7 t7_0 t7_1 t7_2 t7_3 t7_4 t7_5 vss ring_trim
 
-* node wiring
-* About 60 um per node, inverter to latch, trim bank and phase buffer.
-Cw_n0 n0 vss 9f
-Cw_n1 n1 vss 9f
-Cw_n2 n2 vss 9f
-Cw_n3 n3 vss 9f
-Cw_n4 n4 vss 9f
-Cw_n5 n5 vss 9f
-Cw_n6 n6 vss 9f
-Cw_n7 n7 vss 9f
-
 .ends ring_vco
 
 * ------------------------------------------------------------------------------
@@ -142,8 +126,8 @@ XMNE ns   nen   vss vss sky130_fd_pr__nfet_01v8 W=10   L=0.15
 + ad=2.9    as=2.9    pd=20.58  ps=20.58
 
 * starving devices
-* W/L ten and a half times the ictl diode's, for 250 MHz at about 50 uA from
-* the DAC at tt_25C_1v80.
+* W/L ten and a half times the ictl diode's. The drawn ring runs 250 MHz at
+* about 94 uA from the DAC at tt_25C_1v80 (57 uA before its wiring was drawn).
 XMPS sp   pbias ps  vdd sky130_fd_pr__pfet_01v8 W=38   L=0.15
 + ad=11.02  as=11.02  pd=76.58  ps=76.58
 XMNS sn   nbias ns  vss sky130_fd_pr__nfet_01v8 W=17.7 L=0.21
@@ -199,23 +183,28 @@ XMH node g vdd b sky130_fd_pr__pfet_01v8 W=4 L=0.15
 * ------------------------------------------------------------------------------
 * Six-bit trim bank of one node
 * ------------------------------------------------------------------------------
-* A set bit grounds the lower plate of its capacitor. Bits 0 to 4 are a 2 x 2
-* um MIM (C1) in series with a larger MIM (C2) that the switch shorts, so a
-* step is C1^2 / (C1 + C2); bits 2 to 4 are one, two and four copies of the
-* same pair, and bits 0 and 1 have larger C2. Bit 5 switches four 2 x 2 um
-* MIMs straight to the node. One step is about 1.03 fF at tt, 3.3 ps with
-* all eight banks at one code.
+* A set bit grounds the lower plate of its capacitors. Bits 3, 4 and 5 are one,
+* two and four MIMs of about 2.1 um switched straight to vss. Bits 0 to 2 are a
+* MIM of about 2 um (C1) in series with a larger one (C2) that the switch
+* shorts, so a step is C1^2 / (C1 + C2 + Cplate). One step is about 1.14 fF at
+* tt on the extracted bank.
+* An open series pair still loads the node with about 60 % of its C1, while an
+* open MIM to vss leaves only its plate and switch junction in series. With
+* pairs for bits 2 to 4 the idle load grows with the step, so on the extracted
+* ring, whose nodes carry about 56 fF of wiring, a 3.2 ps step would need
+* about 1.6 times their capacitance. With bits 3 to 5 switched straight the
+* bank loads its node with about 74 fF at mid code.
 * Every MIM that sets a step is 2 x 2 um or close to it, so the steps keep
-* their ratios across the MIM corners. A single 3.9 um MIM for bit 5 lost
-* about 4 % against the pairs at ss, which moved the mid carry 1.4 LSB from
-* its tt value.
-* Each switch is sized for about 20 ps of Ron times its plate's capacitance
-* at ss. With the 0.42 um switches of the first bank the pairs lost up to
-* 16 % of their step on the ring's slow edges.
-* The 31 to 32 step reads about 0.5 LSB more than bit 5 less bits 0 to 4,
-* so the bank does not add up exactly. Bits 0 and 1 are sized 0.1 to 0.15
-* LSB heavy, and bit 5's switch is wider than its Ron needs so that its
-* junction takes 0.3 LSB off bit 5; together they centre the carry.
+* their ratios across the MIM corners. A single 3.9 um MIM for bit 5 lost about
+* 4 % against the pairs at ss, which moved the mid carry 1.4 LSB from its tt
+* value.
+* Each switch is sized for 20 ps or less of Ron times its plate's capacitance
+* at ss. With the 0.42 um switches of the first bank the pairs lost up to 16 % of
+* their step on the ring's slow edges.
+* The lower plates of bits 3 and 4 carry more wiring per MIM than bit 5's, so
+* bit 5's MIMs are 0.05 um smaller to keep it at four times bit 3, and bit 2's
+* C1 is 2.1 um to make it four times bit 0. Together they centre the 31 to 32
+* carry.
 
 .subckt ring_trim node t0 t1 t2 t3 t4 t5 vss
 
@@ -227,54 +216,33 @@ XS0   x0    t0    vss vss sky130_fd_pr__nfet_01v8 W=6    L=0.15
 
 * bit 1, one pair
 XC1A  node  x1    sky130_fd_pr__cap_mim_m3_1 W=2    L=2
-XC1B  x1    vss   sky130_fd_pr__cap_mim_m3_1 W=3.55 L=3.55
+XC1B  x1    vss   sky130_fd_pr__cap_mim_m3_1 W=3.4  L=3.4
 XS1   x1    t1    vss vss sky130_fd_pr__nfet_01v8 W=3    L=0.15
 + ad=0.87   as=0.87   pd=6.58  ps=6.58
 
-* bit 2, one unit pair
-XC2A  node  x2    sky130_fd_pr__cap_mim_m3_1 W=2    L=2
+* bit 2, one pair
+XC2A  node  x2    sky130_fd_pr__cap_mim_m3_1 W=2.1  L=2.1
 XC2B  x2    vss   sky130_fd_pr__cap_mim_m3_1 W=2.1  L=2.1
 XS2   x2    t2    vss vss sky130_fd_pr__nfet_01v8 W=1.5  L=0.15
 + ad=0.435  as=0.435  pd=3.58  ps=3.58
 
-* bit 3, two unit pairs
-XC3A  node  x3    sky130_fd_pr__cap_mim_m3_1 W=2    L=2
-XC3B  node  x3    sky130_fd_pr__cap_mim_m3_1 W=2    L=2
-XC3C  x3    vss   sky130_fd_pr__cap_mim_m3_1 W=2.1  L=2.1
-XC3D  x3    vss   sky130_fd_pr__cap_mim_m3_1 W=2.1  L=2.1
-XS3   x3    t3    vss vss sky130_fd_pr__nfet_01v8 W=3    L=0.15
-+ ad=0.87   as=0.87   pd=6.58  ps=6.58
+* bit 3, one MIM
+XC3A  node  x3    sky130_fd_pr__cap_mim_m3_1 W=2.15 L=2.15
+XS3   x3    t3    vss vss sky130_fd_pr__nfet_01v8 W=1.5  L=0.15
++ ad=0.435  as=0.435  pd=3.58  ps=3.58
 
-* bit 4, four unit pairs
-XC4A  node  x4    sky130_fd_pr__cap_mim_m3_1 W=2    L=2
-XC4B  node  x4    sky130_fd_pr__cap_mim_m3_1 W=2    L=2
-XC4C  node  x4    sky130_fd_pr__cap_mim_m3_1 W=2    L=2
-XC4D  node  x4    sky130_fd_pr__cap_mim_m3_1 W=2    L=2
-XC4E  x4    vss   sky130_fd_pr__cap_mim_m3_1 W=2.1  L=2.1
-XC4F  x4    vss   sky130_fd_pr__cap_mim_m3_1 W=2.1  L=2.1
-XC4G  x4    vss   sky130_fd_pr__cap_mim_m3_1 W=2.1  L=2.1
-XC4H  x4    vss   sky130_fd_pr__cap_mim_m3_1 W=2.1  L=2.1
-XS4   x4    t4    vss vss sky130_fd_pr__nfet_01v8 W=6    L=0.15
-+ ad=1.74   as=1.74   pd=12.58 ps=12.58
+* bit 4, two MIMs
+XC4A  node  x4    sky130_fd_pr__cap_mim_m3_1 W=2.15 L=2.15
+XC4B  node  x4    sky130_fd_pr__cap_mim_m3_1 W=2.15 L=2.15
+XS4   x4    t4    vss vss sky130_fd_pr__nfet_01v8 W=2    L=0.15
++ ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * bit 5, four MIMs
-XC5A  node  x5    sky130_fd_pr__cap_mim_m3_1 W=2    L=2
-XC5B  node  x5    sky130_fd_pr__cap_mim_m3_1 W=2    L=2
-XC5C  node  x5    sky130_fd_pr__cap_mim_m3_1 W=2    L=2
-XC5D  node  x5    sky130_fd_pr__cap_mim_m3_1 W=2    L=2
+XC5A  node  x5    sky130_fd_pr__cap_mim_m3_1 W=2.1  L=2.1
+XC5B  node  x5    sky130_fd_pr__cap_mim_m3_1 W=2.1  L=2.1
+XC5C  node  x5    sky130_fd_pr__cap_mim_m3_1 W=2.1  L=2.1
+XC5D  node  x5    sky130_fd_pr__cap_mim_m3_1 W=2.1  L=2.1
 XS5   x5    t5    vss vss sky130_fd_pr__nfet_01v8 W=4    L=0.15
 + ad=1.16   as=1.16   pd=8.58  ps=8.58
-
-* lower plates
-* Metal 3 to substrate at 12.4 aF/um2 and 41 aF/um of edge, each plate 0.28 um
-* larger than its MIM, plus a few um of wire. Every MIM on the node has its
-* bottom plate (c1) on the switch side, where that capacitance is counted;
-* each C2 has its bottom plate on vss.
-Cw_x0 x0 vss 0.8f
-Cw_x1 x1 vss 0.7f
-Cw_x2 x2 vss 0.6f
-Cw_x3 x3 vss 1.2f
-Cw_x4 x4 vss 2.4f
-Cw_x5 x5 vss 2.4f
 
 .ends ring_trim

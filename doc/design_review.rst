@@ -241,3 +241,42 @@ form.
        phase bench at each corner.
      - Open: the full port and its phase bench are not built yet
        (pending ``port_phases``).
+
+4 The ring as drawn
+-------------------
+
+Drawing the ring changed two of its blocks, so the changes were reviewed
+against the extraction before they were made. Each is entered below in the
+same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by, state
+   * - D1
+     - The drawn ring's nodes carry about 56 fF of wiring against the 9 fF
+       estimated, and its stages' inner nodes 7 to 14 fF, so at one current
+       it runs about a third slower. With the 50 nA DAC unit the lane's
+       250 MHz needed a code past 1023.
+     - high
+     - DAC unit raised to 72 nA (reference diode m = 139), which keeps
+       250 MHz near the codes the logic and benches start from. The DAC's
+       power rises with it.
+     - ``ring_dac`` bench on the extraction: see README section 2; the DAC
+       power row is over its 0.3 mW (pending ``dac_power``).
+   * - D2
+     - On the extraction a trim step fell to 2.6 ps at tt (2.5 ps is the
+       least), and a bigger bank of series pairs would load the node more,
+       because an open pair still loads it with about 60 % of its C1: a
+       3.2 ps step would have needed about 1.6 times the capacitance.
+     - high
+     - Bits 3 to 5 of each bank are MIMs switched straight to vss (one, two
+       and four of about 2.1 um); bits 0 to 2 stay series pairs for their
+       small steps. The bank's idle load at mid code falls from about 99 to
+       74 fF.
+     - ``ring_trim`` bench on the extraction: see README section 2.

@@ -190,6 +190,11 @@ as 1e-21 s, and at the default nine digits a few hundred rows of a wrdata
 file repeat their time. Every wrdata file is written with ``numdgt=17``, and
 the reader refuses any other layout.
 
+6.2 Test tolerances in SI units. ``pytest.approx`` given only a relative
+tolerance keeps an absolute one of 1e-12, so a known answer in farads or in
+seconds under about 10 ps passed at twice its value (a node load of 155 fF,
+a detector delay of 1 ps). Those tests compare in fF and ps.
+
 7 Calibration on the model
 --------------------------
 
@@ -428,3 +433,111 @@ edge. The deck stops at 167.4 ns instead of 191.4 ns with the same 272
 compared bits, and saving only the measured vectors cut its peak memory
 from 3.1 to 1.8 GB. On the same circuit at tt the deck took 12.8 % fewer
 iterations and its eye, energy and period moved by under 0.5 %.
+
+9.10 Trim pattern of the calibration bench. Run during the last three
+selection windows instead of 2.2 periods after them, the pattern cut about
+11 % of a seed's iterations on the schematic ring and moved its spacings by
+0.2 to 1.8 ps. Read in the two periods right after its switch, while ring
+and DAC still settle, the response depended on the switch's phase: switched
+on a ph0 rise instead of ph5, the own step read 13 % low (tt seed 1). It is
+not in this release, whose calibration runs were made on the drawn ring
+without it. A single extra pause moves the bench's mux legs by up to 1.5 ps
+and its first trims by one code, so its spacing figures repeat within about
+1.2 ps.
+
+9.11 Delay-line window of the calibration bench. On the drawn ring three of
+four mismatch seeds at ss stopped with no delay-line output inside a
+window: at code 255 the line takes about 1.85 ns at ss, and a window leaves
+half a period after its a edge, 1.88 ns for a seed running at 265 MHz. The
+bench's second delay-line point is now code 160 (about 1.26 ns at ss), from
+which the model extends the line; the logic's lock codes stay under 130.
+
+10 Layout of the ring
+---------------------
+
+10.1 Devices drawn at a hundredth of their size. With Magic's units set to
+microns before ``magic::gencell_makecell``, the kit's transistor generator
+drew a device about a hundredth of its size and Magic reported an mcon
+under 0.17 um. The script switches to internal units while a generator
+runs and back to microns after it.
+
+10.2 Guard rings that partly overlap between cells. Devices of different
+finger widths placed to share a guard-ring side left tap and li shapes that
+partly overlap between two device cells, which Magic refuses, and diffusion
+contacts 0.1 um apart. Neighbours of one finger width still share a side;
+others now keep 0.3 um between their rings.
+
+10.3 Mirrored p rows too close. The p row's guard rings sat 0.065 um above
+the centre line, so the two rails' rings were 0.13 um apart (li.3, licon.2)
+and their n-wells 0.04 um apart (nwell.2a). The rings now start 0.2 um off
+the line and one n-well drawn in the stage covers both rows.
+
+10.4 Three stages off vdd. The pinwheel's offsets came out at 3.0325 um, off
+Magic's 5 nm grid, so the stage cells and the feed wires drawn from the
+same numbers rounded apart and left a 5 nm gap between the vdd rail and its
+feed (LVS: vdd of three stages unconnected). The offsets are now rounded to
+50 nm.
+
+10.5 Floating n-well in the bias cell. Its rails were drawn on metal1 and
+metal2 without vias between them, so the sources (on metal2) and the guard
+rings (on metal1) were two nets and the four p devices' wells floated. Vias
+now join the rails every 2 um.
+
+10.6 Shorts through gate stubs. A gate's stub into the channel crossed
+another net's stub or riser at the same x: the enable inverters' enb stub
+landed on enp's drain riser, and after the channel tracks were reordered
+the inverter input's stub from the p row met the nbias stub from the n row
+at the same x, which shorted every node through nbias. LVS found both. The
+n row now sits 0.4 um right of the p row, and a stub may close on either
+side of its device.
+
+10.7 Trim bank on the n row's rail. The bank's switch guard rings sat
+0.025 um above the n row's, and its metal2 0.135 um from the rail's (tap,
+li, mcon and met2 spacing). The bank now starts 0.2 um above the rail and a
+metal1 strap joins the two vss strips.
+
+10.8 Node wiring six times its estimate. The schematic carried 9 fF of wire
+on each node; the extraction gives 56 fF, and 7 to 14 fF on each stage's
+inner nodes, from about 200 um of wire a node (drains, the channel track,
+the latch crossing, the link and the next stage's input) and the bank's
+lower plates. The two rails' nodes first coupled by 8.8 fF, which a
+complementary swing doubles; bias tracks either side of the node track and
+link wires spread from 0.8 to 3.2 um brought that to 3.3 fF. At one current
+the drawn ring ran 32 % slower than without its wiring, so the DAC's unit
+went from 50 to 72 nA (reference diode m = 139) to keep 250 MHz near the
+same code, and the trim bank changed (10.10).
+
+10.9 Extraction slower to simulate than the schematic. Magic writes every
+finger as a device and about 1,300 capacitors, half of them under 10 aF, and
+a trim deck ran 285 s where the schematic took under 100. The build now
+merges each transistor's fingers into one device with its nf and summed
+junctions, sums the capacitors between each pair of nets, and moves
+couplings under 0.1 fF to ground on both nets, which keeps every net's
+total: 151 devices and 654 capacitors, and the ring deck runs in 39 s
+against 37 s on the schematic.
+
+10.10 Trim step short on the drawn ring. With the node's wiring drawn the
+step fell to 2.6 ps at tt and the DNL reached 1.04 LSB at ff, because the
+extracted lower plates (4 to 10 fF against 0.6 to 2.4 fF estimated) shrank
+the series-pair bits 0 to 4 by 8 to 13 % against bit 5. A larger bank of
+pairs would have loaded the node more, since an open pair still loads it
+with about 60 % of its C1. Bits 3 to 5 are now MIMs switched straight to
+vss; the bank's idle load at mid code fell from about 99 to 74 fF and the
+step is 3.3 ps at tt (design review D2).
+
+10.11 Direct MIMs of unequal weight. The lower plates of bits 3 and 4 carry
+more wiring per MIM than bit 5's, and with equal 2.15 um MIMs the 31 to 32
+carry read 2.2 LSB in a static charge estimate. Bit 5's MIMs are 2.1 um and
+bit 2's C1 is 2.1 um, which brings the carry to 1.04 LSB at tt.
+
+10.12 Bank contacts. A contact procedure that stretched every metal by the
+via's one-way extension left metal3 slivers under 0.3 um beside small plate
+tabs (met3.1), and a 0.5 um switch finger put its drain vias within 0.14 um
+of the gate strap. Each metal now gets its own surround, and the smallest
+switch finger is 0.75 um.
+
+10.13 KLayout deck run by hand. Run outside sign-off, the kit's deck reads
+``top_cell`` and checks its rule groups only with ``feol``, ``beol`` and
+``offgrid`` set, so a run with the wrong variable wrote an empty report for
+a GDS with planted errors. Sign-off runs the deck itself; hand runs set all
+four.

@@ -51,7 +51,7 @@ def test_pwl_shares_one_grid_and_carries_skew_in_values():
     grid = bbpd.GRID
     assert np.allclose(np.round(ta[1:] / grid) * grid, ta[1:], atol=1e-18)
     assert np.allclose(np.round(tb[1:] / grid) * grid, tb[1:], atol=1e-18)
-    assert half_crossing(tb, vb) - half_crossing(ta, va) == pytest.approx(1e-12, rel=0.05)
+    assert (half_crossing(tb, vb) - half_crossing(ta, va)) * 1e12 == pytest.approx(1.0, rel=0.05, abs=0)
 
 
 # judgement

@@ -376,7 +376,7 @@ NAMES = ["ph0", "rst_n", "d0"]
 
 def test_read_table_good():
     columns = cosim_check.read_table(CASES / "logic_table_good.txt", NAMES)
-    assert columns["time"] == pytest.approx([0.0, 1e-12, 2e-12])
+    assert [t * 1e12 for t in columns["time"]] == pytest.approx([0.0, 1.0, 2.0], abs=1e-9)
     assert columns["d0"] == pytest.approx([0.0, 0.9, 1.8])
 
 

@@ -378,8 +378,8 @@ def test_launch_delays_and_their_check():
 def test_launch_shift_moves_each_direction_apart():
     shift = retimer.launch_shift({"rise": [1.49e-9, 1.49e-9], "fall": [1.52e-9]}, 1.5e-9,
                                  {"rise": 0.0, "fall": 1e-12})
-    assert shift["rise"] == pytest.approx(10e-12)
-    assert shift["fall"] == pytest.approx(1e-12 - 20e-12)
+    assert shift["rise"] * 1e12 == pytest.approx(10.0, abs=1e-6)
+    assert shift["fall"] * 1e12 == pytest.approx(-19.0, abs=1e-6)
     changes = retimer.data_changes(2, 1.5e-9, shift, 3)
     for t, level in changes:
         n = round((t - START - 1.5e-9) / T)

@@ -242,7 +242,7 @@ def test_mux_legs_refuse_a_missing_edge():
 def test_delay_line_points():
     edges, path, plan = path_case(LEGS, dcdl_ps=(240.0, 1050.0))
     points = ring_cal.dcdl_points(path, plan["windows"], 4)
-    assert points == pytest.approx({0: 240.0, 255: 1050.0})
+    assert points == pytest.approx({0: 240.0, ring_cal.DCDL_HIGH: 1050.0})
 
 
 def test_delay_line_swapped_codes_fail():

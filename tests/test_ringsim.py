@@ -195,7 +195,7 @@ def test_node_load_mean_of_cut_off_nodes(monkeypatch):
     decks = []
     readings = {0: 150e-15, 4: 160e-15}
     monkeypatch.setattr(spicerun, "run", fake_ac(readings, decks))
-    assert ringsim.node_load(None, iout=50e-6) == pytest.approx(155e-15)
+    assert ringsim.node_load(None, iout=50e-6) * 1e15 == pytest.approx(155.0, abs=1e-6)
     assert len(decks) == 2
     assert "Iprobe vss    n0" in decks[0] and "v(n0)" in decks[0]
     assert "Iprobe vss    n4" in decks[1] and "v(n4)" in decks[1]

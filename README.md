@@ -40,33 +40,35 @@ ring, as drawn below.
 
 ## 2 Results
 
-All figures below come from ngspice runs of the schematic netlists with
-estimated wire loads, or from the real-number model where marked, made by
-`.ci/run` (which runs `signoff run signoff/cicada8.toml`) on a clean clone of
-commit 20e3afc with an empty HOME. No block is drawn yet, so no figure comes
-from an extracted layout. The commit after it changes documents and the
-pending list only. The lane figures are listed first, at the three corners
-of the specification (vdrv 0.25, 0.2375 and 0.2625 V). Each lane run starts
-at the code, p and trims that the logic found on the model at that corner,
-with the model's frequency corrected on the transistor ring first and the
-final setting checked once more.
+The ring VCO is drawn (section 8), and every bench that simulates it runs
+on its extraction; the other blocks are simulated from their schematics
+with estimated wire loads, and the model where marked. The figures below
+come from `signoff run signoff/cicada8.toml` and `signoff run
+signoff/ring_vco.toml` on the tree of commit RELEASE, and the calibration
+rows from `signoff sim signoff/cicada8.toml ring_cal --corner CORNER` on the
+same tree (10, 4 and 4 seeds); the figures of the previous release, all on
+the schematic, are those of commit 20e3afc. The lane figures are listed
+first, at the three corners of the specification (vdrv 0.25, 0.2375 and
+0.2625 V). Each lane run starts at the code, p and trims that the logic
+found on the model at that corner, with the model's frequency corrected on
+the transistor ring first and the final setting checked once more.
 
 | Figure | Source | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Limit |
 |---|---|---|---|---|---|
-| PRBS7 bits compared at the far end | schematic | 272 | 272 | 272 | at least 254 |
-| Bit errors | schematic | 0 | 0 | 0 | 0 |
-| Far-end eye width, UI | schematic | 0.913 | 0.908 | 0.880 | at least 0.70 at ss |
-| Far-end eye height, mV | schematic | 183.7 | 154.3 | 189.1 | at least 120 at ss |
-| Energy, pJ/bit (one data bit, clock, ring once) | schematic | 2.69 | 2.53 | 2.87 | at most 4 at tt (stretch 2.5, missed) |
-| Forwarded clock period against 4 ns, % | schematic | 0.072 | 0.274 | 0.104 | at most 0.25 (project), open at ss |
-| Worst spacing from T/8 during the lane run, ps | schematic | 3.04 | 3.40 | 3.54 | at most 25 (project) |
-| Model's PRBS7 eye width against the lane's, % | model and schematic | 2.00 | 5.40 | 1.06 | at most 20 |
-| Model's eye height against the lane's, % | model and schematic | 0.79 | 12.6 | 0.72 | stretch 20 |
-| Logic's code on the model, start code and p after the checks | model and schematic | 544; 536, 1 | 564; 547, 1 | 502; 490, 1 | |
+| PRBS7 bits compared at the far end | extracted ring | 272 | 272 | 272 | at least 254 |
+| Bit errors | extracted ring | 0 | 0 | 0 | 0 |
+| Far-end eye width, UI | extracted ring | 0.907 | 0.913 | 0.880 | at least 0.70 at ss |
+| Far-end eye height, mV | extracted ring | 183.3 | 154.3 | 189.7 | at least 120 at ss |
+| Energy, pJ/bit (one data bit, clock, ring once) | extracted ring | 2.81 | 2.62 | 3.05 | at most 4 at tt (stretch 2.5, missed) |
+| Forwarded clock period against 4 ns, % | extracted ring | 0.106 | 0.531 | 0.213 | at most 0.25 (project), open at ss |
+| Worst spacing from T/8 during the lane run, ps | extracted ring | 2.96 | 3.02 | 3.56 | at most 25 (project) |
+| Model's PRBS7 eye width against the lane's, % | model and extracted ring | 1.30 | 4.79 | 1.41 | at most 20 |
+| Model's eye height against the lane's, % | model and extracted ring | 0.54 | 12.9 | 0.22 | stretch 20 |
+| Logic's code on the model | model and extracted ring | 438 | 405 | 557 | |
 | Calibration on the model, locked | model | 1 | 1 | 1 | 1 |
-| Spread after calibration on the model, ps | model | 2.04 | 2.38 | 3.24 | |
-| Calibration time on the model, us | model | 31.4 | 30.0 | 33.1 | at most 60 |
-| Eye width at BER 1e-12, UI (4 ps rms jitter, calibrated spacings) | model estimate | 0.769 | 0.714 | 0.740 | at least 0.40 |
+| Spread after calibration on the model, ps | model | 0.92 | 2.53 | 2.91 | |
+| Calibration time on the model, us | model | 32.0 | 31.3 | 32.8 | at most 60 |
+| Eye width at BER 1e-12, UI (4 ps rms jitter, calibrated spacings) | model estimate | 0.771 | 0.717 | 0.739 | at least 0.40 |
 
 A short run proves no low error rate: each lane run compares 272 bits, and
 ngspice adds no device noise in a transient. The BER figure is a model
@@ -82,14 +84,14 @@ parked as the logic leaves it.
 
 | Supply | Block | mW |
 |---|---|---|
+| vdd_ring | ring_vco (extracted) | 1.62 |
 | vdd_buf | phase_buf | 1.57 |
-| vdd_ring | ring_vco | 1.42 |
 | vdd_slice | eight data slices and their pad | 1.28 |
 | vdd_clk | clock slice and its pad | 0.31 |
-| vdrv_clk | clock driver rail | 0.25 |
+| vdrv_clk | clock driver rail | 0.26 |
+| vdd_dac | ring_dac with its 10 uA reference | 0.20 |
 | vdrv_data | data driver rail | 0.18 |
 | vdd_ret | tx_retimer | 0.18 |
-| vdd_dac | ring_dac with its 10 uA reference | 0.16 |
 | vdd_cal | pll detector and its buffers running, mux, dcdl and dll detector parked | 0.03 |
 
 The mux, delay line and dll detector draw 0.50 to 1.83 mW while they run
@@ -107,20 +109,22 @@ draws as its Nth.
 
 | Figure | tt_25C_1v80 (10 seeds) | ss_125C_1v71 (4 seeds) | ff_n40C_1v89 (4 seeds) | Limit |
 |---|---|---|---|---|
-| Worst spacing from T/8 before calibration, ps | 26.2 to 84.9 | 39.4 to 86.5 | 33.8 to 62.4 | printed |
-| Calibration clean on the seed's model | 10 of 10 | 4 of 4 | 3 of 4 (seed 3 saturates trim 2) | every seed |
-| Worst spacing from T/8 after calibration, ps | 3.05 to 8.54 | 3.79 to 5.72 | 4.90 to 10.2 (seed 3 not applied) | at most 25 (stretch 10 at tt) |
-| Worst slice window against T/8, ps | 20.9 to 26.9 | 26.8 to 30.6 | 28.1 to 33.6 (seed 3 not applied) | |
+| Worst spacing from T/8 before calibration, ps | 39.4 to 83.7 | 49.1 to 68.5 | 35.9 to 48.2 | printed |
+| Calibration clean on the seed's model | 9 of 10 (seed 6 saturates a trim) | 4 of 4 | 4 of 4 | every seed |
+| Worst spacing from T/8 after calibration, ps | 2.34 to 8.55 (seed 6 not applied) | 4.75 to 4.93 | 3.07 to 13.2 | at most 25 (stretch 10 at tt) |
+| Worst slice window against T/8, ps | 18.7 to 29.6 | 20.7 to 31.4 | 20.4 to 34.8 | |
 
-Seed 3 at ff_n40C_1v89 needs trim 2 past 63 once its model is corrected by
-the transistors (60 on the first pass, which left 11.4 ps). Its node 2 is about 49 ps fast and
-its node 7 about 57 ps fast, and in the ring's first spatial harmonic a
-bank's step reaches the spacing by only 0.39 of its own weight (section
-4.6), so this seed's mismatch is past the trim range there (failure notes
-7.6 and 7.11). The same seed is clean at tt and ss.
+All rows are on the extracted ring. Seed 6 at tt_25C_1v80, the seed with
+the widest spread before calibration (83.7 ps), ends its calibration with a
+trim at a rail on the drawn ring, so its codes are not applied; it was clean
+on the schematic ring in the release before and in a first run on
+the drawn ring whose trim pattern ran under the selection windows (9.43 ps).
+Seed 3 at ff_n40C_1v89, which saturated trim 2 on the schematic ring, is
+clean here (3.45 ps).
 
-The block benches of the same run gave the figures below. Rows marked open
-are on `signoff/pending` with their reasons.
+The block benches of the same run gave the figures below. The ring, DAC and
+trim rows run on the extracted ring, the others on schematics. Rows marked
+open are on `signoff/pending` with their reasons.
 
 | Figure | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Limit | State |
 |---|---|---|---|---|---|
@@ -138,31 +142,35 @@ are on `signoff/pending` with their reasons.
 | Mux leg skew with mismatch, sigma over 8 seeds, ps | 0.52 | | | at most 3 (project) | met |
 | dll detector sign, wrong of 16 cases | 0 | 0 | 0 | 0 (project) | met |
 | Retimer setup and hold margin, ps | 1582, 716 | 1468, 798 | 1641, 672 | at least 150 (project) | met |
-| Ring at code 0 and trims 63, MHz | 136.4 | 135.3 | 141.1 | at most 180 (project) | met |
-| Ring at code 1023 and trims 0, MHz | 403.7 | 395.0 | 406.8 | at least 340 (project) | met |
-| DAC LSB near 250 MHz (16-code step at 511), % | 0.060 | 0.055 | 0.063 | at most 0.1 (project) | met |
+| Ring at code 0 and trims 63, MHz | 142.6 | 147.6 | 130.2 | at most 180 (project) | met |
+| Ring at code 1023 and trims 0, MHz | 424.9 | 423.8 | 397.5 | at least 340 (project) | met |
+| DAC LSB near 250 MHz (16-code step at 511), % | 0.058 | 0.055 | 0.068 | at most 0.1 (project) | met |
 | DAC monotonic, 120 ns a code | yes | yes | yes | (project) | met |
 | DAC code captured on ph0 at the fastest ring | yes | yes | yes | (project) | met |
-| DAC carry phase hit, 511 to 512 and back, ps | 12.8 | 14.8 | 15.7 | at most 5 (project) | open |
-| DAC power near 250 MHz, mW | 0.285 | | | at most 0.3 (project) | met |
-| Trim step, all banks at one code, ps | 3.27 to 3.32 | 3.52 to 3.57 | 2.95 to 3.01 | 2.5 to 4 (project) | met |
-| Trim range each way, ps | 101.8 | 109.5 | 92.1 | at least 75 (project) | met |
-| Trim DNL, worst bit of any bank, LSB | 0.49 | 0.33 | 0.72 | at most 1 (project) | met |
-| Ring node load at mid code, fF | 160.4 | 181.8 | 143.4 | 150 to 160 (target) | open |
+| DAC carry phase hit, 511 to 512 and back, ps | 16.1 | 22.7 | 14.8 | at most 5 (project) | open |
+| DAC power near 250 MHz, mW | 0.361 | | | at most 0.3 (project) | open |
+| Trim step, all banks at one code, ps | 3.28 to 3.32 | 3.62 to 3.67 | 2.84 to 2.90 | 2.5 to 4 (project) | met |
+| Trim range each way, ps | 102.4 | 113.8 | 88.2 | at least 75 (project) | met |
+| Trim DNL, worst bit of any bank, LSB | 0.41 | 0.48 | 0.78 | at most 1 (project) | met |
+| Ring node load at mid code, fF | 177.9 | 193.7 | 165.9 | 150 to 160 (target) | open |
 | Logic bench cases, failures, unknown outputs after reset | 18, 0, 0 | | | at least 8, 0, 0 | met |
 
 ## 3 Use
 
 `make lane` runs the lane at the typical corner and prints its figures, and
 `make bench BENCH=dcdl CORNER=ss_125C_1v71` runs one bench at one corner.
-`make test` runs the tests, then `signoff run signoff/cicada8.toml`, and
-prints `signoff/pending`. `make crossed` runs each block's shortest bench at
-the crossed corners of section 6, outside CI, and `make plots` redraws the
-channel plot.
+`make layout` draws the ring VCO and writes its GDS and extracted netlist
+(section 8). `make test` runs the tests, draws the ring, runs `signoff run
+signoff/ring_vco.toml` (the drawn ring alone) and `signoff run
+signoff/cicada8.toml` (the lane), and prints `signoff/pending`; it fails if
+either run does. `make crossed` runs each block's shortest bench at the
+crossed corners of section 6, outside CI, `make plots` redraws the channel
+plot and `make layout-plot` the layout plot.
 
-The project needs `signoff` besides ngspice, Icarus Verilog, the SKY130 PDK
-under `$PDK_ROOT` and Python with numpy, scipy, matplotlib and pytest
-(`.ci/run` installs the Python packages).
+The project needs `signoff` besides ngspice, Icarus Verilog, Magic, the
+SKY130 PDK under `$PDK_ROOT` and Python with numpy, scipy, matplotlib and
+pytest, which `.ci/run` installs; the layout plot also needs the KLayout
+module.
 
 ## 4 Calibration
 
@@ -353,53 +361,143 @@ against 340 MHz, which is listed as `crossed_corners` on the pending list.
 
 ## 7 Cost of the sign-off run
 
-The sign-off run of commit 20e3afc (`.ci/run` on a clean clone with an empty
-HOME, on an 8-core machine with nothing else running) took 45.0 minutes from
-start to verdict and 293 CPU-minutes in all (user and system time of
-`.ci/run` and everything it started, measured with `/usr/bin/time`): 37.6
-minutes for the sign-off rows and 6.7 for the three planted faults. The
-table below gives each bench's ngspice time at each corner, summed from the
-`Total elapsed time` that `rusage all` prints at the end of every deck.
-Eight or more decks shared the eight cores for most of the run, so these
-times add up to more than the CPU time. The logic bench runs Icarus, not
-ngspice, and costs about two CPU-minutes.
+`signoff run signoff/cicada8.toml` on the tree of commit RELEASE, on an
+8-core machine shared with two other jobs, took 45.5 minutes from start to
+verdict and 263 CPU-minutes (user and system time under `/usr/bin/time`),
+8.5 minutes of it for the three planted faults; `signoff run
+signoff/ring_vco.toml` took 0.7 minutes and 1.9 CPU-minutes. In that run
+three calibration seeds at ss stopped early (failure note 9.11), so the
+calibration row below comes from the runs of section 2 after the fix. The
+table gives each bench's ngspice time at each corner, summed from the
+`Total elapsed time` that `rusage all` prints at the end of every deck;
+eight or more decks shared the cores for most of the run, so these times
+add up to more than the CPU time. The logic bench runs Icarus, not ngspice,
+and costs about two CPU-minutes.
 
 | Bench | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Total, minutes |
 |---|---|---|---|---|
-| lane (model part, two frequency checks, lane deck) | 33.4 | 31.1 | 39.4 | 103.9 |
-| ring_cal (10, 4 and 4 seeds) | 52.9 | 18.7 | 19.4 | 90.9 |
-| ring_dac | 8.9 | 7.9 | 12.8 | 29.6 |
-| model | 8.6 | 8.3 | 10.3 | 27.3 |
-| retimer | 3.2 | 3.3 | 4.0 | 10.5 |
-| ring_trim | 3.1 | 2.7 | 3.5 | 9.3 |
-| dcdl | 2.8 | 2.8 | 3.3 | 8.9 |
-| dll_sign | 2.2 | 2.3 | 2.7 | 7.3 |
-| mux_mismatch (8 seeds) | 6.2 | | | 6.2 |
-| bbpd | 1.1 | 0.9 | 0.8 | 2.8 |
-| driver_rl | 0.7 | 0.8 | 1.0 | 2.4 |
-| bbpd_mismatch (8 seeds) | 2.0 | | | 2.0 |
+| lane (model part, two frequency checks, lane deck) | 37.3 | 32.3 | 38.5 | 108.2 |
+| ring_cal (10, 4 and 4 seeds) | 41.9 | 16.7 | 22.2 | 80.8 |
+| model | 9.6 | 9.5 | 11.8 | 30.9 |
+| ring_dac | 8.3 | 5.6 | 11.1 | 25.0 |
+| retimer | 2.8 | 2.6 | 3.4 | 8.8 |
+| dcdl | 3.3 | 2.6 | 3.0 | 8.8 |
+| ring_trim | 2.5 | 2.5 | 3.1 | 8.0 |
+| dll_sign | 2.4 | 2.1 | 2.4 | 7.0 |
+| mux_mismatch (8 seeds) | 5.5 | | | 5.5 |
+| bbpd | 1.1 | 1.0 | 1.0 | 3.1 |
+| driver_rl | 0.7 | 0.8 | 1.2 | 2.7 |
+| bbpd_mismatch (8 seeds) | 1.9 | | | 1.9 |
+| ring (drawn ring alone) | 0.4 | 0.4 | 0.4 | 1.3 |
 | channel | 0.6 | | | 0.6 |
-| Total of ngspice time, sign-off rows | | | | 301.7 |
+| Total of ngspice time, sign-off rows | | | | 292.6 |
 
-The run is still over its budget of 200 CPU-minutes, so it fits the 8-core
-machine but would not fit 120 minutes on 2 cores (pending `ci_time`). Since
-the run of commit 6bb2169 (287 CPU-minutes) the DAC bench fell from 66 to
-30 minutes of ngspice time (the LSB run folded into the carry run, windows
-in periods, KLU), the trim bench from 19 to 9 (KLU, one initial condition a
-flop) and the lane deck by 24 ns a corner (the first byte on the fourth
-edge), but the calibration bench grew from 81 to 91 minutes: its step cap
-went from 50 to 20 ps, because 50 ps misread the spacings by up to 3.4 ps,
-and each seed now applies its codes twice to correct the model by the
-transistors. The DAC is about 4,350 of a ring deck's 9,800 equations, and a
-calibration seed costs about 4 CPU-minutes for 70 simulated ns, so the
-eighteen seeds and the three lane decks are two thirds of the run.
+The run is over its budget of 200 CPU-minutes, so it fits the 8-core
+machine but would not fit 120 minutes on 2 cores (pending `ci_time`). The
+drawn ring costs no more to simulate than its schematic: the build merges
+each transistor's fingers and folds couplings under 0.1 fF to ground
+(failure note 10.9), and a ring deck then runs in 39 s against 37 s. Two
+cuts tried on the schematic, about a tenth of each calibration seed and of
+the lane and model decks (failure notes 9.10 and pending `ci_time`), are
+not in this release. The DAC is about 4,350 of a ring deck's 9,800
+equations, and a calibration seed costs 4 to 8 CPU-minutes for about 70
+simulated ns, so the eighteen seeds and the three lane decks are two thirds
+of the run.
 
-## 8 Layout of the repository
+## 8 Ring layout
+
+The ring VCO is drawn in Magic by `layout/ring_vco.tcl` (`make layout`,
+about 5 s), from the kit's device generators with every wire, contact and
+label placed at explicit coordinates. The build writes
+`build/layout/ring_vco.gds` and the netlist that every bench listing
+`ring_vco` simulates, `build/layout/ring_vco.spice`: Magic's flat
+extraction, capacitance only, with each transistor's fingers merged into one
+device (nf set, junctions summed) and couplings under 0.1 fF moved to ground
+on both nets (`layout/merge_fingers.py`). Sign-off (`signoff/ring_vco.toml`)
+checks it against the schematic and runs DRC (the kit's KLayout deck and
+Magic's full rules) and LVS on the GDS. `doc/ring_vco_layout.png` is made
+from the GDS by `layout/plot_layout.py` (`make layout-plot`).
+
+8.1 Placement. The four stages form a pinwheel about the block's centre:
+stage k is stage 0 turned clockwise by k quarter turns, so every stage,
+link and feed is a rotated copy of stage 0's. A stage holds its two rails
+mirrored about its centre line: the p rows of both rails share one n-well
+on the vdd rail at the centre line, a channel of met3 tracks (one a net)
+runs between each p row and its n row, and each rail's trim bank sits on
+its n row's vss rail at the stage's outer edge. The inputs enter the left
+end at +-0.4 um and the outputs leave the right end at +-1.2 um; the
+latch's crossing, node a to the latch input of rail b and node b to that
+of rail a, is at the right end. Bias, vdd and vss come up a 5.5 um gap at
+each stage's left end from four concentric met3 rings in the block's
+centre; stage 0's gap also carries the enables and leads on to the bias
+and enable cell above it.
+
+8.2 Wiring of a node. Node n of a stage's rail leaves the drains of its
+inverter, latch half and hold devices on met2 risers into the channel's
+node track (met3), which bias tracks (ictl below, nbias above) shield from
+the latch input and inverter input tracks. From the node track a met3
+riser climbs to the bank's node pad, and the track runs on to the right
+end, where the node crosses to the other rail's latch input and turns to
+its output. The link to the next stage runs 3 um on met3 and then about
+37 um on met2 beside the next stage's side, its two wires 3.2 um apart,
+closing to +-0.4 um at the input; the shorter wires of a link carry a
+sideways bump that makes all eight link wires one length. In the link
+from stage 3 to stage 0 the wires turn in swapped order and so cross once,
+met2 over met3; the other three links turn in order, with the same length
+and layers. At the next stage the input climbs a met2 riser to the input
+track, which reaches the gates of the inverter's switch pair.
+
+8.3 Figures. The drawn ring passes DRC in the kit's KLayout deck and in
+Magic's full rules, and LVS matches its schematic (`signoff run
+signoff/ring_vco.toml`, last line `SIGNOFF PASS`, on the tree of commit
+RELEASE). It measures 144.6 by 144.6 um. Fed alone by a 78 uA bench reference
+through a kit mirror, trims at mid code and each node loaded by its phase
+buffer (bench `ring`), its eight spacings and node wiring read as below.
+
+| Figure | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Limit |
+|---|---|---|---|---|
+| Frequency, MHz | 252.8 | 258.7 | 234.5 | near 250 |
+| Largest spacing from T/8, rising edges, ps | 2.58 | 2.50 | 2.93 | at most 5 (stretch 2, missed) |
+| Largest spacing from T/8, falling edges, ps | 3.24 | 2.65 | 4.14 | printed |
+| Node wiring, each node, fF | 53.8 to 54.6 | same | same | printed |
+| Spread of the node wiring, fF | 0.78 | same | same | printed |
+| Ring power, mW | 1.64 | 1.61 | 1.60 | printed |
+
+Rail a's nodes carry 0.78 fF more wiring than rail b's, from the latch
+crossing and the stage's left end, and the crossing link moves n7's and
+n3's spacings by about 2 ps; a hand run of the ring bench on the schematic
+with one node's wire load 2 fF heavier read about 1.9 ps of spread a
+femtofarad. The extraction is one netlist for every
+corner.
+
+The drawn ring against its schematic with estimated wire loads is listed
+below. The schematic figures are those of the release before this one
+(commit 20e3afc, 50 nA DAC unit, the previous trim bank); the extracted ones
+come from the runs named in section 2 (72 nA unit, bits 3 to 5 of each bank
+switched straight to vss).
+
+| Figure | Source | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|---|
+| Ring current at 250 MHz, trims 32 (ring_trim's code), uA | schematic | 58.1 (522) | 59.5 (549) | 56.8 (495) |
+| | extracted | 77.9 (444) | 74.9 (402) | 86.1 (557) |
+| Node load at mid code, fF | schematic | 160.4 | 181.8 | 143.4 |
+| | extracted | 177.9 | 193.7 | 165.9 |
+| Node wiring, fF, and its spread | schematic | 9 (estimate), 0 | same | same |
+| | extracted | 53.8 to 54.6, 0.78 | same | same |
+| Trim step, all banks at one code, ps | schematic | 3.27 to 3.32 | 3.52 to 3.57 | 2.95 to 3.01 |
+| | extracted | 3.28 to 3.32 | 3.62 to 3.67 | 2.84 to 2.90 |
+| Trim range each way, ps | schematic | 101.8 | 109.5 | 92.1 |
+| | extracted | 102.4 | 113.8 | 88.2 |
+| Ring power in the lane, mW | schematic | 1.42 | | |
+| | extracted | 1.62 | 1.56 | 1.71 |
+
+## 9 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit a block, and `lane.sp`, which connects them |
 | `channel/` | coupled RLGC model of package and board, and its plot script |
+| `layout/` | the ring VCO's Magic script, the merge of its extraction and the layout plot script |
 | `logic/` | synthesisable SystemVerilog of the lane's logic |
 | `model/` | real-number models, calibration harness, logic bench, statistical eye and budget |
 | `benches/` | command benches, the bench receiver and the measurement code |
