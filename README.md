@@ -44,7 +44,7 @@ The ring VCO is drawn (section 8), and every bench that simulates it runs
 on its extraction; the other blocks are simulated from their schematics
 with estimated wire loads, and the model where marked. The figures below
 come from `signoff run signoff/cicada8.toml` and `signoff run
-signoff/ring_vco.toml` on the tree of commit RELEASE, and the calibration
+signoff/ring_vco.toml` on the tree of commit 2a94ab6, and the calibration
 rows from `signoff sim signoff/cicada8.toml ring_cal --corner CORNER` on the
 same tree (10, 4 and 4 seeds); the figures of the previous release, all on
 the schematic, are those of commit 20e3afc. The lane figures are listed
@@ -361,7 +361,7 @@ against 340 MHz, which is listed as `crossed_corners` on the pending list.
 
 ## 7 Cost of the sign-off run
 
-`signoff run signoff/cicada8.toml` on the tree of commit RELEASE, on an
+`signoff run signoff/cicada8.toml` on the tree of commit 2a94ab6, on an
 8-core machine shared with two other jobs, took 45.5 minutes from start to
 verdict and 263 CPU-minutes (user and system time under `/usr/bin/time`),
 8.5 minutes of it for the three planted faults; `signoff run
@@ -450,7 +450,7 @@ track, which reaches the gates of the inverter's switch pair.
 8.3 Figures. The drawn ring passes DRC in the kit's KLayout deck and in
 Magic's full rules, and LVS matches its schematic (`signoff run
 signoff/ring_vco.toml`, last line `SIGNOFF PASS`, on the tree of commit
-RELEASE). It measures 144.6 by 144.6 um. Fed alone by a 78 uA bench reference
+2a94ab6). It measures 144.6 by 144.6 um. Fed alone by a 78 uA bench reference
 through a kit mirror, trims at mid code and each node loaded by its phase
 buffer (bench `ring`), its eight spacings and node wiring read as below.
 
