@@ -41,7 +41,7 @@ IREF_UA = 78.0
 # Six periods after en every spacing at tt is within 0.1 ps of where it is
 # eight periods later, so those six are not measured.
 
-EN_NS          = 2.0      # en rises here
+EN_NS          = ringsim.EN_NS   # en rises here
 EN_EDGE_PS     = ringsim.EN_EDGE_PS
 SETTLE_PERIODS = 6        # n0 crossings after en that are not measured
 PERIODS        = 8        # periods measured
@@ -78,19 +78,10 @@ def netlist(kit_root, iref_ua=IREF_UA, loads=ringsim.PHASE_LOAD_FF):
     add("Vbuf    vbuf   vss    {vdd}")
     add("")
 
-    add("* reference current, through a kit mirror into ictl")
-    add(f"Iref    vdd    nref   {iref_ua:.6g}u")
-    add("XMRD    nref   nref   vss    vss    sky130_fd_pr__nfet_01v8 W=8 L=1"
-        " ad=2.32 as=2.32 pd=16.58 ps=16.58")
-    add("XMRM    ictl   nref   vss    vss    sky130_fd_pr__nfet_01v8 W=8 L=1"
-        " ad=2.32 as=2.32 pd=16.58 ps=16.58")
+    # reference current, through a kit mirror into ictl
+    lines += ringsim.mirror_lines(iref_ua * 1e-6)
     add("")
-
-    add("* enable, 80 ps edge behind a kit inverter pair")
-    add(f"Ven     enx    vss    pwl(0 0 {EN_NS}n 0 {EN_NS + EN_EDGE_PS / 1000}n {{vdd}})")
-    add("XENA    enx    vss    vss    vdd    vdd    enm    sky130_fd_sc_hd__inv_1")
-    add("XENB    enm    vss    vss    vdd    vdd    en     sky130_fd_sc_hd__inv_1")
-    add("")
+    lines += ringsim.enable_lines()
 
     # Each line has its own inverter, as it has its own register flop, so no
     # driver couples one bank's switch gate into another's.
@@ -103,28 +94,15 @@ def netlist(kit_root, iref_ua=IREF_UA, loads=ringsim.PHASE_LOAD_FF):
     add("")
 
     add("* bench wiring, about 25 um a net")
-    for net in ["nref", "en"] + [f"t{k}_{b}" for k in range(PHASES) for b in range(TRIM_BITS)]:
+    for net in ["nset", "en"] + [f"t{k}_{b}" for k in range(PHASES) for b in range(TRIM_BITS)]:
         add(f"Cw_{net:<5} {net:<6} vss    4f")
     add("")
 
-    add("* ring")
-    add("XVCO    n0 n1 n2 n3 n4 n5 n6 n7 ictl en")
-    for k in range(PHASES):
-        add("+       " + " ".join(f"t{k}_{b}" for b in range(TRIM_BITS)))
-    add("+       vring vss ring_vco")
-    add("")
-
-    add("* phase buffers")
-    add("XBUF    n0 n1 n2 n3 n4 n5 n6 n7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7")
-    add("+       vbuf vss phase_buf")
-    add("")
+    lines += ringsim.ring_lines()
 
     # The lane's wire, slices, retimer, mux and detector on each phase,
     # lumped as the other ring benches take them.
-    add("* lane load")
-    for k in range(PHASES):
-        add(f"Cload{k}  ph{k}    vss    {loads[k]:.4g}f")
-    add("")
+    lines += ringsim.buffer_lines(loads)
 
     add(".save " + " ".join(saved()))
     return "\n".join(lines)

@@ -170,12 +170,7 @@ def netlist(code, trims):
         add(f"{source:<6} {net:<6} vss    pwl(0 {'{vdd}' if bit else '0'})")
     add("")
 
-    add("* ring")
-    add("XVCO   n0 n1 n2 n3 n4 n5 n6 n7 ictl en")
-    for k in range(PHASES):
-        add("+      " + " ".join(f"t{k}_{b}" for b in range(TRIM_BITS)))
-    add("+      vring vss ring_vco")
-    add("")
+    lines += ringsim.ring_lines()
 
     add(f"* dac, 10 uA reference, register clocked by {DAC_CLOCK}")
     add("Iref   vdd    iref   10u")

@@ -297,15 +297,7 @@ def netlist(vdd, code, trims=TRIM_MID, changes=None, hold=False, clock=None, hig
         lines += kit_pair("ck", "ckx", "ck")
         add("")
 
-    add("* phase buffers")
-    add("XBUF   n0 n1 n2 n3 n4 n5 n6 n7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7")
-    add("+      vbuf vss phase_buf")
-    add("")
-
-    add("* lane load")
-    for k in range(PHASES):
-        add(f"Cload{k} ph{k}   vss    {ringsim.PHASE_LOAD_FF[k]:.4g}f")
-    add("")
+    lines += ringsim.buffer_lines()
 
     flops = dac_flops(code)
     for name, level in starts:

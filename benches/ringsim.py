@@ -177,6 +177,46 @@ def line_levels(code=None, p=0, trims=(TRIM_MID,) * PHASES):
 # Deck
 # ------------------------------------------------------------------------------
 
+def enable_lines(hold=False):
+    """en from a bench edge (or held low) through a kit inverter pair."""
+    if hold:
+        lines = ["* enable held low, through the same kit inverter pair",
+                 "Ven    enx    vss    0"]
+    else:
+        lines = ["* enable, 80 ps edge behind a kit inverter pair",
+                 f"Ven    enx    vss    pwl(0 0 {EN_NS}n 0 {EN_NS + EN_EDGE_PS / 1000}n {{vdd}})"]
+    return lines + ["XENA   enx    vss    vss    vdd    vdd    enm    sky130_fd_sc_hd__inv_1",
+                    "XENB   enm    vss    vss    vdd    vdd    en     sky130_fd_sc_hd__inv_1",
+                    ""]
+
+
+def ring_lines():
+    """ring_vco on nodes n0..n7, its trim lines t{k}_{b}, supply vring."""
+    lines = ["* ring", "XVCO   n0 n1 n2 n3 n4 n5 n6 n7 ictl en"]
+    for k in range(PHASES):
+        lines.append("+      " + " ".join(f"t{k}_{b}" for b in range(TRIM_BITS)))
+    return lines + ["+      vring vss ring_vco", ""]
+
+
+def mirror_lines(iout):
+    """A bench NMOS mirror sinking IOUT (A) from ictl."""
+    return ["* bench mirror sinking iout from ictl",
+            f"Iset   vdd    nset   {iout:.6g}",
+            "XMBS   nset   nset   vss    vss    sky130_fd_pr__nfet_01v8 W=8 L=1"
+            " ad=2.32 as=2.32 pd=16.58 ps=16.58",
+            "XMBM   ictl   nset   vss    vss    sky130_fd_pr__nfet_01v8 W=8 L=1"
+            " ad=2.32 as=2.32 pd=16.58 ps=16.58"]
+
+
+def buffer_lines(loads=PHASE_LOAD_FF):
+    """phase_buf on the nodes, each phase lumped with the lane's load (fF)."""
+    lines = ["* phase buffers",
+             "XBUF   n0 n1 n2 n3 n4 n5 n6 n7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7",
+             "+      vbuf vss phase_buf", "", "* lane load"]
+    lines += [f"Cload{k} ph{k}   vss    {loads[k]:.4g}f" for k in range(PHASES)]
+    return lines + [""]
+
+
 def netlist(code=None, p=0, trims=(TRIM_MID,) * PHASES, iout=None,
             loads=PHASE_LOAD_FF, hold=False):
     """Circuit part of the deck.
@@ -192,15 +232,7 @@ def netlist(code=None, p=0, trims=(TRIM_MID,) * PHASES, iout=None,
 
     lines += SUPPLY_LINES
 
-    if hold:
-        add("* enable held low, through the same kit inverter pair")
-        add("Ven    enx    vss    0")
-    else:
-        add("* enable, 80 ps edge behind a kit inverter pair")
-        add(f"Ven    enx    vss    pwl(0 0 {EN_NS}n 0 {EN_NS + EN_EDGE_PS / 1000}n {{vdd}})")
-    add("XENA   enx    vss    vss    vdd    vdd    enm    sky130_fd_sc_hd__inv_1")
-    add("XENB   enm    vss    vss    vdd    vdd    en     sky130_fd_sc_hd__inv_1")
-    add("")
+    lines += enable_lines(hold)
 
     add("* code lines and trims")
     for source, bit in line_levels(code, p, trims).items():
@@ -208,12 +240,7 @@ def netlist(code=None, p=0, trims=(TRIM_MID,) * PHASES, iout=None,
         add(f"{source:<6} {net:<6} vss    {'{vdd}' if bit else '0'}")
     add("")
 
-    add("* ring")
-    add("XVCO   n0 n1 n2 n3 n4 n5 n6 n7 ictl en")
-    for k in range(PHASES):
-        add("+      " + " ".join(f"t{k}_{b}" for b in range(TRIM_BITS)))
-    add("+      vring vss ring_vco")
-    add("")
+    lines += ring_lines()
 
     if iout is None:
         add("* dac, 10 uA reference, clocked by ph0")
@@ -222,23 +249,10 @@ def netlist(code=None, p=0, trims=(TRIM_MID,) * PHASES, iout=None,
         add("+      " + " ".join(f"u{u}" for u in range(DAC_UNARY)))
         add("+      ictl vdac vss ring_dac")
     else:
-        add("* bench mirror sinking iout from ictl")
-        add(f"Iset   vdd    nset   {iout:.6g}")
-        add("XMBS   nset   nset   vss    vss    sky130_fd_pr__nfet_01v8 W=8 L=1"
-            " ad=2.32 as=2.32 pd=16.58 ps=16.58")
-        add("XMBM   ictl   nset   vss    vss    sky130_fd_pr__nfet_01v8 W=8 L=1"
-            " ad=2.32 as=2.32 pd=16.58 ps=16.58")
+        lines += mirror_lines(iout)
     add("")
 
-    add("* phase buffers")
-    add("XBUF   n0 n1 n2 n3 n4 n5 n6 n7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7")
-    add("+      vbuf vss phase_buf")
-    add("")
-
-    add("* lane load")
-    for k in range(PHASES):
-        add(f"Cload{k} ph{k}   vss    {loads[k]:.4g}f")
-    add("")
+    lines += buffer_lines(loads)
     return "\n".join(lines)
 
 

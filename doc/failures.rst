@@ -541,3 +541,12 @@ switch finger is 0.75 um.
 ``offgrid`` set, so a run with the wrong variable wrote an empty report for
 a GDS with planted errors. Sign-off runs the deck itself; hand runs set all
 four.
+
+10.14 Calibration seed at a trim rail. On the drawn ring mismatch seed 6 at
+tt, the widest before calibration (83.7 ps), ends its calibration with a
+trim at a rail, so its codes are not applied; it was clean on the schematic
+ring and in a first run on the drawn ring with another trim-pattern
+schedule. The preset that cal_seq applies before its search uses
+coefficients fitted to the schematic ring's trim shares, and the drawn
+ring's shares differ (share5 0.37 against 0.28 at tt), which is the first
+suspect. Not fixed in this release (pending ``phase_spacing``).

@@ -361,48 +361,46 @@ against 340 MHz, which is listed as `crossed_corners` on the pending list.
 
 ## 7 Cost of the sign-off run
 
-`signoff run signoff/cicada8.toml` on the tree of commit 2a94ab6, on an
-8-core machine shared with two other jobs, took 45.5 minutes from start to
-verdict and 263 CPU-minutes (user and system time under `/usr/bin/time`),
-8.5 minutes of it for the three planted faults; `signoff run
-signoff/ring_vco.toml` took 0.7 minutes and 1.9 CPU-minutes. In that run
-three calibration seeds at ss stopped early (failure note 9.11), so the
-calibration row below comes from the runs of section 2 after the fix. The
-table gives each bench's ngspice time at each corner, summed from the
-`Total elapsed time` that `rusage all` prints at the end of every deck;
-eight or more decks shared the cores for most of the run, so these times
-add up to more than the CPU time. The logic bench runs Icarus, not ngspice,
-and costs about two CPU-minutes.
+`.ci/run` on a clean clone of commit 7412a8a with an empty HOME, on an
+8-core machine with nothing else running, took 42.5 minutes from start to
+verdict and 275 CPU-minutes in all (user and system time of `.ci/run` and
+everything it started, measured with `/usr/bin/time`), 5.2 minutes of it
+for the three planted faults of `signoff/cicada8.toml`. The table below
+gives each bench's ngspice time at each corner in that run, summed from the
+`Total elapsed time` that `rusage all` prints at the end of every deck.
+Eight or more decks shared the eight cores for most of the run, so these
+times add up to a little more than the CPU time. The logic bench runs
+Icarus, not ngspice, and costs about two CPU-minutes; drawing and
+extracting the ring takes 5 s.
 
 | Bench | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Total, minutes |
 |---|---|---|---|---|
-| lane (model part, two frequency checks, lane deck) | 37.3 | 32.3 | 38.5 | 108.2 |
-| ring_cal (10, 4 and 4 seeds) | 41.9 | 16.7 | 22.2 | 80.8 |
-| model | 9.6 | 9.5 | 11.8 | 30.9 |
-| ring_dac | 8.3 | 5.6 | 11.1 | 25.0 |
-| retimer | 2.8 | 2.6 | 3.4 | 8.8 |
-| dcdl | 3.3 | 2.6 | 3.0 | 8.8 |
-| ring_trim | 2.5 | 2.5 | 3.1 | 8.0 |
-| dll_sign | 2.4 | 2.1 | 2.4 | 7.0 |
-| mux_mismatch (8 seeds) | 5.5 | | | 5.5 |
-| bbpd | 1.1 | 1.0 | 1.0 | 3.1 |
-| driver_rl | 0.7 | 0.8 | 1.2 | 2.7 |
-| bbpd_mismatch (8 seeds) | 1.9 | | | 1.9 |
-| ring (drawn ring alone) | 0.4 | 0.4 | 0.4 | 1.3 |
-| channel | 0.6 | | | 0.6 |
-| Total of ngspice time, sign-off rows | | | | 292.6 |
+| lane (model part, two frequency checks, lane deck) | 33.9 | 29.3 | 35.5 | 98.6 |
+| ring_cal (10, 4 and 4 seeds; seed 6 at tt stops before its last deck) | 46.7 | 16.8 | 22.0 | 85.5 |
+| ring_dac | 8.7 | 5.5 | 11.1 | 25.2 |
+| model | 7.6 | 7.4 | 8.7 | 23.7 |
+| dcdl | 2.6 | 2.6 | 3.0 | 8.3 |
+| retimer | 2.5 | 2.5 | 3.2 | 8.3 |
+| ring_trim | 2.6 | 2.5 | 3.1 | 8.2 |
+| dll_sign | 1.8 | 1.6 | 2.1 | 5.5 |
+| mux_mismatch (8 seeds) | 4.7 | | | 4.7 |
+| bbpd | 0.9 | 0.8 | 0.9 | 2.6 |
+| driver_rl | 0.7 | 0.8 | 1.1 | 2.6 |
+| bbpd_mismatch (8 seeds) | 1.7 | | | 1.7 |
+| ring (drawn ring alone, `signoff/ring_vco.toml`) | 0.5 | 0.4 | 0.5 | 1.4 |
+| channel | 0.5 | | | 0.5 |
+| Total of ngspice time, sign-off rows | | | | 276.8 |
 
 The run is over its budget of 200 CPU-minutes, so it fits the 8-core
 machine but would not fit 120 minutes on 2 cores (pending `ci_time`). The
 drawn ring costs no more to simulate than its schematic: the build merges
 each transistor's fingers and folds couplings under 0.1 fF to ground
 (failure note 10.9), and a ring deck then runs in 39 s against 37 s. Two
-cuts tried on the schematic, about a tenth of each calibration seed and of
-the lane and model decks (failure notes 9.10 and pending `ci_time`), are
-not in this release. The DAC is about 4,350 of a ring deck's 9,800
-equations, and a calibration seed costs 4 to 8 CPU-minutes for about 70
-simulated ns, so the eighteen seeds and the three lane decks are two thirds
-of the run.
+cuts tried on the schematic, about a tenth of each calibration seed (failure
+note 9.10) and of the lane and model decks (pending `ci_time`), are not in
+this release. The DAC is about 4,350 of a ring deck's 9,800 equations, and a
+calibration seed costs 4 to 7 CPU-minutes for about 70 simulated ns, so the
+eighteen seeds and the three lane decks are two thirds of the run.
 
 ## 8 Ring layout
 
