@@ -78,7 +78,7 @@ clone, on the schematic netlists, unless a run is named.
      - high
      - Rs at most 52 ohm at the slow corner and at least 28 ohm at the fast.
      - ``driver_rl`` bench: Rs 49.4 ohm at ss and 30.6 ohm at ff; lane eye
-       height 154.3 mV at ss.
+       height 154.3 mV at ss (worst bit position at its own best phase).
    * - R7
      - The clock's wave returns from its open end and couples onto data,
        about 2 Kb vdrv, more than the height budget had left.

@@ -149,7 +149,8 @@ def report(values):
         lines.append(f"  at Rs 50 ohm and vdrv 237.5 mV: {height_mv(50.0, 0.2375):.1f} "
                      f"(at least {HEIGHT_MIN:.0f})")
     if "eye_height_mv" in values:
-        lines.append(f"  measured: {values['eye_height_mv']:.1f}")
+        lines.append(f"  measured, worst bit position at its own best phase: "
+                     f"{values['eye_height_mv']:.1f}")
 
     lines.append("3 Energy at 2 Gb/s (mW)")
     total_mw, pj = energy_budget()
