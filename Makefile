@@ -12,7 +12,7 @@ CROSSED_BENCHES := driver_rl dcdl bbpd dll_sign retimer ring_dac ring_trim model
 JOBS        ?= $(shell nproc)
 
 .PHONY: lane bench test pytest signoff pending plots budget coverage crossed clean layout layout-plot \
-        flow mismatch-groups trim-regression
+        flow mismatch-groups trim-regression phase-sweep
 
 # lane at one corner
 lane:
@@ -60,6 +60,11 @@ flow:
 # the logic's calibration on every calibration seed model of the regression set
 trim-regression:
 	python3 model/trim_regression.py
+
+# the logic's calibration on every seed model of the regression set, and on
+# the slow-corner seed moved to lock at code 581, from 32 reference phases
+phase-sweep:
+	python3 model/phase_sweep.py --shift-to 581 --workers $(JOBS)
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -14,6 +14,10 @@ MODEL = ROOT / "model"
 LOGIC = ROOT / "logic"
 TOP   = "logic_bench"
 
+sys.path.insert(0, str(MODEL))
+import calibrate    # noqa: E402
+import phase_sweep  # noqa: E402
+
 TIMEOUT  = 900                      # seconds, crash guard of one vvp run
 PARALLEL = 2                        # vvp runs at once
 
@@ -214,7 +218,48 @@ def summarise(texts):
     return cases, unknown
 
 
+# ------------------------------------------------------------------------------
+# Reference phases
+# ------------------------------------------------------------------------------
+# The frequency search decides on counts of whole clk250 cycles, which read
+# one more or one less as the reference's phase to the ring moves, so every
+# calibration is repeated from PHASES start phases spread over one reference
+# period. The seed models here are those of the regression set on which the
+# search from the model's own phase once ended up to 15 codes fast from some
+# phases (`make phase-sweep` runs every seed model), and the slow-corner seed
+# model moved so that it locks at code 581, 27 codes below a multiple of 32.
+
+PHASES = 32
+PHASE_WORKERS = 3
+PHASE_SEEDS = ["tt_25C_1v80_sample_4_corrected", "ss_125C_1v71_sample_7_first"]
+
+
+def phase_models():
+    models = phase_sweep.load_models(phase_sweep.SEEDS, PHASE_SEEDS)
+    base = phase_sweep.load_models(phase_sweep.SEEDS, [phase_sweep.SHIFT_BASE])
+    name = f"{phase_sweep.SHIFT_BASE}_at_{phase_sweep.SHIFT_CODE:.0f}"
+    models[name] = phase_sweep.shifted(base[phase_sweep.SHIFT_BASE], phase_sweep.SHIFT_CODE)
+    return models
+
+
+def main_phases():
+    rundir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic_phases"))
+    try:
+        lines = phase_sweep.report(phase_sweep.sweep(phase_models(), PHASES, rundir,
+                                                     PHASE_WORKERS))
+    except (phase_sweep.SweepError, calibrate.CalibrationError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    print("\n".join(lines))
+
+
 def main():
+    if sys.argv[1:] == ["phases"]:
+        main_phases()
+        return
+    if sys.argv[1:]:
+        print(f"bench failed: unknown arguments {' '.join(sys.argv[1:])}", file=sys.stderr)
+        sys.exit(1)
     rundir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     rundir.mkdir(parents=True, exist_ok=True)
     try:

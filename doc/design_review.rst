@@ -188,10 +188,9 @@ form.
        binary search takes 41 us before the lock check, and every
        calibration would end on its LOCK time-out of 20 us.
      - high
-     - Windows of 64 reference periods for the top five steps and 256 for
-       the lower five (6.4 us), the lower steps moving the code by 16, 8, 4,
-       2 and 1 from the middle of the coarse cell, and the 1024-period count
-       kept as the lock check.
+     - Windows of 64 reference periods for the three large steps and 256
+       for the six small ones (6.9 us), every step moving the code down, up
+       or not at all (U6), and the 1024-period count kept as the lock check.
      - Logic bench: acquisition from both ends of the DAC range with the
        time-outs as built; a calibration takes 31.7 to 35 us on the model.
    * - T2
@@ -286,7 +285,8 @@ same form.
 
 The fourth review read and measured the lane with its drawn ring (a
 clean-clone sign-off run, the calibration seeds' own figures and a synthesis
-of the logic). Its faults are entered below in the same form, U1 to U5.
+of the logic). Its faults are entered below in the same form, U1 to U5, and U6, found
+later by a sweep of the reference's phase.
 
 .. list-table::
    :header-rows: 1
@@ -339,10 +339,9 @@ of the logic). Its faults are entered below in the same form, U1 to U5.
        on clk250 flops, and d, p, b and u leave flops (11.15 to 11.23). The
        SDC times clk250 at 3.022 ns, the fastest ring the logic can command
        in LOCK at any corner of the specification.
-     - Flow bench on the routed layout: setup slack +0.016 ns at the slow
-       Liberty before the last two logic changes, -0.028 ns after them;
-       hold +0.075 ns, 0 routing and 0 antenna violations; README section
-       9. Open by 0.028 ns (pending ``flow_setup_slack``). At the crossed
+     - Flow bench on the routed layout: setup slack +0.111 ns at the slow
+       Liberty, hold +0.076 ns, 0 routing and 0 antenna violations; README
+       section 9. Closed at the slow and fast Liberty. At the crossed
        corner ff_125C_1v71 the ring reaches 345.3 MHz (pending
        ``crossed_corners``).
    * - U4
@@ -364,3 +363,9 @@ of the logic). Its faults are entered below in the same form, U1 to U5.
        PRBS7 data into its pad and channel load and read every supply.
      - Open: the port phase deck and port bench are not built yet
        (pending ``port_phases``, ``port_ber_eye_width``, ``port_errors``).
+   * - U6
+     - Deciding on one 64-period count, the search ended up to 15 codes
+       fast from some reference phases; LOCK timed out.
+     - high
+     - Steps of 256 to 1 codes that stay on an equal count.
+     - ``logic_phases`` bench and ``make phase-sweep``.

@@ -1314,3 +1314,41 @@ code more than four past the lock code; at ff, where the lock codes are 142
 to 144, it takes about 40 decisions against 8. The model bench's model at
 ss then calibrates clean in 30.9 us with no sample in the window (``python3
 model/calibrate.py`` on that run's parameters).
+
+14 Frequency search from every reference phase
+----------------------------------------------
+
+Figures in this section come from ``make phase-sweep`` (``python3
+model/phase_sweep.py --shift-to 581``): the 48 seed models of the
+regression set ringcal_439b9b1 and the slow-corner seed 10's corrected
+model moved so that it locks at code 581, each calibrated by the logic from
+32 reference start phases 125 ps apart, in the work after commit 3ddde1a.
+
+14.1 Search ending fast from some reference phases. Every coarse step
+decided on a count above 64 over 64 reference periods. A window counts the
+floor or the ceiling of 64 f/fref cycles, as the reference's phase falls,
+so a ring fast by less than one count (1.6 %, 21 to 31 codes near lock)
+read 64 from some phases and kept the upper half, and the fine steps of 16
+to 1 reached only 15 codes below that trial code. The search then ended up
+to 15 codes fast, the bang-bang loop walked in at about a code a
+microsecond, and LOCK or RELOCK timed out: 18 of 1,536 calibrations on the
+seed models (tt seed 4 in RELOCK from 5 and 6 of 32 phases, tt seed 6 in
+LOCK from one, ss seed 7 from 1 and 4) and 5 of 32 on the moved model. Every
+bench had started the reference at one phase, 1370 ps, where each committed
+seed happened to end clean. The search now moves the code from 512 by 256,
+128 and 64 on 64-period windows and by 32 to 1 on 256-period windows, down
+on a count above the window's length, up on one below it and not at all on
+an equal count. From any phase a count other than the length is right and
+an equal count says the ring is within one count, so the search ends within
+one count of a 256-period window (0.4 %). It takes 1728 periods against
+1600. All 1,568 calibrations then end clean, in 32.0 to 45.1 us.
+
+14.2 Frequency count's done flag on the slow Liberty's worst path. On the
+routed logic of 14.1 the worst setup path ran from the counter's ready flop
+through the gate that masked done while the fll's start was high, into the
+select of every next value of the fll, at -0.0067 ns. The fll now takes no
+count while its own start is high, and done leaves the ready flop with no
+gate; the next values are the same in every state. The slow Liberty's
+setup slack is then +0.1105 ns, hold +0.0755 ns, 0 routing and 0 antenna
+violations, 6,998 cells (``signoff sim signoff/cicada8.toml flow`` on that
+logic), and the whole sweep of 14.1 again ends clean.

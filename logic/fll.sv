@@ -26,21 +26,27 @@ module fll #(
     input  logic [11:0] count
 );
 
-    // Windows of 64 reference periods for the top five steps and 256 for the
-    // lower five take 5 * 64 + 5 * 256 = 1600 periods (6.4 us at 250 MHz). A
-    // window of 1024 periods (4.1 us) for every step would take 41 us, past
-    // the 20 us time-out of LOCK, so the 1024-period count is kept for the
-    // lock check alone, where 1024 +- 1 is 0.1 %.
-    //
-    // One count of a 64-period window is 1.6 %, about 25 codes, so a coarse
-    // step taken near the lock code can be wrong by that much, and a plain
-    // binary search would keep the error. The lower five steps therefore
-    // move down or up by 16, 8, 4, 2 and 1 codes from the middle of the coarse
-    // cell, reaching 15 codes below it to 47 above.
+    // The search moves the code from 512 by 256, 128, 64, 32, 16, 8, 4, 2 and
+    // 1, down on a count above the window's length, up on a count below it, and
+    // not at all on a count equal to it. A window of N reference periods counts
+    // floor or ceil of N f/fref clk250 cycles, wherever the reference's phase
+    // falls, so a count above or below N is always right and a count equal to N
+    // says only that the ring is within one count of the reference. One count
+    // of a 64-period window is 1.6 %, 21 to 31 codes near lock on the seed
+    // models of every corner. While it spans at most 64 codes (a DAC slope of
+    // at least 0.025 % a code), the three steps of 256, 128 and 64 codes taken
+    // on 64-period windows leave the code within 64 codes of lock, and the six
+    // steps of 32 to 1 taken on 256-period windows end within one count of that
+    // window, 0.4 %, inside the bang-bang loop's pull-in. The search takes 3 *
+    // 64 + 6 * 256 = 1728 periods (6.9 us at 250 MHz). A window of 1024 periods
+    // (4.1 us) for every step would take 37 us, past the 20 us time-out of
+    // LOCK, so the 1024-period count is kept for the lock check alone, where
+    // 1024 +- 1 is 0.1 %.
     localparam logic [1:0] WINDOW_64   = 2'd0;
     localparam logic [1:0] WINDOW_256  = 2'd1;
     localparam logic [1:0] WINDOW_1024 = 2'd2;
-    localparam int         FINE_BITS   = 5;
+    localparam int         FINE_BITS   = 6;
+    localparam logic [3:0] FIRST_BIT   = 4'd8;
 
     // The new code reaches the DAC three clk250 cycles after it is set (bbpi
     // load, output flop, DAC capture on ph0), before the reference side of
@@ -57,7 +63,7 @@ module fll #(
     logic [10:0] weight;
     logic [10:0] step_down;
     logic [10:0] step_up;
-    logic [9:0]  fine_next;
+    logic [9:0]  stepped;
 
     assign searching    = (state == SETTLING) || (state == COUNTING);
     assign coarse       = bit_index >= 4'(FINE_BITS);
@@ -65,16 +71,16 @@ module fll #(
     assign count_window = (state == CHECKING) ? WINDOW_1024
                         : coarse ? WINDOW_64 : WINDOW_256;
 
-    // Fine step, held inside the code range. A count equal to the target
-    // leaves the code, which removes the half-count bias of a two-way decision.
+    // Step of the code, held inside the code range (the steps reach codes 1
+    // to 1023 from 512).
     assign weight    = 11'd1 << bit_index;
     assign step_down = {1'b0, code} - weight;
     assign step_up   = {1'b0, code} + weight;
 
     always_comb begin
-        if (count > target)      fine_next = step_down[10] ? 10'd0 : step_down[9:0];
-        else if (count < target) fine_next = step_up[10] ? 10'd1023 : step_up[9:0];
-        else                     fine_next = code;
+        if (count > target)      stepped = step_down[10] ? 10'd0 : step_down[9:0];
+        else if (count < target) stepped = step_up[10] ? 10'd1023 : step_up[9:0];
+        else                     stepped = code;
     end
 
     // next values
@@ -98,7 +104,9 @@ module fll #(
 
     // The count's done flag comes late in a step, from a flop that any edge
     // may set, so the next values are formed for both of its states from
-    // the registers alone, kept as nets, and the flag only selects.
+    // the registers alone, kept as nets, and the flag only selects. The flag
+    // holds until the edge after the counter takes the next start, so a step
+    // that still holds count_start takes no count whichever way it selects.
     always_comb begin
         for (int c = 0; c < 2; c++) begin
             state_pick[c]       = state;
@@ -116,7 +124,7 @@ module fll #(
                 IDLE: begin
                     if (search) begin
                         state_pick[c]      = SETTLING;
-                        bit_index_pick[c]  = 4'd9;
+                        bit_index_pick[c]  = FIRST_BIT;
                         code_pick[c]       = 10'd512;
                         wait_count_pick[c] = SETTLE_CYCLES;
                     end else if (check) begin
@@ -134,34 +142,24 @@ module fll #(
                     end
                 end
 
-                // A ring faster than the reference clears the trial bit. The
-                // count stops two cycles before count_done, and the code and
-                // bit index last moved a window ago, so the step is given two
-                // cycles in the flow's constraints.
+                // The count stops two cycles before count_done, and the code
+                // and bit index last moved a window ago, so the step is given
+                // two cycles in the flow's constraints.
                 COUNTING: begin
-                    if ((c == 1)) begin
+                    if (c == 1 && !count_start) begin
                         state_pick[c]      = SETTLING;
                         wait_count_pick[c] = SETTLE_CYCLES;
                         bit_index_pick[c]  = bit_index - 4'd1;
-                        if (bit_index > 4'(FINE_BITS)) begin
-                            if (count > target)
-                                code_pick[c][bit_index] = 1'b0;
-                            code_pick[c][bit_index - 4'd1] = 1'b1;
-                        end else if (bit_index == 4'(FINE_BITS)) begin
-                            code_pick[c] = (count > target) ? {code[9:6], 6'd16}
-                                                         : {code[9:6], 6'd48};
-                        end else begin
-                            code_pick[c] = fine_next;
-                            if (bit_index == '0) begin
-                                state_pick[c] = IDLE;
-                                done_pick[c]  = 1'b1;
-                            end
+                        code_pick[c]       = stepped;
+                        if (bit_index == '0) begin
+                            state_pick[c] = IDLE;
+                            done_pick[c]  = 1'b1;
                         end
                     end
                 end
 
                 CHECKING: begin
-                    if ((c == 1)) begin
+                    if (c == 1 && !count_start) begin
                         state_pick[c]      = IDLE;
                         done_pick[c]       = 1'b1;
                         last_count_pick[c] = count;
@@ -184,7 +182,7 @@ module fll #(
     // registers, loaded on the enable
     step_bank #(
         .WIDTH (34),
-        .RESET ({2'(IDLE), 4'd9, 3'd0, 10'd512, 1'b0, 1'b0, 12'd0, 1'b0})
+        .RESET ({2'(IDLE), FIRST_BIT, 3'd0, 10'd512, 1'b0, 1'b0, 12'd0, 1'b0})
     ) u_bank (
         .clk   (clk),
         .rst_n (rst_n),

@@ -104,11 +104,13 @@ module freq_count (
         end
     end
 
-    // Done holds until the next start, so that logic on a slower clock sees
-    // it, and is masked while that start is asserted, so that it is never
-    // taken for the new window's.
+    // Done holds until the edge after the next start, so that logic on a
+    // slower clock sees it. It leaves the ready flop with no gate, because it
+    // selects the fll's next values late in a step; the fll, which gives the
+    // start, takes no count while its start is high, so the old window's
+    // done is never taken for the new window's.
     assign count = {top, middle, low};
-    assign done  = ready && !start;
+    assign done  = ready;
 
     // ---------------------------------------------------------------------------
     // reference side

@@ -157,8 +157,11 @@ def parse_figures(text):
     return values
 
 
-def calibrate(params, rundir, name, trace=False):
-    """Run one calibration with PARAMS; return the harness's figures."""
+def calibrate(params, rundir, name, trace=False, ref_phase_ps=None):
+    """Run one calibration with PARAMS, the reference starting at REF_PHASE_PS
+    (the model's own phase if None); return the harness's figures."""
+    if ref_phase_ps is not None and not (math.isfinite(ref_phase_ps) and ref_phase_ps >= 0):
+        raise CalibrationError(f"reference phase {ref_phase_ps!r} ps is not a start time")
     rundir = Path(rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
     params_path = rundir / f"{name}.params"
@@ -168,6 +171,8 @@ def calibrate(params, rundir, name, trace=False):
     command = ["vvp", "-n", str(image), f"+params={params_path}", f"+limit_us={LIMIT_US}"]
     if trace:
         command.append(f"+trace={rundir / f'{name}.trace.csv'}")
+    if ref_phase_ps is not None:
+        command.append(f"+ref_phase_ps={ref_phase_ps:.3f}")
     try:
         run = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT,
                              cwd=rundir)

@@ -65,8 +65,8 @@ module lane_model #(
     // -------------------------------------------------------------------------
     // Reference
     // -------------------------------------------------------------------------
-    // The reference starts at an arbitrary phase to the ring. An absent one
-    // rests low.
+    // The reference starts at an arbitrary phase to the ring, REF_PHASE_PS
+    // unless +ref_phase_ps= names another. An absent one rests low.
 
     initial begin
         ref_clk = 1'b0;
@@ -74,7 +74,9 @@ module lane_model #(
         wait (loaded);
         if (ref_present != 0.0) begin : run_reference
             real t_next;
-            t_next = REF_PHASE_PS;
+            if (!$value$plusargs("ref_phase_ps=%f", t_next))
+                t_next = REF_PHASE_PS;
+            if (t_next < 0.0) $fatal(1, "lane_model: ref_phase_ps %0.1f is negative", t_next);
             forever begin
                 #(t_next - $realtime);
                 ref_at  = t_next;

@@ -148,7 +148,7 @@ module logic_bench;
     // decision. On every edge that takes such a result, each of its sources
     // must have held for that many cycles. Each stored preset must also equal
     // the eight products summed at once, and each fll search must take its
-    // ten steps. A preset or search cut short by a reset is not counted.
+    // nine steps. A preset or search cut short by a reset is not counted.
     // Values are read before the edge's own updates, so a source that differs
     // from its value at the last edge changed on that edge.
 
@@ -157,7 +157,7 @@ module logic_bench;
     localparam int COUNT_CYCLES  = 2;
     localparam int ANALOG_CYCLES = 8;
     localparam int PRESET_STEPS  = 80;
-    localparam int SEARCH_STEPS  = 10;
+    localparam int SEARCH_STEPS  = 9;
 
     // sequencer, fll and their neighbours, which step with slow4
     wire [436:0] slow4_sources = {
@@ -355,7 +355,8 @@ module logic_bench;
             end
             if ((u_model.u_lane.u_port.u_fll.state == u_model.u_lane.u_port.u_fll.COUNTING
                  || u_model.u_lane.u_port.u_fll.state == u_model.u_lane.u_port.u_fll.CHECKING)
-                && u_model.u_lane.u_port.u_fll.count_done === 1'b1) begin
+                && u_model.u_lane.u_port.u_fll.count_done === 1'b1
+                && u_model.u_lane.u_port.u_fll.count_start !== 1'b1) begin
                 if (count_age < COUNT_CYCLES) count_short++;
                 if (u_model.u_lane.u_port.u_fll.state == u_model.u_lane.u_port.u_fll.COUNTING) begin
                     search_run++;
@@ -864,7 +865,7 @@ module logic_bench;
                                          window_edges, WINDOW_CYCLES));
     endtask
 
-    // the count held for COUNT_CYCLES before each fll step, ten steps a search
+    // the count held for COUNT_CYCLES before each fll step, nine steps a search
     task automatic case_fll_multicycle(string name);
         string reason = "";
         if (searches == 0)

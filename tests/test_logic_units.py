@@ -111,12 +111,23 @@ def test_fll_search_lands_near_lock(fll_image, low, high, ideal):
     check = fields(only(lines, "check"), "check")
     assert abs(int(search["code"]) - ideal) <= 4
 
-    # 5 windows of 64 and 5 of 256 periods are 6.4 us, with hand-over cycles
-    assert 6400 <= int(search["time_ns"]) <= 7200
+    # 3 windows of 64 and 6 of 256 periods are 6.9 us, with hand-over cycles
+    assert 6912 <= int(search["time_ns"]) <= 7700
     assert abs(int(check["count"]) - 1024) <= 1 and check["match"] == "1"
 
 
-@pytest.mark.parametrize("low, high, code, count", [(260000, 400000, 0, 1065),
+# A ring whose 250 MHz code (580.7) lies 27 codes below a multiple of 32, at
+# 0.13 MHz a code: from every reference phase the search ends within one
+# count of its 256-period window (0.98 MHz, 7.5 codes).
+@pytest.mark.parametrize("delay", [250 * k for k in range(16)])
+def test_fll_search_from_every_reference_phase(fll_image, delay):
+    lines = run(fll_image, "+low=174500", "+high=307500", f"+ref_delay_ps={delay}")
+    search = fields(only(lines, "search"), "search")
+    assert abs(int(search["code"]) - 580.7) <= 7.5
+
+
+# the steps reach codes 1 to 1023 from 512
+@pytest.mark.parametrize("low, high, code, count", [(260000, 400000, 1, 1065),
                                                     (100000, 240000, 1023, 983)])
 def test_fll_search_out_of_range(fll_image, low, high, code, count):
     lines = run(fll_image, f"+low={low}", f"+high={high}")

@@ -59,8 +59,14 @@ module logic_unit_fll_tb;
         .count        (count)
     );
 
-    // reference at exactly 250 MHz
-    always #2000 ref_clk = ~ref_clk;
+    // reference at exactly 250 MHz, its first edge after +ref_delay_ps
+    real ref_delay = 0.0;
+
+    initial begin
+        void'($value$plusargs("ref_delay_ps=%f", ref_delay));
+        #(ref_delay);
+        forever #2000 ref_clk = ~ref_clk;
+    end
 
     // ring period follows the code, or a fixed frequency when set
     always begin

@@ -187,7 +187,8 @@ signoff/cicada8.toml` (the lane, with the flow as one of its benches), and
 prints `signoff/pending`; it fails if either run does. Outside CI, `make
 crossed` runs each block's shortest bench at the crossed corners of section
 6, `make trim-regression` runs the logic's calibration on every seed model
-of the regression set (section 4.6), `make coverage` the trim range's
+of the regression set (section 4.6), `make phase-sweep` the same from 32
+reference start phases each (section 4.2), `make coverage` the trim range's
 Monte Carlo against the last sign-off run (section 4.7), `make
 mismatch-groups` the ring's mismatch by device group (failure note 12.1),
 `make plots` redraws the channel plot and `make layout-plot` the layout
@@ -235,17 +236,41 @@ MEASURE, AVERAGE and TRIM, so they draw only leakage while data run.
 
 ### 4.2 Frequency search
 
-The fll counts clk250 cycles over windows of reference periods. The top five
-steps use 64 periods and the lower five 256, 5 x 64 + 5 x 256 = 1600
-periods, 6.4 us at 250 MHz (about 7 us with the hand-over cycles of each
-window). A 1024-period window (4.1 us) for each of the ten steps would take
-41 us, past the 20 us time-out of LOCK, so the 1024-period count is used only
-for the lock check, where 1024 +- 1 is 0.1 %. One count of a 64-period window
-is 1.6 %, about 25 codes, so the lower five steps move the code down or up by
-16, 8, 4, 2 and 1 from the middle of the coarse cell, and a count equal to
-256 leaves the code where it is. In the unit tests the search ends within one
-code of lock from every start, and the logic bench acquires from codes 0 and
-1023 and from rings 8 % fast and slow.
+The fll counts clk250 cycles over windows of reference periods and moves
+the code from 512 by 256, 128, 64, 32, 16, 8, 4, 2 and 1: down on a count
+above the window's length, up on a count below it, and not at all on a
+count equal to it. A window of N periods counts floor or ceil of N f/fref
+cycles wherever the reference's phase falls, so a count other than N is
+always right, and a count of N says only that the ring is within one count
+of the reference. The three large steps use 64-period windows, whose one
+count (1.6 %) spans 21 to 31 codes near lock on the calibration seed models
+of every corner; while it spans at most 64 codes (a DAC slope of at least
+0.025 % a code), they leave the code within 64 codes of lock from every
+phase. The six small steps use 256-period windows and end within one count
+of that window, 0.4 %, from which the bang-bang loop pulls in. The search
+takes 3 x 64 + 6 x 256 = 1728 periods, 6.9 us at 250 MHz (7.4 us with the
+hand-over cycles of each window). A 1024-period window (4.1 us) for each of
+the nine steps would take 37 us, past the 20 us time-out of LOCK, so the
+1024-period count is used only for the lock check, where 1024 +- 1 is 0.1 %.
+The search reaches codes 1 to 1023.
+
+The reference's phase to the ring at the start of a calibration is
+arbitrary, so the search is judged from many phases:
+
+- unit tests: on a stub ring that locks at code 580.7, 27 codes below a
+  multiple of 32, the search ends within 7.5 codes of lock from 16
+  reference phases over one period, and on five other stub rings from the
+  unit bench's own phase it ends within 4 codes of lock;
+- `logic_phases` bench (sign-off run): tt seed 4's corrected model, ss
+  seed 7's first model and ss seed 10's corrected model moved to lock at
+  code 581, each from 32 phases 125 ps apart, 96 calibrations, every one
+  clean;
+- `make phase-sweep`: the 48 seed models of the regression set and that
+  moved model, 1,568 calibrations, every one clean, in 32.0 to 45.1 us
+  (run on the logic of the commit after 3ddde1a).
+
+The logic bench also acquires from codes 0 and 1023 and from rings 8 % fast
+and slow.
 
 ### 4.3 Bang-bang loop
 
@@ -668,7 +693,7 @@ global-route step.
 | `layout/` | the ring VCO's Magic script, the merge of its extraction and the layout plot script |
 | `logic/` | synthesisable SystemVerilog of the port logic (`cicada8_port`) and its one-bit wrapper (`cicada8_lane`) |
 | `flow/` | the stock OpenROAD flow's design configuration, constraints and hook scripts for the port logic |
-| `model/` | real-number models, calibration harness, logic bench, decoupling fit, trim regression, trim-range Monte Carlo, statistical eye and budget |
+| `model/` | real-number models, calibration harness, logic bench, decoupling fit, trim regression, reference-phase sweep, trim-range Monte Carlo, statistical eye and budget |
 | `benches/` | command benches, the bench receiver and the measurement code |
 | `tests/` | pytest tests, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
