@@ -851,7 +851,7 @@ routing and 0 antenna violations, 7,070 cells), against +0.016 ns before
 those two changes (commit 6aed6fd). The result is the same with two and
 with four threads (``signoff sim signoff/cicada8.toml flow``). Not solved:
 the third attempt at the slow Liberty's setup after 11.12 and 11.15 to
-11.23.
+11.23. Solved later in the logic, by the done flag of 14.2.
 
 12 Ring mismatch
 ----------------
@@ -1351,4 +1351,5 @@ count while its own start is high, and done leaves the ready flop with no
 gate; the next values are the same in every state. The slow Liberty's
 setup slack is then +0.1105 ns, hold +0.0755 ns, 0 routing and 0 antenna
 violations, 6,998 cells (``signoff sim signoff/cicada8.toml flow`` on that
-logic), and the whole sweep of 14.1 again ends clean.
+logic, and the same in the clean-clone run of commit 8ad36a9), and the
+whole sweep of 14.1 again ends clean.

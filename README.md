@@ -45,7 +45,7 @@ on its extraction; the other blocks are simulated from their schematics
 with estimated wire loads, and the model where marked. Unless a run is
 named, the figures below come from `.ci/run` (`signoff run
 signoff/cicada8.toml` and `signoff run signoff/ring_vco.toml`) on a clean
-clone of commit 7f1b26a. The lane figures are listed first, at the three
+clone of commit 8ad36a9. The lane figures are listed first, at the three
 corners of the specification (vdrv 0.25, 0.2375 and 0.2625 V). Each lane
 run starts at the code, p and trims that the logic found on the model at
 that corner, with the model's frequency corrected on the transistor ring
@@ -55,17 +55,17 @@ first and the final setting checked once more.
 |---|---|---|---|---|---|
 | PRBS7 bits compared at the far end | extracted ring | 272 | 272 | 272 | at least 254 |
 | Bit errors | extracted ring | 0 | 0 | 0 | 0 |
-| Far-end eye width, UI | extracted ring | 0.913 | 0.924 | 0.883 | at least 0.70 at ss |
-| Far-end eye height, worst bit position at its own best phase, mV | extracted ring | 184.6 | 154.7 | 190.1 | at least 120 at ss |
+| Far-end eye width, UI | extracted ring | 0.911 | 0.924 | 0.883 | at least 0.70 at ss |
+| Far-end eye height, worst bit position at its own best phase, mV | extracted ring | 184.7 | 154.7 | 190.1 | at least 120 at ss |
 | Energy, pJ/bit (one data bit, clock, ring once) | extracted ring | 2.86 | 2.66 | 3.10 | at most 4 at tt (stretch 2.5, missed) |
-| Forwarded clock period against 4 ns, % | extracted ring | 0.022 | 0.033 | 0.020 | at most 0.25 (project) |
-| Worst spacing from T/8 during the lane run, ps | extracted ring | 3.78 | 3.63 | 1.99 | at most 25 (project) |
-| Model's PRBS7 eye width against the lane's, % | model and extracted ring | 2.11 | 6.47 | 1.64 | at most 20 |
-| Model's eye height (worst bit position at its own best phase) against the lane's, % | model and extracted ring | 1.18 | 13.39 | 0.09 | stretch 20 |
-| Logic's code on the model, and the lane's code and p | model and extracted ring | 536; 531, 1 | 593; 581, 1 | 485; 478, 1 |  |
+| Forwarded clock period against 4 ns, % | extracted ring | 0.028 | 0.033 | 0.020 | at most 0.25 (project) |
+| Worst spacing from T/8 during the lane run, ps | extracted ring | 2.47 | 3.63 | 1.99 | at most 25 (project) |
+| Model's PRBS7 eye width against the lane's, % | model and extracted ring | 1.63 | 6.46 | 1.64 | at most 20 |
+| Model's eye height (worst bit position at its own best phase) against the lane's, % | model and extracted ring | 1.16 | 13.39 | 0.09 | stretch 20 |
+| Logic's code on the model, and the lane's code and p | model and extracted ring | 534; 531, 1 | 593; 581, 1 | 485; 478, 1 |  |
 | Calibration on the model, locked | model | 1 | 1 | 1 | 1 |
-| Spread after calibration on the model, ps | model | 3.25 | 2.36 | 1.01 |  |
-| Calibration time on the model, us | model | 31.2 | 30.9 | 31.8 | at most 60 |
+| Spread after calibration on the model, ps | model | 2.24 | 2.36 | 1.01 |  |
+| Calibration time on the model, us | model | 32.1 | 31.8 | 32.8 | at most 60 |
 | Eye width at BER 1e-12, UI (4 ps rms jitter, calibrated spacings) | model estimate | 0.768 | 0.715 | 0.742 | at least 0.40 |
 
 The eye height folds each of the eight bit positions alone, takes the
@@ -120,16 +120,16 @@ draws as its Nth.
 | Worst spacing from T/8 before calibration, ps | 7.2 to 18.1 | 8.9 to 12.5 | 9.6 to 12.2 | printed |
 | First spatial harmonic of the spacing error before calibration, ps | 0.67 to 5.64 | 0.49 to 2.71 | 0.53 to 2.94 | printed |
 | Rms of the eight spacing errors before calibration, ps | 4.05 to 12.11 | 5.46 to 8.56 | 4.65 to 7.19 | printed |
-| Frequency at which the codes are judged, MHz | 249.70 to 250.31 | 249.97 to 250.28 | 249.70 to 250.92 | within 1 % of 250 (project) |
-| Integral code the logic found | 456 to 564 | 514 to 595 | 404 to 507 |  |
+| Frequency at which the codes are judged, MHz | 249.66 to 250.63 | 250.07 to 250.49 | 250.04 to 250.73 | within 1 % of 250 (project) |
+| Integral code the logic found | 453 to 565 | 512 to 595 | 404 to 508 |  |
 | Calibration clean on the seed's model | 10 of 10 | 4 of 4 | 4 of 4 | every seed |
-| Calibration time on the corrected model, us | 35.1 to 39.4 | 34.8 to 38.5 | 36.1 to 44.0 | at most 60 |
+| Calibration time on the corrected model, us | 36.0 to 43.8 | 35.6 to 39.5 | 36.9 to 45.0 | at most 60 |
 | Trim headroom, codes from a rail | 23 to 30 | 27 to 29 | 26 to 27 | at least 6 (project) |
-| Worst spacing from T/8 after calibration, ps | 1.62 to 4.35 | 2.95 to 4.30 | 1.42 to 4.89 | at most 25 (stretch 10) |
-| Worst slice window against T/8, ps | 20.4 to 25.7 | 24.3 to 29.2 | 20.7 to 26.1 |  |
+| Worst spacing from T/8 after calibration, ps | 1.62 to 4.95 | 1.94 to 5.12 | 2.32 to 3.73 | at most 25 (stretch 10) |
+| Worst slice window against T/8, ps | 17.7 to 25.2 | 22.5 to 30.9 | 20.2 to 25.4 |  |
 
 All rows are on the extracted ring, from the clean-clone run of commit
-7f1b26a. The spread before calibration is the ring as resized for matching
+8ad36a9. The spread before calibration is the ring as resized for matching
 (failure note 12.1): before it, the seeds read 39 to 84 ps and seed 6 at tt
 ended with a trim at a rail. Every seed now ends clean with at least 23
 codes of headroom. The frequency row checks that each seed is judged where
@@ -174,6 +174,7 @@ open are on `signoff/pending` with their reasons.
 | Trim DNL, worst bit of any bank, LSB | 0.46 | 0.69 | 0.85 | at most 1 (project) | met |
 | Ring node load at mid code, fF | 188.2 | 203.7 | 176.3 | printed (target withdrawn) | |
 | Logic bench cases, failures, unknown outputs after reset | 25, 0, 0 | | | at least 8, 0, 0 | met |
+| Calibrations from 32 reference phases, three seed models (`logic_phases`), failures | 96, 0 | | | at least 96, 0 (project) | met |
 
 ## 3 Use
 
@@ -222,7 +223,7 @@ Section 9 gives the logic's timing.
 
 | Step | Code | Action |
 |---|---|---|
-| LOCK | 1 | All eight trims are loaded with 32. The fll searches the integral code, then the bang-bang loop runs until a 1024-period count is within 1024 +- 1 and early and late toggle. About 12.2 us. |
+| LOCK | 1 | All eight trims are loaded with 32. The fll searches the integral code, then the bang-bang loop runs until a 1024-period count is within 1024 +- 1 and early and late toggle. About 12.7 us. |
 | MEASURE | 2 | For each k, the mux selects (ph(k), ph(k+1)) and the dcdl is locked on that spacing. K(k) is the sum of 16 dithering codes. The first pair's code is found by a climb from code 4 in steps of 4 while the line is short, then bit by bit inside the last step, so no decision is read more than four codes past the lock code; each pair's walk and dither start from the code before. |
 | AVERAGE | 3 | The dcdl is set to the rounded mean of the eight K. |
 | TRIM | 4 | The loop is frozen. Preset rounds: every trim moves by -G e, with e(n) = 8 K(n-1) - sum K from the last measurement and G the decoupling coefficients (section 4.6); the eight spacings are then measured again (eight codes counted twice each) and the next round follows, four rounds at most, until no trim moves more than one code. A round whose largest move is over two codes and has not shrunk since the round before hands over to pairwise searches: each trim t(k+1) is searched until dphi(k) dithers about the dcdl delay, passes repeating until no trim moves more than one code, four passes at most. |
@@ -267,7 +268,7 @@ arbitrary, so the search is judged from many phases:
   clean;
 - `make phase-sweep`: the 48 seed models of the regression set and that
   moved model, 1,568 calibrations, every one clean, in 32.0 to 45.1 us
-  (run on the logic of the commit after 3ddde1a).
+  (run on the logic of commit 8ad36a9).
 
 The logic bench also acquires from codes 0 and 1023 and from rings 8 % fast
 and slow.
@@ -317,12 +318,13 @@ typical corner, with the parameters that the `ring_cal` bench measured on
 the extracted ring for that seed and corrected by what its first codes left
 (`signoff sim signoff/cicada8.toml ring_cal --corner tt_25C_1v80` at commit
 f043cf9, the model `tests/cases/ringcal_439b9b1/tt_25C_1v80_sample_2_corrected.params`),
-run by the logic of commit 6c36dd7. The fll search starts from code 512 and
-the loop holds the code near 484 by 2 us. MEASURE walks the delay line to
-each spacing from 12.5 us; the first preset round at about 18.5 us takes the
-worst spacing error from 13.2 ps to 2.8 ps, a second measurement and round
-follow, and RELOCK searches the code again from about 23 us. The
-calibration ends clean after 35.3 us with 2.7 ps left on the model. The plot
+run by the logic of commit 8ad36a9. The fll search steps the code from 512
+down to 256 and back up, and ends at 484 by about 6 us, where the bang-bang
+loop holds it at 483 and 484. MEASURE walks the delay line to each spacing
+from 13.0 us; the first preset round at about 19 us takes the worst spacing
+error from 12.8 ps to 2.4 ps, a second measurement and round follow, and
+RELOCK searches the code again from about 23.9 us. The calibration ends
+clean after 36.5 us with 2.7 ps left on the model. The plot
 is made by `model/plot_trace.py` from the trace that `python3
 model/calibrate.py --trace PARAMS` writes.
 
@@ -471,51 +473,54 @@ monotonicity and phase hit there are not measured (pending
 in LOCK is 345.3 MHz, faster than the 330.9 MHz at ff_n40C_1v89 that sets
 the logic's clock period (section 9), a period of 2.896 ns. The flow
 times the logic at the kit's slow and fast Liberty only; the slow corner's
-setup slack (-0.028 ns at 3.022 ns) does not cover even the longer period, the
-typical Liberty's (+1.429 ns) would cover the shorter one, and no Liberty of fast transistors at
-125 C and 1.71 V is timed (pending `crossed_corners`).
+setup slack (+0.111 ns at 3.022 ns) does not cover the 0.126 ns shorter
+period, the typical Liberty's (+1.451 ns) would, and no Liberty of fast
+transistors at 125 C and 1.71 V is timed (pending `crossed_corners`).
 
 ## 7 Cost of the sign-off run
 
-`.ci/run` on a clean clone of commit 7f1b26a with an empty HOME, on the
-8-core machine with nothing else running, took 63.9 minutes from start
-to verdict and 392 CPU-minutes in all (user and system time of
-`.ci/run` and everything it started, measured with `/usr/bin/time`),
-against the plan's 30 minutes and its hard limit of 60, and its budget of
-235 CPU-minutes (pending `ci_time`). The table below gives each bench's
-ngspice time at each corner in that run, summed from the `Total elapsed
-time` that `rusage all` prints at the end of every deck. Up to eleven
-processes shared the eight cores for most of the run (eight sign-off runs,
-and the flow's two threads), so these times add up to more than the CPU
-time; the lane decks, which start first and end last, set the run's
-length. The planted faults took 11.8 minutes of ngspice time, the flow
-28.4 CPU-minutes (its own count), and the logic bench runs Icarus.
+`.ci/run` on a clean clone of commit 8ad36a9 with an empty HOME, on the
+8-core machine with nothing else running, took 46.9 minutes from start
+to verdict and 304 CPU-minutes in all (user and system time of
+`.ci/run` and everything it started, measured with `/usr/bin/time`). That is
+under the plan's hard limit of 60 minutes, but over its aim of 30 minutes
+and its budget of 235 CPU-minutes (pending `ci_time`). The table below gives
+each bench's ngspice time at each corner in that run, summed from the
+`Total elapsed time` that `rusage all` prints at the end of every deck. Up
+to eleven processes shared the eight cores for much of the run (eight
+sign-off runs, the flow's two threads and the phase sweep's three
+calibrations), so these times add up to more than the CPU time; the lane
+decks, which start first and end last, set the run's length. The planted
+faults took 10.2 minutes of ngspice time and the flow 27.3 CPU-minutes (its
+own count). The logic bench and the phase sweep run Icarus: 2.2 and 2.9
+minutes from first to last output file, with two and three simulations at
+once.
 
 | Bench | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Total, minutes | Budget (section 7.8 of the plan) |
 |---|---|---|---|---|---|
-| lane (model part, two frequency checks, lane deck) | 47.4 | 43.5 | 56.5 | 147.5 | 75 |
-| ring_cal (10, 4 and 4 seeds) | 56.3 | 20.8 | 30.5 | 107.6 | 60 |
-| model | 8.0 | 7.7 | 9.1 | 24.7 | 20 |
-| ring_dac | 12.2 | 10.9 | 15.6 | 38.6 | |
-| retimer | 4.6 | 4.2 | 5.0 | 13.8 | |
-| dcdl | 3.9 | 3.8 | 4.1 | 11.8 | |
-| ring_trim | 3.5 | 3.6 | 4.1 | 11.2 | |
-| dll_sign | 3.5 | 3.0 | 3.7 | 10.1 | |
-| mux_mismatch (8 seeds) | 9.0 | | | 9.0 | |
-| bbpd | 1.2 | 1.2 | 1.2 | 3.7 | |
-| driver_rl | 0.8 | 0.8 | 1.3 | 3.0 | |
-| bbpd_mismatch (8 seeds) | 2.7 | | | 2.7 | |
-| ring (drawn ring alone, `signoff/ring_vco.toml`) | 0.7 | 0.6 | 0.7 | 2.0 | |
-| channel | 0.7 | | | 0.7 | |
-| Block benches together | | | | 106.5 | 40 |
-| flow (CPU-minutes, two threads) | | | | 28.4 | 10 |
-| planted faults | | | | 11.8 | 10 (with the logic bench) |
+| lane (model part, two frequency checks, lane deck) | 36.4 | 32.8 | 42.4 | 111.5 | 75 |
+| ring_cal (10, 4 and 4 seeds) | 43.9 | 15.9 | 21.6 | 81.4 | 60 |
+| model | 5.9 | 5.9 | 7.2 | 19.0 | 20 |
+| ring_dac | 10.5 | 9.3 | 11.7 | 31.5 | |
+| retimer | 3.1 | 2.8 | 3.5 | 9.4 | |
+| ring_trim | 2.7 | 3.2 | 3.5 | 9.4 | |
+| dcdl | 2.7 | 2.5 | 3.0 | 8.2 | |
+| dll_sign | 2.3 | 2.2 | 2.6 | 7.1 | |
+| mux_mismatch (8 seeds) | 5.9 | | | 5.9 | |
+| bbpd | 0.8 | 0.8 | 0.9 | 2.5 | |
+| driver_rl | 0.7 | 0.6 | 1.0 | 2.3 | |
+| bbpd_mismatch (8 seeds) | 1.8 | | | 1.8 | |
+| ring (drawn ring alone, `signoff/ring_vco.toml`) | 0.5 | 0.4 | 0.4 | 1.3 | |
+| channel | 0.4 | | | 0.4 | |
+| Block benches together | | | | 79.8 | 40 |
+| flow (CPU-minutes, two threads) | | | | 27.3 | 10 |
+| planted faults | | | | 10.2 | 10 (with the logic bench) |
 
 The lane, the calibration seeds, the block benches and the flow are each
 over their share. The drawn ring costs no more to simulate than its
 schematic: the build merges each transistor's fingers and folds couplings
 under 0.1 fF to ground (failure note 10.9). The DAC is about 4,350 of a
-ring deck's 9,800 equations, and a calibration seed costs 4 to 7 minutes
+ring deck's 9,800 equations, and a calibration seed costs 3.6 to 6.3 minutes
 for about 70 simulated ns, so the eighteen seeds and the three lane decks
 are about two thirds of the run. Two cuts tried on the schematic, about a
 tenth of each calibration seed (failure note 9.10) and of the lane and model
@@ -567,7 +572,7 @@ track, which reaches the gates of the inverter's switch pair.
 8.3 Figures. The drawn ring passes DRC in the kit's KLayout deck and in
 Magic's full rules, and LVS matches its schematic (`signoff run
 signoff/ring_vco.toml`, last line `SIGNOFF PASS`, in the clean-clone runs of
-commits 6d7ee81 and 7f1b26a, which draw the same ring). It measures 144.6
+commits 6d7ee81, 7f1b26a and 8ad36a9, which draw the same ring). It measures 144.6
 by 144.6 um (20,915 um2). Fed alone by an 82 uA bench reference through a
 kit mirror, trims at mid code and each node loaded by its phase buffer
 (bench `ring`), its eight spacings and node wiring read as below.
@@ -649,31 +654,29 @@ its source for those cycles.
 | detector inputs and clock crossings | max delay one period, no hold | two-flop synchronisers | |
 
 The flow's figures below come from the `flow` bench in the clean-clone
-`.ci/run` of commit 7f1b26a (`signoff run signoff/cicada8.toml`), on the
-routed layout with the SDC's derate; hand runs of `signoff sim
-signoff/cicada8.toml flow` on the same logic with four threads and with two
-gave the same timing figures. The slow
-Liberty stands for ss_125C_1v71 and the fast one for ff_n40C_1v89.
+`.ci/run` of commit 8ad36a9 (`signoff run signoff/cicada8.toml`), on the
+routed layout with the SDC's derate; a hand run of `signoff sim
+signoff/cicada8.toml flow` on the same logic with two threads gave the same
+timing figures. The slow Liberty stands for ss_125C_1v71 and the fast one
+for ff_n40C_1v89.
 
 | Figure | Slow | Typical | Fast |
 |---|---|---|---|
-| Setup slack, ns | -0.028 (open) | +1.429 | +1.889 |
-| Hold slack, ns | +0.098 | +0.089 | +0.075 |
-| d clock-to-output, latest, ns | 2.332 | 1.303 | 0.890 |
+| Setup slack, ns | +0.111 | +1.451 | +1.906 |
+| Hold slack, ns | +0.099 | +0.089 | +0.076 |
+| d clock-to-output, latest, ns | 2.356 | 1.317 | 0.902 |
 
 | Figure | Value |
 |---|---|
-| Cells | 7,070 |
+| Cells | 6,998 |
 | Routing and antenna violations | 0, 0 |
-| Clock-to-output against `benches/cosim.py`, ps | 7.4 (at most 100, project) |
-| CPU-minutes (two threads) | 28.4, against 10 (open, `flow_cost`) |
+| Clock-to-output against `benches/cosim.py`, ps | 17.6 (at most 100, project) |
+| CPU-minutes (two threads) | 27.3, against 10 (open, `flow_cost`) |
 
-Before the refitted coefficients (section 4.6) and the delay-line climb of
-MEASURE (failure note 13.15), the same flow met setup by +0.016 ns at the
-slow Liberty (commit 6aed6fd: 7,402 cells, 45 % placed and 53 % final
-utilisation, 23.6 CPU-minutes, of which detailed routing 15.9 and global
-routing 4.4). The slow corner's setup is therefore open by 0.028 ns
-(`flow_setup_slack` on the pending list, failure note 11.24).
+The worst setup path at the slow Liberty runs from the frequency counter's
+ready flop into the select of the fll's next values (+0.111 ns). The count's
+done flag leaves that flop with no gate: the fll takes no count while its own
+start is high (failure note 14.2).
 
 The lane and retimer benches co-simulate the logic with the clock-to-output
 committed in `benches/cosim.py` from the flow run of commit e84efec. The
