@@ -205,9 +205,10 @@ commit 20e3afc or in the work between them, unless a hand run is named.
 7.1 Frequency search could not undo a wrong coarse step. With a plain binary
 search over all ten bits, a ring locking at code 13.5 ended at 33 (1.2 %
 fast) and the bang-bang loop could not pull it in before LOCK timed out. One
-count of a 64-period window is about 25 codes. The lower five steps now move
-the code down or up by 16, 8, 4, 2 and 1 from the middle of the coarse cell,
-and an equal count leaves the code where it is.
+count of a 64-period window is about 25 codes. The lower five steps then
+moved the code down or up by 16, 8, 4, 2 and 1 from the middle of the coarse
+cell, and an equal count left the code where it was; 14.1 replaced that
+search.
 
 7.2 RELOCK past the loop's pull-in. Trims moved with the loop frozen shift
 the period by up to about 1.4 %, against a pull-in of about 0.7 %. RELOCK
