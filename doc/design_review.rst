@@ -353,7 +353,7 @@ later by a sweep of the reference's phase.
        (failure note 13.7); the flow's cost was cut from 58 to 20 to 27
        CPU-minutes (11.14, 11.22); the longest benches are listed first.
      - README section 7 gives the CPU table of the final clean-clone run:
-       46.9 minutes and 304 CPU-minutes. Open: the flow is over its 10
+       46.7 minutes and 293 CPU-minutes. Open: the flow is over its 10
        CPU-minutes (pending ``flow_cost``) and the run over its budget of
        235 CPU-minutes and its aim of 30 minutes (pending ``ci_time``).
    * - U5

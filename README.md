@@ -223,7 +223,7 @@ Section 9 gives the logic's timing.
 
 | Step | Code | Action |
 |---|---|---|
-| LOCK | 1 | All eight trims are loaded with 32. The fll searches the integral code, then the bang-bang loop runs until a 1024-period count is within 1024 +- 1 and early and late toggle. About 12.7 us. |
+| LOCK | 1 | All eight trims are loaded with 32. The fll searches the integral code, then the bang-bang loop runs until a 1024-period count is within 1024 +- 1 and early and late toggle. About 12.8 us in the training trace of section 4.5. |
 | MEASURE | 2 | For each k, the mux selects (ph(k), ph(k+1)) and the dcdl is locked on that spacing. K(k) is the sum of 16 dithering codes. The first pair's code is found by a climb from code 4 in steps of 4 while the line is short, then bit by bit inside the last step, so no decision is read more than four codes past the lock code; each pair's walk and dither start from the code before. |
 | AVERAGE | 3 | The dcdl is set to the rounded mean of the eight K. |
 | TRIM | 4 | The loop is frozen. Preset rounds: every trim moves by -G e, with e(n) = 8 K(n-1) - sum K from the last measurement and G the decoupling coefficients (section 4.6); the eight spacings are then measured again (eight codes counted twice each) and the next round follows, four rounds at most, until no trim moves more than one code. A round whose largest move is over two codes and has not shrunk since the round before hands over to pairwise searches: each trim t(k+1) is searched until dphi(k) dithers about the dcdl delay, passes repeating until no trim moves more than one code, four passes at most. |
@@ -479,48 +479,50 @@ transistors at 125 C and 1.71 V is timed (pending `crossed_corners`).
 
 ## 7 Cost of the sign-off run
 
-`.ci/run` on a clean clone of commit 8ad36a9 with an empty HOME, on the
-8-core machine with nothing else running, took 46.9 minutes from start
-to verdict and 304 CPU-minutes in all (user and system time of
-`.ci/run` and everything it started, measured with `/usr/bin/time`). That is
-under the plan's hard limit of 60 minutes, but over its aim of 30 minutes
-and its budget of 235 CPU-minutes (pending `ci_time`). The table below gives
-each bench's ngspice time at each corner in that run, summed from the
-`Total elapsed time` that `rusage all` prints at the end of every deck. Up
-to eleven processes shared the eight cores for much of the run (eight
-sign-off runs, the flow's two threads and the phase sweep's three
-calibrations), so these times add up to more than the CPU time; the lane
-decks, which start first and end last, set the run's length. The planted
-faults took 10.2 minutes of ngspice time and the flow 27.3 CPU-minutes (its
-own count). The logic bench and the phase sweep run Icarus: 2.2 and 2.9
-minutes from first to last output file, with two and three simulations at
-once.
+`.ci/run` on a clean clone of commit 8451eca with an empty HOME, on the
+8-core machine with nothing else running, took 46.7 minutes from start
+to verdict and 293 CPU-minutes in all (user and system time of
+`.ci/run` and everything it started, measured with `/usr/bin/time`); the run
+of commit 8ad36a9, whose figures sections 2 and 9 give and which gave the same
+figures, took 46.9 minutes and 304 CPU-minutes. That is under the plan's hard
+limit of 60 minutes, but over its aim of 30 minutes and its budget of 235
+CPU-minutes (pending `ci_time`). The table below gives each bench's ngspice
+time at each corner in the run of 8451eca, summed from the `Total elapsed
+time` that `rusage all` prints at the end of every deck. Up to eleven
+processes shared the eight cores for much of the run (eight sign-off runs,
+the flow's two threads and the phase sweep's three calibrations), so these
+times add up to more than the CPU time; the lane decks, which start first
+and end last, set the run's length. The flow's figure is its own count of
+CPU time. The logic bench and the phase sweep run Icarus, which prints no
+time: they took 2.0 and 2.5 minutes from first to last output file with two
+and three simulations at once, so at most 4.0 and 7.5 CPU-minutes.
 
 | Bench | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Total, minutes | Budget (section 7.8 of the plan) |
 |---|---|---|---|---|---|
-| lane (model part, two frequency checks, lane deck) | 36.4 | 32.8 | 42.4 | 111.5 | 75 |
-| ring_cal (10, 4 and 4 seeds) | 43.9 | 15.9 | 21.6 | 81.4 | 60 |
-| model | 5.9 | 5.9 | 7.2 | 19.0 | 20 |
-| ring_dac | 10.5 | 9.3 | 11.7 | 31.5 | |
-| retimer | 3.1 | 2.8 | 3.5 | 9.4 | |
-| ring_trim | 2.7 | 3.2 | 3.5 | 9.4 | |
-| dcdl | 2.7 | 2.5 | 3.0 | 8.2 | |
-| dll_sign | 2.3 | 2.2 | 2.6 | 7.1 | |
-| mux_mismatch (8 seeds) | 5.9 | | | 5.9 | |
-| bbpd | 0.8 | 0.8 | 0.9 | 2.5 | |
-| driver_rl | 0.7 | 0.6 | 1.0 | 2.3 | |
-| bbpd_mismatch (8 seeds) | 1.8 | | | 1.8 | |
-| ring (drawn ring alone, `signoff/ring_vco.toml`) | 0.5 | 0.4 | 0.4 | 1.3 | |
-| channel | 0.4 | | | 0.4 | |
-| Block benches together | | | | 79.8 | 40 |
-| flow (CPU-minutes, two threads) | | | | 27.3 | 10 |
-| planted faults | | | | 10.2 | 10 (with the logic bench) |
+| lane (model part, two frequency checks, lane deck) | 35.6 | 33.4 | 41.8 | 110.8 | 75 |
+| ring_cal (10, 4 and 4 seeds) | 42.5 | 14.1 | 22.1 | 78.7 | 60 |
+| model | 7.4 | 7.4 | 8.6 | 23.4 | 20 |
+| ring_dac | 9.1 | 8.4 | 11.2 | 28.7 | |
+| retimer | 2.7 | 2.5 | 3.0 | 8.2 | |
+| ring_trim | 2.3 | 2.6 | 2.8 | 7.7 | |
+| dcdl | 2.1 | 2.7 | 2.7 | 7.5 | |
+| dll_sign | 2.2 | 2.0 | 2.4 | 6.6 | |
+| mux_mismatch (8 seeds) | 5.3 |  |  | 5.3 | |
+| bbpd | 0.7 | 0.7 | 0.7 | 2.1 | |
+| driver_rl | 0.6 | 0.6 | 1.0 | 2.2 | |
+| bbpd_mismatch (8 seeds) | 1.7 |  |  | 1.7 | |
+| ring (drawn ring alone, `signoff/ring_vco.toml`) | 0.4 | 0.5 | 0.6 | 1.5 | |
+| channel | 0.5 |  |  | 0.5 | |
+| Block benches together | | | | 72.0 | 40 |
+| flow (CPU-minutes, two threads) | | | | 24.7 | 10 |
+| logic bench and `logic_phases` (Icarus, at most 4.0 and 7.5) and planted faults (ngspice 11.1) | | | | 22.6 | 10 |
 
-The lane, the calibration seeds, the block benches and the flow are each
-over their share. The drawn ring costs no more to simulate than its
+Every line that has a budget is over its share: the lane, the calibration
+seeds, the model, the block benches, the flow, and the logic benches with the
+planted faults. The drawn ring costs no more to simulate than its
 schematic: the build merges each transistor's fingers and folds couplings
 under 0.1 fF to ground (failure note 10.9). The DAC is about 4,350 of a
-ring deck's 9,800 equations, and a calibration seed costs 3.6 to 6.3 minutes
+ring deck's 9,800 equations, and a calibration seed costs 3.4 to 5.9 minutes
 for about 70 simulated ns, so the eighteen seeds and the three lane decks
 are about two thirds of the run. Two cuts tried on the schematic, about a
 tenth of each calibration seed (failure note 9.10) and of the lane and model
