@@ -154,6 +154,7 @@ def run_report(work, results, corner):
     env = dict(os.environ,
                CICADA8_RESULTS=str(results),
                CICADA8_SDC=str(FLOW / f"{DESIGN}.sdc"),
+               CICADA8_CORNER=corner,
                CICADA8_LIBERTY=str(Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref"
                                    / "sky130_fd_sc_hd" / "lib" / LIBERTY[corner]))
     command = ["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "report.tcl")]

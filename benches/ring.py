@@ -30,11 +30,11 @@ PHASE_BUF = spicerun.ROOT / "blocks" / "phase_buf.sp"
 # ------------------------------------------------------------------------------
 # One reference current at every corner, mirrored 1:1 into ictl, so that the
 # corners differ by their devices alone. On the extracted ring with the
-# phase buffers' matched inputs 82 uA gives about 250 MHz at tt; the
+# phase buffers' matched inputs 74 uA gives about 250 MHz at tt; the
 # schematic needed 57 uA, its node wiring estimated at 9 fF against about
 # 55 fF drawn.
 
-IREF_UA = 82.0
+IREF_UA = 74.0
 
 # ------------------------------------------------------------------------------
 # Run

@@ -39,16 +39,21 @@ XMPD  gd    nb    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=2
 * switches, into iout when it turns on but into vdd when it turns off, so a
 * carry would leave the charge of a whole thermometer unit in the ring.
 * Identical regulated cascodes hold both nodes at the Vgs of their amplifier
-* device, 0.35 to 0.55 V over the corners, and within a millivolt of each other.
+* device, 0.29 to 0.41 V over the sign-off corners and 0.44 V at ss, -40 C,
+* and within a millivolt of each other (operating points on the DAC bench's
+* cells). The amplifiers are low-threshold devices: at their regular
+* threshold sum sat within 10 mV of ictl at ss, -40 C and 1.71 V, the output
+* cascode left saturation, and the output still moved 0.155 LSB at the end
+* of a 120 ns code; with them it moves 0.083 LSB there.
 
 * output side
-XMAO  go    sum   vss   vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 m=2 mult=2
+XMAO  go    sum   vss   vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 m=2 mult=2
 + ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMCO  iout  go    sum   vss sky130_fd_pr__nfet_01v8 W=20 L=0.15
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * spill side
-XMAD  gd    spill vss   vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 m=2 mult=2
+XMAD  gd    spill vss   vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 m=2 mult=2
 + ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMCD  vdd   gd    spill vss sky130_fd_pr__nfet_01v8 W=20 L=0.15
 + ad=5.8 as=5.8 pd=40.58 ps=40.58

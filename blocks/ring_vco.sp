@@ -116,20 +116,25 @@ XT7 n7 t7_0 t7_1 t7_2 t7_3 t7_4 t7_5 vss ring_trim
 * ------------------------------------------------------------------------------
 * The switches are wide so that they pass the starved current while their gate
 * is still mid-ramp; narrower ones cap the frequency at the slow corner and make
-* it saturate with current. The enable switches sit on the rail side of the
-* starving devices, where their drop costs no speed.
+* it saturate with current.
 
 .subckt ring_inv in out pen nen pbias nbias vdd vss
 
 * enable switches
-XMPE ps   pen   vdd vdd sky130_fd_pr__pfet_01v8 W=20   L=0.15
-+ ad=5.8    as=5.8    pd=40.58  ps=40.58
-XMNE ns   nen   vss vss sky130_fd_pr__nfet_01v8 W=10   L=0.15
-+ ad=2.9    as=2.9    pd=20.58  ps=20.58
+* On the rail side of the starving devices, where their drop comes off the
+* starving device's gate drive at the top of the DAC's range. At 20 and 10 um
+* they held the drawn ring to 243 MHz at code 1023 with trims 32 at ss with
+* high passives, -40 C and 1.71 V, where LOCK needs 250 MHz with margin;
+* 26 and 14 um give 264.8 MHz there (ring_dac bench at ss_125C_1v71 moved
+* to -40 C, on the extracted ring).
+XMPE ps   pen   vdd vdd sky130_fd_pr__pfet_01v8 W=26   L=0.15
++ ad=7.54   as=7.54   pd=52.58  ps=52.58
+XMNE ns   nen   vss vss sky130_fd_pr__nfet_01v8 W=14   L=0.15
++ ad=4.06   as=4.06   pd=28.58  ps=28.58
 
 * starving devices
-* W/L ten and a half times the ictl diode's. The drawn ring runs 250 MHz at
-* about 84 uA from the DAC at tt_25C_1v80 (57 uA before its wiring was drawn).
+* W/L ten and a half times the ictl diode's. The drawn ring runs 254.8 MHz at
+* code 512, about 80 uA from the DAC, at tt_25C_1v80 (ring_dac bench).
 * The NMOS is 0.42 um long for matching: at 17.7/0.21 its threshold offset
 * set 2.9 ps of spacing sigma at tt and 5.8 ps at ff_n40C_1v89.
 XMPS sp   pbias ps  vdd sky130_fd_pr__pfet_01v8 W=38   L=0.15

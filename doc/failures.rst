@@ -1354,3 +1354,43 @@ setup slack is then +0.1105 ns, hold +0.0755 ns, 0 routing and 0 antenna
 violations, 6,998 cells (``signoff sim signoff/cicada8.toml flow`` on that
 logic, and the same in the clean-clone run of commit 8ad36a9), and the
 whole sweep of 14.1 again ends clean.
+
+15 Ring range at the slow corner, cold
+--------------------------------------
+
+At ss transistors with the slow corner's passives, -40 C and 1.71 V, the
+drawn ring at code 1023 with every trim at 32 ran 242.7 MHz, so LOCK could
+not reach 250 MHz, and at trims 0 it ran 318.3 MHz against the 340 MHz row.
+The new rows dac_f_lock_cold, dac_f_max_cold and model_lock_cold hold that
+condition (``at = {temp = [-40]}`` on the slow corner).
+
+15.1 Enable switches starving the ring. The enable switches sit between the
+rails and the starving devices, and at the top of the DAC's range their
+drop came off the starving devices' gate drive. Widening the enable
+switches by 1.2 gave 258.6 MHz; by 1.5 (30 and 15 um) 275.9 MHz, but also
+373 MHz at ff_n40C_1v89. Widening the starving devices and the bias diodes
+together by 1.5, at one mirror ratio, slowed the ring to 229.8 MHz; a
+mirror ratio 1.25 times higher gave 274.7 MHz. These trials ran the DAC
+bench's fast deck by hand on the extracted ring of commit 592fc24 with the
+device widths scaled in its netlist, and gave 242.7 MHz unscaled. Enable
+switches of 26 and 14 um, drawn and extracted, give 264.8 MHz, and
+354.6 MHz at ff_n40C_1v89 (``signoff sim signoff/cicada8.toml ring_dac
+--corner ss_125C_1v71 --at temp=-40`` and at ff_n40C_1v89, on the tree of
+commit 9b673f4). The faster range raises the fastest ring in LOCK at every
+corner, so the logic's constraints now time each Liberty at the fastest
+LOCK ring of the corner it stands for (3.104, 2.935 and 2.820 ns); the flow
+has not been run with them.
+
+15.2 DAC output not settling, cold. With the ring fixed, the DAC bench
+stopped at the cold condition: the output still moved 0.155 LSB in the last
+10 ns of a 120 ns code, from code 703 up. ictl sat about 10 mV above sum,
+so the output cascode left saturation and its amplifier railed. Low-threshold
+amplifier devices (nfet_01v8_lvt) hold sum and spill at 0.29 to 0.41 V over
+the sign-off corners and 0.44 V cold; the drift is 0.083 LSB and every DAC
+row is measured there.
+
+15.3 Model table not rising, cold. The lane bench at the cold condition
+stops in its model part: the model locks at code 938, where the checks'
+line through codes 906 to 970 reaches 259.4 MHz, above the model table's
+259.1 MHz at code 1023, which the correction keeps. Open: the correction
+moves only the points near the code.

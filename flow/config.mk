@@ -26,10 +26,10 @@ export SDC_FILE     = $(CICADA8)/flow/cicada8_port.sdc
 export CICADA8_SDC  = $(SDC_FILE)
 
 # The stock flow reads ABC's target from a literal -period, and the SDC's
-# period is a variable, so the target is read from that variable here. ABC
-# maps at the typical Liberty, about 2.5 times faster than the slow one, so
-# its target is 0.4 of the period.
-export ABC_CLOCK_PERIOD_IN_PS := $(shell awk '/^set ring_period/ {print $$3 * 400}' $(SDC_FILE))
+# period is a variable, so the target is read from the slow corner's period
+# here. ABC maps at the typical Liberty, about 2.5 times faster than the slow
+# one, so its target is 0.4 of the period.
+export ABC_CLOCK_PERIOD_IN_PS := $(shell awk '/^set ring_period_slow/ {print $$3 * 400}' $(SDC_FILE))
 
 # Yosys maps additions to the platform's full-adder cells as ripple chains by
 # default, and ABC maps at the typical Liberty, where a majority, full-adder,

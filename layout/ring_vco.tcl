@@ -234,7 +234,7 @@ proc half_stage {} {
     # Finger widths of 2 um keep the row at one height. The latch halves are a
     # sixth of the inverter.
     set xp [row pfet {
-        mpe  2    0.15 10
+        mpe  2    0.15 13
         mps  2    0.15 19
         mpi  2    0.15 8
         lmpi 1.35 0.15 2
@@ -249,7 +249,7 @@ proc half_stage {} {
     # node riser, which crosses the row's tracks near the right end.
     set xn [row nfet {
         hn   2     0.15 1
-        mne  2     0.15 5
+        mne  2     0.15 7
         mns  1.97  0.42 18
         mni  2     0.15 4
         lmni 1.35  0.15 1
