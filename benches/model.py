@@ -112,16 +112,19 @@ def corrected(params, code, trims, f_check, slope):
     The check's frequency less the model's trim change gives f(code) at trims
     32, SLOPE (MHz a code) is the checks' own, and the p cell is P_UNITS
     integral units of it. Three points NEAR_CODES apart replace the table's
-    points near the code.
+    points near the code, and the table's points further away are scaled by
+    the check's ratio to the table at the code, so that a table read before
+    the ring settled keeps its shape but not its offset.
     """
     if not slope > 0:
         raise SpiceError(f"a slope of {slope:.4g} MHz a code near code {code} does not rise")
     f0 = 1e-6 / (1e-6 / f_check - trim_delay(params, trims))
+    ratio = f0 / table_mhz(params, code)
     near = [c for c in (code - NEAR_CODES, code, code + NEAR_CODES) if 0 <= c <= CODE_MAX]
     points = {c: f0 + slope * (c - code) for c in near}
     for c, f in zip(params["dac_code"], params["dac_mhz"]):
         if abs(c - code) > 1.5 * NEAR_CODES:
-            points[c] = f
+            points[c] = ratio * f
     codes = sorted(points)
     mhz = [points[c] for c in codes]
     if any(b <= a for a, b in zip(mhz, mhz[1:])):

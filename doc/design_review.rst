@@ -337,13 +337,11 @@ later by a sweep of the reference's phase.
        banks, each slow path has a named multicycle with a logic bench case
        that holds its source for those cycles, the bus inputs are captured
        on clk250 flops, and d, p, b and u leave flops (11.15 to 11.23). The
-       SDC times clk250 at 3.022 ns, the fastest ring the logic can command
-       in LOCK at any corner of the specification.
-     - Flow bench on the routed layout: setup slack +0.111 ns at the slow
-       Liberty, hold +0.076 ns, 0 routing and 0 antenna violations; README
-       section 9. Closed at the slow and fast Liberty. At the crossed
-       corner ff_125C_1v71 the ring reaches 345.3 MHz (pending
-       ``crossed_corners``).
+       SDC times each Liberty at the fastest ring the logic can command in
+       LOCK at the corner it stands for.
+     - Flow bench on the routed layout, README section 9. Closed at the
+       slow, typical and fast Liberty. The crossed corner ff_125C_1v71 has
+       no Liberty (pending ``crossed_corners``).
    * - U4
      - The sign-off cost could not hold the new benches: 275 CPU-minutes
        before the flow, the port and the longer ``ring_cal``.
@@ -370,3 +368,10 @@ later by a sweep of the reference's phase.
      - high
      - Steps of 256 to 1 codes that stay on an equal count.
      - ``logic_phases`` bench and ``make phase-sweep``.
+   * - U7
+     - At ss, high passives, -40 C and 1.71 V, LOCK's fastest ring ran
+       243 MHz.
+     - high
+     - Wider enable switches; low-threshold DAC amplifiers.
+     - Rows ``dac_f_lock_cold``, ``model_lock_cold``; lane at that
+       condition, README section 6. Closed.

@@ -1390,7 +1390,12 @@ the sign-off corners and 0.44 V cold; the drift is 0.083 LSB and every DAC
 row is measured there.
 
 15.3 Model table not rising, cold. The lane bench at the cold condition
-stops in its model part: the model locks at code 938, where the checks'
-line through codes 906 to 970 reaches 259.4 MHz, above the model table's
-259.1 MHz at code 1023, which the correction keeps. Open: the correction
-moves only the points near the code.
+stopped in its model part: the model locked at code 938, where the checks'
+line through codes 906 to 970 reached 259.4 MHz, above the model table's
+259.1 MHz at code 1023, which the correction kept as read. The block run
+reads the ring before it settles, so its whole table sits low (255.8 MHz
+at code 938 and trims 32 against 249.7 on the table). The correction scales
+the table's far points by the check's ratio to the table at the code, and
+the lane at the cold condition compares 272 bits with no error
+(``signoff sim signoff/cicada8.toml lane --corner ss_125C_1v71 --at
+temp=-40``, README section 6).

@@ -259,6 +259,45 @@ def test_correction_moves_up_as_well_as_down():
     assert model.table_mhz(fast, 700) > model.table_mhz(p, 700) > model.table_mhz(slow, 700)
 
 
+@pytest.mark.parametrize("scale", [0.99, 1.02])
+def test_correction_scales_the_far_points_by_the_check(scale):
+    # trims 32, so the check is f(code) itself; a check 1 % slow and one
+    # 2 % fast scale the points at codes 0 and 1023 by the same ratio
+    p = params()
+    fixed = model.corrected(p, 700, [32] * 8, scale * model.table_mhz(p, 700), 0.07)
+    assert fixed["dac_code"][0] == 0 and fixed["dac_code"][-1] == 1023
+    assert fixed["dac_mhz"][0] == pytest.approx(scale * 100.0)
+    assert fixed["dac_mhz"][-1] == pytest.approx(scale * 300.0)
+
+
+def cold_table():
+    # a table read before the ring settled, 3.5 % below a check at code 938
+    p = params()
+    p["dac_code"] = [0, 512, 1023]
+    p["dac_mhz"] = [100.0, 200.0, 259.14]
+    return p
+
+
+def test_correction_near_the_top_keeps_the_table_rising():
+    # the checks' line reaches 259.39 MHz at code 970, above the unscaled
+    # table's 259.14 MHz at code 1023
+    p = cold_table()
+    f0 = 1.0353 * model.table_mhz(p, 938)
+    fixed = model.corrected(p, 938, [32] * 8, f0, 0.04)
+    assert fixed["dac_code"] == [0, 512, 906, 938, 970, 1023]
+    assert fixed["dac_mhz"][4] == pytest.approx(f0 + 32 * 0.04)
+    assert fixed["dac_mhz"][4] > 259.14
+    assert fixed["dac_mhz"][5] == pytest.approx(1.0353 * 259.14)
+    assert all(b > a for a, b in zip(fixed["dac_mhz"], fixed["dac_mhz"][1:]))
+
+
+def test_correction_steeper_than_the_table_fails():
+    # a slope of 1 MHz a code puts code 970 above the scaled code-1023 point
+    p = cold_table()
+    with pytest.raises(SpiceError, match="does not rise"):
+        model.corrected(p, 938, [32] * 8, 1.0353 * model.table_mhz(p, 938), 1.0)
+
+
 @pytest.mark.parametrize("slope", [0.0, -0.07, float("nan")])
 def test_correction_without_slope_fails(slope):
     with pytest.raises(SpiceError):

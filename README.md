@@ -634,10 +634,16 @@ stock flow is copied or edited. The clocks are listed below.
 
 | Clock | Period | Source |
 |---|---|---|
-| clk250 | 3.022 ns | the fastest ring the logic can command in LOCK and RELOCK: code 1023, trims 32, 330.9 MHz at ff_n40C_1v89 (ring_dac bench, f_lock_max_mhz, on the ring of commit 439b9b1; 315.5 MHz at tt, 298.2 at ss) |
-| ph2 | 3.022 ns, a quarter period late | the pll detector's sampler |
-| mux_c | 3.022 ns | the dll detector's sampler |
+| clk250 | 3.104, 2.935 and 2.820 ns at the slow, typical and fast Liberty | the fastest ring the logic can command in LOCK and RELOCK (code 1023, trims 32) at the sign-off corner each Liberty stands for: 322.1 MHz at ss_125C_1v71, 340.6 at tt_25C_1v80 and 354.6 at ff_n40C_1v89 (ring_dac bench, f_lock_max_mhz) |
+| ph2 | as clk250, a quarter period late | the pll detector's sampler |
+| mux_c | as clk250 | the dll detector's sampler |
 | ref_clk | 4.0 ns | the reference |
+
+The ring and the logic share a die, so each Liberty is timed at the ring of
+its own corner; the SDC picks the period from `CICADA8_CORNER`, which the
+flow bench sets for the report at each Liberty, and the flow's own repair
+steps, which see the slow and fast Liberty together, take the slow period,
+the only one with little slack.
 
 Every path carries a 5 % derate, early and late. The exceptions to a
 one-cycle path are listed below, each with the logic bench case that holds
