@@ -27,8 +27,9 @@ PERIOD    = 4e-9
 # while a start from the operating point settles to 0.1 % in four periods.
 #   high   code 1023, one period after the first
 #   low    code 0, half a period after the first
-#   lock   code 528 (near 250 MHz at every corner): two periods at p = 0 for
-#          the table, the node offsets and the frequency, then p = 1, then
+#   lock   code 528 (262 to 274 MHz at the three corners, about 70 to 150
+#          codes above 250 MHz): two periods at p = 0 for the table, the
+#          node offsets and the frequency, then p = 1, then
 #          with p = 1 the trim pattern of ringsim, read on its last two
 #          periods, half a period clear of the trim edge (the node that is
 #          switching when the trims move is kicked), which gives the trim

@@ -28,10 +28,10 @@ NAME       = "ring_cal"
 # Run plan
 # ------------------------------------------------------------------------------
 # DAC code for about 250 MHz with trims 32
-# Near the trim bench's codes for 250 MHz without mismatch on the drawn ring
-# (532, 571 and 481 at tt, ss and ff). A seed runs at this code only until
+# The trim bench's codes for 250 MHz without mismatch on the drawn ring
+# (420, 454 and 383 at tt, ss and ff). A seed runs at this code only until
 # the first stop, where the bench steps the DAC to the seed's own code.
-START_CODE = {"tt_25C_1v80": 532, "ss_125C_1v71": 571, "ff_n40C_1v89": 481}
+START_CODE = {"tt_25C_1v80": 420, "ss_125C_1v71": 454, "ff_n40C_1v89": 383}
 
 # ring_dac's fixed current is 640 units and each integral code adds one
 FIXED_UNITS = 640
