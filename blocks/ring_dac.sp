@@ -41,10 +41,9 @@ XMPD  gd    nb    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=2
 * Identical regulated cascodes hold both nodes at the Vgs of their amplifier
 * device, 0.29 to 0.41 V over the sign-off corners and 0.44 V at ss, -40 C,
 * and within a millivolt of each other (operating points on the DAC bench's
-* cells). The amplifiers are low-threshold devices: at their regular
-* threshold sum sat within 10 mV of ictl at ss, -40 C and 1.71 V, the output
-* cascode left saturation, and the output still moved 0.155 LSB at the end
-* of a 120 ns code; with them it moves 0.083 LSB there.
+* cells). The amplifiers are low-threshold devices: with a regular
+* threshold, sum sits within 10 mV of ictl at ss, -40 C and 1.71 V, and the
+* output cascode leaves saturation.
 
 * output side
 XMAO  go    sum   vss   vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 m=2 mult=2

@@ -122,11 +122,11 @@ XT7 n7 t7_0 t7_1 t7_2 t7_3 t7_4 t7_5 vss ring_trim
 
 * enable switches
 * On the rail side of the starving devices, where their drop comes off the
-* starving device's gate drive at the top of the DAC's range. At 20 and 10 um
-* they held the drawn ring to 243 MHz at code 1023 with trims 32 at ss with
-* high passives, -40 C and 1.71 V, where LOCK needs 250 MHz with margin;
-* 26 and 14 um give 264.8 MHz there (ring_dac bench at ss_125C_1v71 moved
-* to -40 C, on the extracted ring).
+* starving device's gate drive at the top of the DAC's range. Sized for the
+* slowest ring of the specification's ranges, ss with high passives at -40 C
+* and 1.71 V: 264.8 MHz there at code 1023 with trims 32, where LOCK needs
+* 250 MHz and 5 % (ring_dac bench at ss_125C_1v71 moved to -40 C, on the
+* extracted ring).
 XMPE ps   pen   vdd vdd sky130_fd_pr__pfet_01v8 W=26   L=0.15
 + ad=7.54   as=7.54   pd=52.58  ps=52.58
 XMNE ns   nen   vss vss sky130_fd_pr__nfet_01v8 W=14   L=0.15

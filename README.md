@@ -182,10 +182,11 @@ open are on `signoff/pending` with their reasons.
 `make bench BENCH=dcdl CORNER=ss_125C_1v71` runs one bench at one corner.
 `make layout` draws the ring VCO and writes its GDS and extracted netlist
 (section 8), and `make flow` runs the port logic through the stock OpenROAD
-flow (section 9). `make test` runs the tests, draws the ring, runs `signoff
+flow (section 9). `make test` draws the ring, then runs the tests, `signoff
 run signoff/ring_vco.toml` (the drawn ring alone) and `signoff run
-signoff/cicada8.toml` (the lane, with the flow as one of its benches), and
-prints `signoff/pending`; it fails if either run does. Outside CI, `make
+signoff/cicada8.toml` (the lane, with the flow as one of its benches) side
+by side, and prints `signoff/pending`; it fails if any of the three does
+(`make signoff` runs the two sign-off runs one after the other). Outside CI, `make
 crossed` runs each block's shortest bench at the crossed corners of section
 6, `make trim-regression` runs the logic's calibration on every seed model
 of the regression set (section 4.6), `make phase-sweep` the same from 32
@@ -476,6 +477,42 @@ times the logic at the kit's slow and fast Liberty only; the slow corner's
 setup slack (+0.111 ns at 3.022 ns) does not cover the 0.126 ns shorter
 period, the typical Liberty's (+1.451 ns) would, and no Liberty of fast
 transistors at 125 C and 1.71 V is timed (pending `crossed_corners`).
+
+### 6.1 The slow corner, cold
+
+Slow transistors with the slow corner's own passives (the kit's resistors
+and capacitors at their high extreme) at -40 C and 1.71 V, vdrv 0.2375 V,
+is the slowest ring inside the specification's temperature and supply
+ranges. CI runs the ring_dac and model benches there once more, as the
+sign-off corner ss_125C_1v71 moved to -40 C (`at = {temp = [-40]}` on rows
+`dac_f_lock_cold`, `dac_f_max_cold` and `model_lock_cold`). The lane bench
+was run there once outside CI (`signoff sim signoff/cicada8.toml lane
+--corner ss_125C_1v71 --at temp=-40` at commit 51a4416, 24.6 minutes of
+ngspice time).
+
+| Figure | Source | ss, high passives, -40 C, 1.71 V | Limit |
+|---|---|---|---|
+| Fastest ring in LOCK (code 1023, trims 32), MHz | extracted ring | 264.8 | at least 262.5, 250 and 5 % (project) |
+| Ring at code 1023 and trims 0, MHz | extracted ring | 346.7 | at least 340 (project) |
+| Ring at code 0 and trims 63, MHz | extracted ring | 104.0 | at most 180 (project) |
+| DAC LSB near 250 MHz (16-code step at 511), % | extracted ring | 0.042 | at most 0.1 (project) |
+| DAC monotonic; output drift in the last 10 ns of a code, LSB | extracted ring | yes; 0.083 | (project); at most 0.1 |
+| DAC carry phase hit, 511 to 512 and back, ps | extracted ring | 10.2 | at most 5 (project) |
+| Calibration on the model: locked; time, us | model | 1; 31.9 | 1; at most 60 |
+| Eye width at BER 1e-12, UI (4 ps rms jitter, calibrated spacings) | model estimate | 0.656 | at least 0.40 at the corners of the specification |
+| PRBS7 bits compared at the far end, bit errors | extracted ring | 272, 0 | at least 254, 0 |
+| Far-end eye width, UI; eye height, mV | extracted ring | 0.930; 174.7 | at least 0.70; at least 120 |
+| Energy, pJ/bit | extracted ring | 2.52 | at most 4 |
+| Forwarded clock period against 4 ns, %; worst spacing from T/8, ps | extracted ring | 0.030; 2.61 | at most 0.25; at most 25 (project) |
+| Model's eye width and height against the lane's, % | model and extracted ring | 16.0, 10.1 | at most 20; stretch 20 |
+| Logic's code on the model, and the lane's code and p | model and extracted ring | 938; 885, 1 |  |
+
+The ring rows come from the ring_dac bench of the clean-clone run of
+commit COMMIT. The lane runs at code 885 here, against LANE_CODES at the
+three corners of the specification (section 2); the ring's enable switches,
+between the rails and its starving devices, are sized for this corner
+(`blocks/ring_vco.sp`). The carry phase hit is over its limit here as at
+every corner (pending `dac_phase_hit`).
 
 ## 7 Cost of the sign-off run
 
