@@ -11,7 +11,7 @@ CROSSED_CORNERS := sf_25C_1v80 fs_25C_1v80 ss_n40C_1v71 ff_125C_1v71
 CROSSED_BENCHES := driver_rl dcdl bbpd dll_sign retimer ring_dac ring_trim model
 JOBS        ?= $(shell nproc)
 
-.PHONY: lane bench test pytest signoff signoff-ring signoff-lane pending plots budget coverage crossed clean layout layout-plot \
+.PHONY: lane bench test pytest signoff pending plots budget coverage crossed clean layout layout-plot \
         flow mismatch-groups trim-regression phase-sweep
 
 # lane at one corner
@@ -22,30 +22,19 @@ lane:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# tests, sign-off and the open items. The unit tests and the drawn ring's
-# sign-off take a core each beside the lane's sign-off, whose longest benches
-# set the run's length; each line of their output is printed whole.
-test: layout
-	$(MAKE) --no-print-directory -j3 -Oline pytest signoff-ring signoff-lane
-	$(MAKE) --no-print-directory pending
+# tests, sign-off and the open items
+test: pytest layout signoff pending
 
 pytest:
 	python3 -m pytest -q tests
 
-# both configurations, one after the other; the target fails if either did
-signoff: layout
+# both configurations run, then the target fails if either did
+signoff:
+	mkdir -p build
 	status=0; \
-	$(MAKE) --no-print-directory signoff-ring || status=1; \
-	$(MAKE) --no-print-directory signoff-lane || status=1; \
+	signoff run $(RING) 2>&1 | tee build/signoff_ring_vco.log || status=1; \
+	signoff run $(CONFIG) 2>&1 | tee build/signoff.log || status=1; \
 	exit $$status
-
-signoff-ring:
-	mkdir -p build
-	signoff run $(RING) 2>&1 | tee build/signoff_ring_vco.log
-
-signoff-lane:
-	mkdir -p build
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 
 # the ring VCO drawn in Magic from the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

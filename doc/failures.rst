@@ -1374,12 +1374,14 @@ mirror ratio 1.25 times higher gave 274.7 MHz. These trials ran the DAC
 bench's fast deck by hand on the extracted ring of commit 592fc24 with the
 device widths scaled in its netlist, and gave 242.7 MHz unscaled. Enable
 switches of 26 and 14 um, drawn and extracted, give 264.8 MHz, and
-354.6 MHz at ff_n40C_1v89 (``signoff sim signoff/cicada8.toml ring_dac
---corner ss_125C_1v71 --at temp=-40`` and at ff_n40C_1v89, on the tree of
-commit 9b673f4). The faster range raises the fastest ring in LOCK at every
-corner, so the logic's constraints now time each Liberty at the fastest
-LOCK ring of the corner it stands for (3.104, 2.935 and 2.820 ns); the flow
-has not been run with them.
+354.6 MHz at ff_n40C_1v89 (ring_dac bench at ss_125C_1v71 moved to -40 C
+and at ff_n40C_1v89, in the clean-clone run of commit 032f211). The faster
+range raises the fastest ring in LOCK at every corner, from 330.9 to
+354.6 MHz at ff_n40C_1v89, a period 0.20 ns shorter than the 3.022 ns at
+which the slow Liberty had +0.111 ns of setup slack. The logic's
+constraints now time each Liberty at the fastest LOCK ring of the corner
+it stands for (3.104, 2.935 and 2.820 ns), with setup slack of +0.163,
++1.328 and +1.697 ns (flow bench in the same run).
 
 15.2 DAC output not settling, cold. With the ring fixed, the DAC bench
 stopped at the cold condition: the output still moved 0.155 LSB in the last
@@ -1398,4 +1400,20 @@ at code 938 and trims 32 against 249.7 on the table). The correction scales
 the table's far points by the check's ratio to the table at the code, and
 the lane at the cold condition compares 272 bits with no error
 (``signoff sim signoff/cicada8.toml lane --corner ss_125C_1v71 --at
-temp=-40``, README section 6).
+temp=-40`` at commit 51a4416, README section 6.1).
+
+15.4 Sign-off run over its hour. The first clean-clone run with the
+redrawn ring (commit 51a4416) took 64.4 minutes and 419 CPU-minutes, against
+46.7 and 293 before. The trim bench and the calibration seeds still started
+from the old ring's codes for 250 MHz, about 110 codes and 8 % fast, so each
+trim corner ran twice and each seed settled from further away; the two runs
+at the slow corner moved to -40 C add 13.7 minutes of ngspice time. Starting
+at the redrawn ring's codes (420, 454 and 383) brought the run of commit
+032f211 to 61.3 minutes and 398 CPU-minutes, still over the limit of 60.
+Running the unit tests and the drawn ring's sign-off beside the lane's
+sign-off (``make -j3``) took 55.9 minutes in the run of commit eb9de13, but
+the flow bench failed there: the stock flow's make inherited the outer
+make's job flags (-j3 and its job server) and stopped with no rule to make
+the floorplan's SDC, which the serial flow makes. It is not in this
+release; the flow bench needs to run the stock flow without the outer
+make's flags first.

@@ -45,7 +45,7 @@ on its extraction; the other blocks are simulated from their schematics
 with estimated wire loads, and the model where marked. Unless a run is
 named, the figures below come from `.ci/run` (`signoff run
 signoff/cicada8.toml` and `signoff run signoff/ring_vco.toml`) on a clean
-clone of commit 8ad36a9. The lane figures are listed first, at the three
+clone of commit 032f211. The lane figures are listed first, at the three
 corners of the specification (vdrv 0.25, 0.2375 and 0.2625 V). Each lane
 run starts at the code, p and trims that the logic found on the model at
 that corner, with the model's frequency corrected on the transistor ring
@@ -55,18 +55,18 @@ first and the final setting checked once more.
 |---|---|---|---|---|---|
 | PRBS7 bits compared at the far end | extracted ring | 272 | 272 | 272 | at least 254 |
 | Bit errors | extracted ring | 0 | 0 | 0 | 0 |
-| Far-end eye width, UI | extracted ring | 0.911 | 0.924 | 0.883 | at least 0.70 at ss |
-| Far-end eye height, worst bit position at its own best phase, mV | extracted ring | 184.7 | 154.7 | 190.1 | at least 120 at ss |
-| Energy, pJ/bit (one data bit, clock, ring once) | extracted ring | 2.86 | 2.66 | 3.10 | at most 4 at tt (stretch 2.5, missed) |
-| Forwarded clock period against 4 ns, % | extracted ring | 0.028 | 0.033 | 0.020 | at most 0.25 (project) |
-| Worst spacing from T/8 during the lane run, ps | extracted ring | 2.47 | 3.63 | 1.99 | at most 25 (project) |
-| Model's PRBS7 eye width against the lane's, % | model and extracted ring | 1.63 | 6.46 | 1.64 | at most 20 |
-| Model's eye height (worst bit position at its own best phase) against the lane's, % | model and extracted ring | 1.16 | 13.39 | 0.09 | stretch 20 |
-| Logic's code on the model, and the lane's code and p | model and extracted ring | 534; 531, 1 | 593; 581, 1 | 485; 478, 1 |  |
+| Far-end eye width, UI | extracted ring | 0.911 | 0.925 | 0.884 | at least 0.70 at ss |
+| Far-end eye height, worst bit position at its own best phase, mV | extracted ring | 183.5 | 154.6 | 190.6 | at least 120 at ss |
+| Energy, pJ/bit (one data bit, clock, ring once) | extracted ring | 2.85 | 2.65 | 3.09 | at most 4 at tt (stretch 2.5, missed) |
+| Forwarded clock period against 4 ns, % | extracted ring | 0.032 | 0.019 | 0.093 | at most 0.25 (project) |
+| Worst spacing from T/8 during the lane run, ps | extracted ring | 2.18 | 3.61 | 1.50 | at most 25 (project) |
+| Model's PRBS7 eye width against the lane's, % | model and extracted ring | 1.59 | 6.47 | 1.82 | at most 20 |
+| Model's eye height (worst bit position at its own best phase) against the lane's, % | model and extracted ring | 0.56 | 13.50 | 0.47 | stretch 20 |
+| Logic's code on the model, and the lane's code and p | model and extracted ring | 431; 416, 1 | 455; 437, 1 | 398; 383, 1 |  |
 | Calibration on the model, locked | model | 1 | 1 | 1 | 1 |
-| Spread after calibration on the model, ps | model | 2.24 | 2.36 | 1.01 |  |
-| Calibration time on the model, us | model | 32.1 | 31.8 | 32.8 | at most 60 |
-| Eye width at BER 1e-12, UI (4 ps rms jitter, calibrated spacings) | model estimate | 0.768 | 0.715 | 0.742 | at least 0.40 |
+| Spread after calibration on the model, ps | model | 2.19 | 2.57 | 2.27 |  |
+| Calibration time on the model, us | model | 39.5 | 31.8 | 36.2 | at most 60 |
+| Eye width at BER 1e-12, UI (4 ps rms jitter, calibrated spacings) | model estimate | 0.769 | 0.713 | 0.740 | at least 0.40 |
 
 The eye height folds each of the eight bit positions alone, takes the
 largest opening (lowest one less highest zero) of that position over the
@@ -91,11 +91,11 @@ parked as the logic leaves it.
 
 | Supply | Block | mW |
 |---|---|---|
-| vdd_ring | ring_vco (extracted) | 1.73 |
+| vdd_ring | ring_vco (extracted) | 1.70 |
 | vdd_buf | phase_buf | 1.57 |
 | vdd_slice | eight data slices and their pad | 1.28 |
 | vdd_clk | clock slice and its pad | 0.31 |
-| vdd_dac | ring_dac with its 10 uA reference | 0.18 |
+| vdd_dac | ring_dac with its 10 uA reference | 0.20 |
 | vdd_ret | tx_retimer | 0.18 |
 | vdd_cal | pll detector and its buffers running, mux, dcdl and dll detector parked | 0.03 |
 | vdrv_clk | clock driver rail | 0.26 |
@@ -117,21 +117,21 @@ draws as its Nth.
 | Figure | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Limit |
 |---|---|---|---|---|
 | Seeds | 10 | 4 | 4 |  |
-| Worst spacing from T/8 before calibration, ps | 7.2 to 18.1 | 8.9 to 12.5 | 9.6 to 12.2 | printed |
-| First spatial harmonic of the spacing error before calibration, ps | 0.67 to 5.64 | 0.49 to 2.71 | 0.53 to 2.94 | printed |
-| Rms of the eight spacing errors before calibration, ps | 4.05 to 12.11 | 5.46 to 8.56 | 4.65 to 7.19 | printed |
-| Frequency at which the codes are judged, MHz | 249.66 to 250.63 | 250.07 to 250.49 | 250.04 to 250.73 | within 1 % of 250 (project) |
-| Integral code the logic found | 453 to 565 | 512 to 595 | 404 to 508 |  |
+| Worst spacing from T/8 before calibration, ps | 7.2 to 18.4 | 11.8 to 16.1 | 11.7 to 16.1 | printed |
+| First spatial harmonic of the spacing error before calibration, ps | 0.85 to 5.39 | 1.40 to 6.21 | 0.71 to 5.52 | printed |
+| Rms of the eight spacing errors before calibration, ps | 3.73 to 9.46 | 5.89 to 7.76 | 5.61 to 8.56 | printed |
+| Frequency at which the codes are judged, MHz | 249.54 to 250.68 | 249.24 to 250.10 | 249.95 to 250.45 | within 1 % of 250 (project) |
+| Integral code the logic found | 349 to 447 | 378 to 454 | 313 to 414 |  |
 | Calibration clean on the seed's model | 10 of 10 | 4 of 4 | 4 of 4 | every seed |
-| Calibration time on the corrected model, us | 36.0 to 43.8 | 35.6 to 39.5 | 36.9 to 45.0 | at most 60 |
-| Trim headroom, codes from a rail | 23 to 30 | 27 to 29 | 26 to 27 | at least 6 (project) |
-| Worst spacing from T/8 after calibration, ps | 1.62 to 4.95 | 1.94 to 5.12 | 2.32 to 3.73 | at most 25 (stretch 10) |
-| Worst slice window against T/8, ps | 17.7 to 25.2 | 22.5 to 30.9 | 20.2 to 25.4 |  |
+| Calibration time on the corrected model, us | 36.2 to 39.9 | 35.7 to 39.6 | 41.2 to 44.9 | at most 60 |
+| Trim headroom, codes from a rail | 24 to 29 | 25 to 28 | 20 to 27 | at least 6 (project) |
+| Worst spacing from T/8 after calibration, ps | 1.46 to 6.53 | 2.46 to 6.35 | 1.72 to 4.46 | at most 25 (stretch 10) |
+| Worst slice window against T/8, ps | 21.2 to 25.4 | 26.5 to 27.9 | 24.5 to 27.1 |  |
 
 All rows are on the extracted ring, from the clean-clone run of commit
-8ad36a9. The spread before calibration is the ring as resized for matching
+032f211. The spread before calibration is the ring as resized for matching
 (failure note 12.1): before it, the seeds read 39 to 84 ps and seed 6 at tt
-ended with a trim at a rail. Every seed now ends clean with at least 23
+ended with a trim at a rail. Every seed now ends clean with at least 20
 codes of headroom. The frequency row checks that each seed is judged where
 it runs (the bench finds each seed's own code for 250 MHz on transistors at
 its first stop). The slice window row is each slice's pull-up gate window,
@@ -161,18 +161,18 @@ open are on `signoff/pending` with their reasons.
 | Mux leg skew with mismatch, sigma over 8 seeds, ps | 0.52 | | | at most 3 (project) | met |
 | dll detector sign, wrong of 16 cases | 0 | 0 | 0 | 0 (project) | met |
 | Retimer setup and hold margin, ps | 1582, 716 | 1468, 798 | 1641, 672 | at least 150 (project) | met |
-| Ring at code 0 and trims 63, MHz | 136.3 | 133.7 | 143.4 | at most 180 (project) | met |
-| Ring at code 1023 and trims 0, MHz | 398.8 | 387.7 | 404.4 | at least 340 (project) | met |
-| Fastest ring in LOCK (code 1023, trims 32), MHz | 315.5 | 298.2 | 330.9 | printed, sets the logic's period (section 9) | |
-| DAC LSB near 250 MHz (16-code step at 511), % | 0.056 | 0.048 | 0.060 | at most 0.1 (project) | met |
+| Ring at code 0 and trims 63, MHz | 145.1 | 143.5 | 151.1 | at most 180 (project) | met |
+| Ring at code 1023 and trims 0, MHz | 428.6 | 417.9 | 432.9 | at least 340 (project) | met |
+| Fastest ring in LOCK (code 1023, trims 32), MHz | 340.6 | 322.1 | 354.6 | printed, sets the logic's period (section 9) | |
+| DAC LSB near 250 MHz (16-code step at 511), % | 0.059 | 0.046 | 0.069 | at most 0.1 (project) | met |
 | DAC monotonic, 120 ns a code | yes | yes | yes | (project) | met |
 | DAC code captured on ph0 at the fastest ring | yes | yes | yes | (project) | met |
-| DAC carry phase hit, 511 to 512 and back, ps | 18.2 | 23.1 | 17.2 | at most 5 (project) | open |
-| DAC power near 250 MHz, mW | 0.352 | | | at most 0.3 (project) | open |
-| Trim step, all banks at one code, ps | 3.22 to 3.29 | 3.60 to 3.70 | 2.80 to 2.84 | 2.5 to 4 (project) | met |
-| Trim range each way, ps | 100.3 | 111.8 | 86.2 | at least 75 (project) | met |
-| Trim DNL, worst bit of any bank, LSB | 0.46 | 0.69 | 0.85 | at most 1 (project) | met |
-| Ring node load at mid code, fF | 188.2 | 203.7 | 176.3 | printed (target withdrawn) | |
+| DAC carry phase hit, 511 to 512 and back, ps | 21.9 | 29.8 | 21.4 | at most 5 (project) | open |
+| DAC power near 250 MHz, mW | 0.353 | | | at most 0.3 (project) | open |
+| Trim step, all banks at one code, ps | 3.18 to 3.25 | 3.53 to 3.57 | 2.78 to 2.83 | 2.5 to 4 (project) | met |
+| Trim range each way, ps | 99.0 | 110.7 | 86.1 | at least 75 (project) | met |
+| Trim DNL, worst bit of any bank, LSB | 0.43 | 0.57 | 0.86 | at most 1 (project) | met |
+| Ring node load at mid code, fF | 188.7 | 204.1 | 176.8 | printed (target withdrawn) | |
 | Logic bench cases, failures, unknown outputs after reset | 25, 0, 0 | | | at least 8, 0, 0 | met |
 | Calibrations from 32 reference phases, three seed models (`logic_phases`), failures | 96, 0 | | | at least 96, 0 (project) | met |
 
@@ -182,11 +182,10 @@ open are on `signoff/pending` with their reasons.
 `make bench BENCH=dcdl CORNER=ss_125C_1v71` runs one bench at one corner.
 `make layout` draws the ring VCO and writes its GDS and extracted netlist
 (section 8), and `make flow` runs the port logic through the stock OpenROAD
-flow (section 9). `make test` draws the ring, then runs the tests, `signoff
+flow (section 9). `make test` runs the tests, draws the ring, runs `signoff
 run signoff/ring_vco.toml` (the drawn ring alone) and `signoff run
-signoff/cicada8.toml` (the lane, with the flow as one of its benches) side
-by side, and prints `signoff/pending`; it fails if any of the three does
-(`make signoff` runs the two sign-off runs one after the other). Outside CI, `make
+signoff/cicada8.toml` (the lane, with the flow as one of its benches), and
+prints `signoff/pending`; it fails if either run does. Outside CI, `make
 crossed` runs each block's shortest bench at the crossed corners of section
 6, `make trim-regression` runs the logic's calibration on every seed model
 of the regression set (section 4.6), `make phase-sweep` the same from 32
@@ -420,8 +419,9 @@ architecture against measured figures (`make budget`).
 The lane bench checks the model's frequency on transistors before the lane
 starts (design review T3). After the logic picks a code on the model, the
 ring with its lane loads runs at that code and those trims, the model's
-frequency offset and slope near that code are corrected, the calibration is
-run again on the corrected model, and the lane starts at the integral code
+frequency offset and slope near that code are corrected and its table's
+further points scaled by the check's ratio to the table at the code, the
+calibration is run again on the corrected model, and the lane starts at the integral code
 and p whose corrected frequency is nearest 250 MHz, with p held. The
 corrected model takes its p cell from the slope of two settled checks 16
 codes apart. The model's own block runs still read the ring from its
@@ -440,9 +440,10 @@ with the passives at their high extreme (vdrv 0.25 V at sf and fs,
 0.2375 V at the other two). The corners are defined in
 `sweeps/crossed.toml`, which adds them to the sign-off configuration. The
 table below gives each bench's result on the resized ring (extracted) as
-the bench reported it, failures included: ring_dac from `make crossed` at
-commit f043cf9, ring_trim, driver_rl, dcdl, bbpd and dll_sign at commit
-0e869b5 (`make crossed JOBS=3 CROSSED_BENCHES="ring_trim driver_rl dcdl
+the bench reported it, failures included: ring_dac from `signoff sim
+sweeps/crossed.toml ring_dac --corner CORNER` on the circuits of commit
+032f211 (26 and 14 um enable switches, low-threshold DAC amplifiers),
+ring_trim, driver_rl, dcdl, bbpd and dll_sign at commit 0e869b5 (`make crossed JOBS=3 CROSSED_BENCHES="ring_trim driver_rl dcdl
 bbpd dll_sign"`), and retimer and model at commit 6d7ee81 with the
 single-tree port logic (`make crossed JOBS=1 CROSSED_BENCHES=retimer`, then
 `CROSSED_BENCHES=model`).
@@ -454,29 +455,28 @@ single-tree port logic (`make crossed JOBS=1 CROSSED_BENCHES=retimer`, then
 | dcdl: step, range, code 0, ps | 7.3, 1108, 221 | 6.8, 1055, 222 | 7.5, 1143, 281 | 6.6, 1197, 214 |
 | bbpd: offset ps, resolve ns | 0.05, 0.41 | 0.04, 0.39 | 0.09, 0.61 | 0.04, 0.34 |
 | dll_sign: wrong signs of 16 | 0 | 0 | 0 | 0 |
-| ring_dac: f at code 0 trims 63, f at 1023 trims 0, MHz | 126.1, 378.6 | 145.9, 415.6 | failed: Iout still moves 0.156 LSB in the last 10 ns of a 120 ns dwell (at most 0.1) | 155.8, 450.5 |
-| ring_dac: fastest ring in LOCK (code 1023, trims 32), MHz | 298.5 | 331.2 | failed (as above) | 345.3 |
-| ring_dac: LSB near 250 MHz, %; carry phase hit, ps | 0.052, 16.5 (over 5) | 0.055, 19.5 (over 5) | failed (as above) | 0.060, 20.4 (over 5) |
-| ring_dac: power near 250 MHz, mW | 0.354 (over 0.3) | 0.359 (over 0.3) | failed (as above) | 0.345 (over 0.3) |
+| ring_dac: f at code 0 trims 63, f at 1023 trims 0, MHz | 133.8, 407.4 | 155.4, 447.4 | 125.3, 368.9 | 165.9, 483.0 |
+| ring_dac: fastest ring in LOCK (code 1023, trims 32), MHz | 321.2 | 356.6 | 303.3 | 370.8 |
+| ring_dac: LSB near 250 MHz, %; carry phase hit, ps | 0.058, 22.2 (over 5) | 0.067, 24.6 (over 5) | 0.055, 12.7 (over 5) | 0.065, 28.0 (over 5) |
+| ring_dac: power near 250 MHz, mW | 0.351 (over 0.3) | 0.350 (over 0.3) | 0.323 (over 0.3) | 0.345 (over 0.3) |
 | ring_trim: code for 250 MHz; step ps; range ps; DNL LSB | 643; 3.29 to 3.35; 102.2; 0.64 | 438; 3.17 to 3.23; 98.8; 0.52 | 769; 2.78 to 2.83; 86.4; 0.51 | 334; 3.63 to 3.67; 113.3; 0.54 |
 | retimer: setup, hold margin, ps | 1538, 755 | 1623, 693 | 1402, 788 | 1592, 701 |
 | model: locked, BER eye width UI | 1, 0.754 | 1, 0.790 | 1, 0.642 | 1, 0.784 |
 
 Every block holds its rows at these corners except the known misses of
 the three corners of the specification (off-state pad load, carry phase
-hit, DAC power) and two found here. At ss_n40C_1v71 the ring_dac bench's
-static sweep does not trust its own reading: the DAC's output still moves
-0.156 LSB in the last 10 ns of each 120 ns code, against 0.1. The resized
-ring's starving NMOS put about 1.2 pF of gate on the bias nodes (failure
-note 12.6), which settle slowest at the cold slow corner; the DAC's
-monotonicity and phase hit there are not measured (pending
-`crossed_corners`). At ff_125C_1v71 the fastest ring the logic can command
-in LOCK is 345.3 MHz, faster than the 330.9 MHz at ff_n40C_1v89 that sets
-the logic's clock period (section 9), a period of 2.896 ns. The flow
-times the logic at the kit's slow and fast Liberty only; the slow corner's
-setup slack (+0.111 ns at 3.022 ns) does not cover the 0.126 ns shorter
-period, the typical Liberty's (+1.451 ns) would, and no Liberty of fast
-transistors at 125 C and 1.71 V is timed (pending `crossed_corners`).
+hit, DAC power) and one found here. The ring_trim and model rows are of the
+ring before its enable switches were widened, and have not been run on the
+redrawn ring. At ss_n40C_1v71 the DAC's output now settles (0.072 LSB of
+drift in the last 10 ns of a code, against 0.1), and the DAC is monotonic.
+At ff_125C_1v71 the fastest ring the logic can command in LOCK is 370.8 MHz,
+a period of 2.697 ns, shorter than the 2.820 ns at which the fast Liberty
+is timed and the 2.935 ns of the typical one (section 9). The typical
+Liberty's setup slack (+1.328 ns) would cover the 0.238 ns shorter period,
+but no Liberty of fast transistors at 125 C and 1.71 V is timed (pending
+`crossed_corners`). Each run also ran the bench at its corner moved to
+-40 C, because `signoff sim` runs the rows' `at` settings at any corner it
+is given; those figures are not listed.
 
 ### 6.1 The slow corner, cold
 
@@ -507,63 +507,64 @@ ngspice time).
 | Model's eye width and height against the lane's, % | model and extracted ring | 16.0, 10.1 | at most 20; stretch 20 |
 | Logic's code on the model, and the lane's code and p | model and extracted ring | 938; 885, 1 |  |
 
-The ring rows come from the ring_dac bench of the clean-clone run of
-commit COMMIT. The lane runs at code 885 here, against LANE_CODES at the
-three corners of the specification (section 2); the ring's enable switches,
-between the rails and its starving devices, are sized for this corner
-(`blocks/ring_vco.sp`). The carry phase hit is over its limit here as at
-every corner (pending `dac_phase_hit`).
+The ring and model rows come from the ring_dac and model benches of the
+clean-clone run of commit 032f211. The lane runs at code 885 here, against
+416, 437 and 383 at the three corners of the specification (section 2); the
+ring's enable switches, between the rails and its starving devices, are
+sized for this corner (`blocks/ring_vco.sp`). The carry phase hit is over
+its limit here as at every corner (pending `dac_phase_hit`).
 
 ## 7 Cost of the sign-off run
 
-`.ci/run` on a clean clone of commit 8451eca with an empty HOME, on the
-8-core machine with nothing else running, took 46.7 minutes from start
-to verdict and 293 CPU-minutes in all (user and system time of
-`.ci/run` and everything it started, measured with `/usr/bin/time`); the run
-of commit 8ad36a9, whose figures sections 2 and 9 give and which gave the same
-figures, took 46.9 minutes and 304 CPU-minutes. That is under the plan's hard
-limit of 60 minutes, but over its aim of 30 minutes and its budget of 235
-CPU-minutes (pending `ci_time`). The table below gives each bench's ngspice
-time at each corner in the run of 8451eca, summed from the `Total elapsed
-time` that `rusage all` prints at the end of every deck. Up to eleven
-processes shared the eight cores for much of the run (eight sign-off runs,
-the flow's two threads and the phase sweep's three calibrations), so these
-times add up to more than the CPU time; the lane decks, which start first
-and end last, set the run's length. The flow's figure is its own count of
-CPU time. The logic bench and the phase sweep run Icarus, which prints no
-time: they took 2.0 and 2.5 minutes from first to last output file with two
-and three simulations at once, so at most 4.0 and 7.5 CPU-minutes.
+`.ci/run` on a clean clone of commit 032f211 with an empty HOME, on the
+8-core machine with nothing else running, took 61.3 minutes from start
+to verdict and 398 CPU-minutes in all (user and system time of
+`.ci/run` and everything it started, measured with `/usr/bin/time`). That
+is over the plan's hard limit of 60 minutes, its aim of 30 minutes and its
+budget of 235 CPU-minutes (pending `ci_time`). The table below gives each
+bench's ngspice time at each corner in that run, summed from the `Total
+elapsed time` that `rusage all` prints at the end of every deck. Up to
+eleven processes shared the eight cores for much of the run (eight sign-off
+runs, the flow's two threads and the phase sweep's three calibrations), so
+these times are longer than each deck takes alone: a calibration seed at tt
+took 3.5 to 4.2 minutes in a hand run with one other seed beside it, against
+4.4 to 7.3 here. The lane decks, which start first and end last, set the
+run's length. The flow's figure is its own count of CPU time. The logic
+bench and the phase sweep run Icarus, which prints no time: they took 2.6
+and 4.0 minutes from first to last output file with two and three
+simulations at once, so at most 5.2 and 12.0 CPU-minutes.
 
 | Bench | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Total, minutes | Budget (section 7.8 of the plan) |
 |---|---|---|---|---|---|
-| lane (model part, two frequency checks, lane deck) | 35.6 | 33.4 | 41.8 | 110.8 | 75 |
-| ring_cal (10, 4 and 4 seeds) | 42.5 | 14.1 | 22.1 | 78.7 | 60 |
-| model | 7.4 | 7.4 | 8.6 | 23.4 | 20 |
-| ring_dac | 9.1 | 8.4 | 11.2 | 28.7 | |
-| retimer | 2.7 | 2.5 | 3.0 | 8.2 | |
-| ring_trim | 2.3 | 2.6 | 2.8 | 7.7 | |
-| dcdl | 2.1 | 2.7 | 2.7 | 7.5 | |
-| dll_sign | 2.2 | 2.0 | 2.4 | 6.6 | |
-| mux_mismatch (8 seeds) | 5.3 |  |  | 5.3 | |
-| bbpd | 0.7 | 0.7 | 0.7 | 2.1 | |
-| driver_rl | 0.6 | 0.6 | 1.0 | 2.2 | |
-| bbpd_mismatch (8 seeds) | 1.7 |  |  | 1.7 | |
-| ring (drawn ring alone, `signoff/ring_vco.toml`) | 0.4 | 0.5 | 0.6 | 1.5 | |
-| channel | 0.5 |  |  | 0.5 | |
-| Block benches together | | | | 72.0 | 40 |
-| flow (CPU-minutes, two threads) | | | | 24.7 | 10 |
-| logic bench and `logic_phases` (Icarus, at most 4.0 and 7.5) and planted faults (ngspice 11.1) | | | | 22.6 | 10 |
+| lane (model part, two frequency checks, lane deck) | 41.5 | 44.5 | 54.8 | 140.8 | 75 |
+| ring_cal (10, 4 and 4 seeds) | 53.7 | 16.9 | 24.9 | 95.5 | 60 |
+| model (and at ss_125C_1v71 moved to -40 C: 7.5) | 9.1 | 8.6 | 11.4 | 36.6 | 20 |
+| ring_dac (and at ss_125C_1v71 moved to -40 C: 6.2) | 10.1 | 12.6 | 9.0 | 37.9 | |
+| retimer | 4.0 | 3.7 | 4.3 | 12.0 | |
+| ring_trim | 3.2 | 3.5 | 4.2 | 10.9 | |
+| dll_sign | 3.1 | 2.7 | 3.2 | 9.0 | |
+| dcdl | 1.5 | 1.4 | 1.6 | 4.5 | |
+| mux_mismatch (8 seeds) | 3.7 |  |  | 3.7 | |
+| driver_rl | 0.8 | 0.7 | 1.3 | 2.8 | |
+| bbpd_mismatch (8 seeds) | 2.3 |  |  | 2.3 | |
+| bbpd | 0.8 | 0.7 | 0.6 | 2.1 | |
+| ring (drawn ring alone, `signoff/ring_vco.toml`, CPU) | 0.5 | 0.5 | 0.6 | 1.6 | |
+| channel | 0.6 |  |  | 0.6 | |
+| Block benches together | | | | 87.4 | 40 |
+| flow (CPU-minutes, two threads) | | | | 21.5 | 10 |
+| logic bench and `logic_phases` (Icarus, at most 5.2 and 12.0) and planted faults (ngspice 11.7) | | | | 28.9 | 10 |
 
 Every line that has a budget is over its share: the lane, the calibration
 seeds, the model, the block benches, the flow, and the logic benches with the
-planted faults. The drawn ring costs no more to simulate than its
+planted faults. The runs at the slow corner moved to -40 C (section 6.1)
+add 13.7 minutes. The drawn ring costs no more to simulate than its
 schematic: the build merges each transistor's fingers and folds couplings
 under 0.1 fF to ground (failure note 10.9). The DAC is about 4,350 of a
-ring deck's 9,800 equations, and a calibration seed costs 3.4 to 5.9 minutes
-for about 70 simulated ns, so the eighteen seeds and the three lane decks
-are about two thirds of the run. Two cuts tried on the schematic, about a
-tenth of each calibration seed (failure note 9.10) and of the lane and model
-decks, are not in this release.
+ring deck's 9,800 equations, and the eighteen seeds and the three lane
+decks are about three fifths of the run. Two cuts tried on the schematic,
+about a tenth of each calibration seed (failure note 9.10) and of the lane
+and model decks, are not in this release; the tests and the drawn ring's
+sign-off run before the lane's sign-off starts (failure note 15.4).
 
 ## 8 Ring layout
 
@@ -611,21 +612,21 @@ track, which reaches the gates of the inverter's switch pair.
 8.3 Figures. The drawn ring passes DRC in the kit's KLayout deck and in
 Magic's full rules, and LVS matches its schematic (`signoff run
 signoff/ring_vco.toml`, last line `SIGNOFF PASS`, in the clean-clone runs of
-commits 6d7ee81, 7f1b26a and 8ad36a9, which draw the same ring). It measures 144.6
-by 144.6 um (20,915 um2). Fed alone by an 82 uA bench reference through a
+commits 51a4416 and 032f211, which draw the same ring). It measures 146.0
+by 146.0 um (21,322 um2). Fed alone by a 74 uA bench reference through a
 kit mirror, trims at mid code and each node loaded by its phase buffer
 (bench `ring`), its eight spacings and node wiring read as below.
 
 | Figure | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Limit |
 |---|---|---|---|---|
-| Frequency, MHz | 247.2 | 242.0 | 255.5 | near 250 |
-| Largest spacing from T/8, rising edges, ps | 2.46 | 2.55 | 2.36 | at most 5 (stretch 2, missed) |
-| Largest spacing from T/8, falling edges, ps | 3.12 | 2.81 | 3.32 | printed |
-| Node wiring, each node, fF | 54.7 to 55.4 | same | same | printed |
-| Spread of the node wiring, fF | 0.78 | same | same | printed |
-| Ring power, mW | 1.71 | 1.62 | 1.85 | printed |
+| Frequency, MHz | 249.8 | 247.2 | 256.2 | near 250 |
+| Largest spacing from T/8, rising edges, ps | 2.43 | 2.47 | 2.36 | at most 5 (stretch 2, missed) |
+| Largest spacing from T/8, falling edges, ps | 3.05 | 2.72 | 3.28 | printed |
+| Node wiring, each node, fF | 55.1 to 55.9 | same | same | printed |
+| Spread of the node wiring, fF | 0.76 | same | same | printed |
+| Ring power, mW | 1.70 | 1.63 | 1.82 | printed |
 
-Rail a's nodes carry 0.78 fF more wiring than rail b's, from the latch
+Rail a's nodes carry up to 0.76 fF more wiring than rail b's, from the latch
 crossing and the stage's left end, and the crossing link moves n7's and
 n3's spacings by about 2 ps; a hand run of the ring bench on the schematic
 with one node's wire load 2 fF heavier read about 1.9 ps of spread a
@@ -635,23 +636,24 @@ corner.
 The drawn ring against its schematic with estimated wire loads is listed
 below. The schematic figures are those of the release before the drawn ring
 (commit 20e3afc, 50 nA DAC unit, the previous trim bank); the extracted ones
-come from `signoff sim signoff/cicada8.toml ring_trim --corner CORNER` at
-commit 29407ba on the ring as resized for matching (72 nA unit, bits 3 to 5
-of each bank switched straight to vss, starving NMOS at L = 0.42 um). The
+come from the ring_trim bench of the clean-clone run of commit 032f211 on
+the ring as resized for matching and redrawn with 26 and 14 um enable
+switches (72 nA unit, bits 3 to 5 of each bank switched straight to vss,
+starving NMOS at L = 0.42 um). The
 ring current is the DAC's nominal current at ring_trim's code, 72 nA times
 640 fixed units plus the code.
 
 | Figure | Source | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|
 | Ring current at 250 MHz, trims 32 (ring_trim's code), uA | schematic | 58.1 (522) | 59.5 (549) | 56.8 (495) |
-| | extracted | 84.4 (532) | 87.2 (571) | 80.7 (481) |
+| | extracted | 76.3 (420) | 78.8 (454) | 73.7 (383) |
 | Node load at mid code, fF | schematic | 160.4 | 181.8 | 143.4 |
-| | extracted | 188.2 | 203.7 | 176.3 |
+| | extracted | 188.7 | 204.1 | 176.8 |
 | Trim step, all banks at one code, ps | schematic | 3.27 to 3.32 | 3.52 to 3.57 | 2.95 to 3.01 |
-| | extracted | 3.22 to 3.29 | 3.60 to 3.70 | 2.80 to 2.84 |
+| | extracted | 3.18 to 3.25 | 3.53 to 3.57 | 2.78 to 2.83 |
 | Trim range each way, ps | schematic | 101.8 | 109.5 | 92.1 |
-| | extracted | 100.3 | 111.8 | 86.2 |
-| Trim DNL, worst bit, LSB | extracted | 0.46 | 0.69 | 0.85 |
+| | extracted | 99.0 | 110.7 | 86.1 |
+| Trim DNL, worst bit, LSB | extracted | 0.43 | 0.57 | 0.86 |
 
 ## 9 Logic timing and flow
 
@@ -699,29 +701,29 @@ its source for those cycles.
 | detector inputs and clock crossings | max delay one period, no hold | two-flop synchronisers | |
 
 The flow's figures below come from the `flow` bench in the clean-clone
-`.ci/run` of commit 8ad36a9 (`signoff run signoff/cicada8.toml`), on the
+`.ci/run` of commit 032f211 (`signoff run signoff/cicada8.toml`), on the
 routed layout with the SDC's derate; a hand run of `signoff sim
-signoff/cicada8.toml flow` on the same logic with two threads gave the same
-timing figures. The slow Liberty stands for ss_125C_1v71 and the fast one
-for ff_n40C_1v89.
+signoff/cicada8.toml flow` on the tree of commit 302202d gave the same
+figures. The slow Liberty stands for ss_125C_1v71, the typical one for
+tt_25C_1v80 and the fast one for ff_n40C_1v89.
 
 | Figure | Slow | Typical | Fast |
 |---|---|---|---|
-| Setup slack, ns | +0.111 | +1.451 | +1.906 |
-| Hold slack, ns | +0.099 | +0.089 | +0.076 |
-| d clock-to-output, latest, ns | 2.356 | 1.317 | 0.902 |
+| Setup slack, ns | +0.163 | +1.328 | +1.697 |
+| Hold slack, ns | +0.098 | +0.086 | +0.075 |
+| d clock-to-output, latest, ns | 2.331 | 1.302 | 0.890 |
 
 | Figure | Value |
 |---|---|
-| Cells | 6,998 |
+| Cells | 6,918 |
 | Routing and antenna violations | 0, 0 |
-| Clock-to-output against `benches/cosim.py`, ps | 17.6 (at most 100, project) |
-| CPU-minutes (two threads) | 27.3, against 10 (open, `flow_cost`) |
+| Clock-to-output against `benches/cosim.py`, ps | 7.7 (at most 100, project) |
+| CPU-minutes (two threads) | 21.5, against 10 (open, `flow_cost`) |
 
-The worst setup path at the slow Liberty runs from the frequency counter's
-ready flop into the select of the fll's next values (+0.111 ns). The count's
-done flag leaves that flop with no gate: the fll takes no count while its own
-start is high (failure note 14.2).
+The frequency count's done flag leaves the counter's ready flop with no
+gate, and the fll takes no count while its own start is high (failure note
+14.2); in the run of commit 8ad36a9 that path into the select of the fll's
+next values was the worst at the slow Liberty.
 
 The lane and retimer benches co-simulate the logic with the clock-to-output
 committed in `benches/cosim.py` from the flow run of commit e84efec. The
