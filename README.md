@@ -527,7 +527,9 @@ elapsed time` that `rusage all` prints at the end of every deck. Up to
 eleven processes shared the eight cores for much of the run (eight sign-off
 runs, the flow's two threads and the phase sweep's three calibrations), so
 these times are longer than each deck takes alone: a calibration seed at tt
-took 3.5 to 4.2 minutes in a hand run with one other seed beside it, against
+took 3.5 to 4.2 minutes with one other seed beside it (`signoff sim
+signoff/cicada8.toml ring_cal --corner tt_25C_1v80 --samples 2` on the tree
+of commit 51a4416, and on a copy with the start codes of 032f211), against
 4.4 to 7.3 here. The lane decks, which start first and end last, set the
 run's length. The flow's figure is its own count of CPU time. The logic
 bench and the phase sweep run Icarus, which prints no time: they took 2.6
@@ -615,7 +617,8 @@ signoff/ring_vco.toml`, last line `SIGNOFF PASS`, in the clean-clone runs of
 commits 51a4416 and 032f211, which draw the same ring). It measures 146.0
 by 146.0 um (21,322 um2). Fed alone by a 74 uA bench reference through a
 kit mirror, trims at mid code and each node loaded by its phase buffer
-(bench `ring`), its eight spacings and node wiring read as below.
+(bench `ring` in the clean-clone run of commit 032f211), its eight
+spacings and node wiring read as below.
 
 | Figure | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Limit |
 |---|---|---|---|---|
