@@ -29,18 +29,19 @@ NAME       = "ring_cal"
 # ------------------------------------------------------------------------------
 # DAC code for about 250 MHz with trims 32
 # The trim bench's codes for 250 MHz without mismatch on the drawn ring
-# (420, 454 and 383 at tt, ss and ff). A seed runs at this code only until
+# (420, 413 and 383 at tt, ss and ff). A seed runs at this code only until
 # the first stop, where the bench steps the DAC to the seed's own code.
-START_CODE = {"tt_25C_1v80": 420, "ss_125C_1v71": 454, "ff_n40C_1v89": 383}
+START_CODE = {"tt_25C_1v80": 420, "ss_125C_1v71": 413, "ff_n40C_1v89": 383}
 
-# ring_dac's fixed current is 640 units and each integral code adds one
-FIXED_UNITS = 640
+# ring_dac's fixed current is 675 units and each integral code adds one
+FIXED_UNITS = 675
 
 # The ring's frequency rises more slowly than the DAC's current, so the law
 # is taken as f = a (FIXED_UNITS + code)^g. Each g is the ring_dac bench's
-# 16-code step at code 511 times FIXED_UNITS + 511 (0.058, 0.055 and 0.068 %
-# a code on the drawn ring, sign-off run of commit 2a94ab6); with g = 1 the
-# first seeds' lock codes ran 1.3 and 2.0 % from 250 MHz at ss_125C_1v71.
+# 16-code step at code 511 times 640 + 511, the fixed current of the time
+# (0.058, 0.055 and 0.068 % a code on the drawn ring, sign-off run of commit
+# 2a94ab6); with g = 1 the first seeds' lock codes ran 1.3 and 2.0 % from
+# 250 MHz at ss_125C_1v71.
 DAC_EXPONENT = {"tt_25C_1v80": 0.67, "ss_125C_1v71": 0.63, "ff_n40C_1v89": 0.78}
 TABLE_STEP   = 32      # codes between the model table's points near the lock code
 TABLE_SPAN   = 4       # points each side of it

@@ -21,14 +21,10 @@
 XMSR  iref  iref  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=139 mult=139
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* amplifier loads, 1.8 uA each
+* amplifier bias, 1.8 uA a tail and in the reference
 XMSB  nb    iref  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=25 mult=25
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPB  nb    nb    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=2
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPO  go    nb    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=2
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPD  gd    nb    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=2
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ------------------------------------------------------------------------------
@@ -38,28 +34,30 @@ XMPD  gd    nb    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=2
 * Any difference between the two moves that node's charge when the cell
 * switches, into iout when it turns on but into vdd when it turns off, so a
 * carry would leave the charge of a whole thermometer unit in the ring.
-* Identical regulated cascodes hold both nodes at the Vgs of their amplifier
-* device, 0.29 to 0.41 V over the sign-off corners and 0.44 V at ss, -40 C,
-* and within a millivolt of each other (operating points on the DAC bench's
-* cells). The amplifiers are low-threshold devices: with a regular
-* threshold, sum sits within 10 mV of ictl at ss, -40 C and 1.71 V, and the
-* output cascode leaves saturation.
+* Identical regulated cascodes hold both nodes at one reference, vr.
+
+* reference
+* vr sits at 0.20 to 0.27 V over the corners. At ss, -40 C and 1.71 V the
+* ring's ictl diode leaves ictl at 0.46 V at full scale, and the output
+* cascode keeps 0.20 V across it there.
+XMPR  vr    nb    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRR   vr    vss   vss   sky130_fd_pr__res_xhigh_po W=0.69 L=42
+XCR   vr    vss   sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * output side
-XMAO  go    sum   vss   vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 m=2 mult=2
-+ ad=11.6 as=11.6 pd=80.58 ps=80.58
+XOAO  sum   vr    nb    go    vdd vss dac_amp
 XMCO  iout  go    sum   vss sky130_fd_pr__nfet_01v8 W=20 L=0.15
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * spill side
-XMAD  gd    spill vss   vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 m=2 mult=2
-+ ad=11.6 as=11.6 pd=80.58 ps=80.58
+XOAD  spill vr    nb    gd    vdd vss dac_amp
 XMCD  vdd   gd    spill vss sky130_fd_pr__nfet_01v8 W=20 L=0.15
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * loop compensation
-* Holds each loop's crossover near 20 MHz, below the pole of sum's 2 pF, so
-* a carry's kick on sum settles without ringing.
+* Sets each loop's dominant pole at the amplifier's output, well below the
+* pole of sum's 2 pF.
 XCGO  go    vss   sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XCGD  gd    vss   sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 
@@ -70,7 +68,8 @@ XMBL  spill iref  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=20 mult=20
 
 * bias wiring
 Cw_iref  iref  vss 15f
-Cw_nb    nb    vss 2f
+Cw_nb    nb    vss 4f
+Cw_vr    vr    vss 4f
 Cw_go    go    vss 3f
 Cw_gd    gd    vss 3f
 Cw_sum   sum   vss 23f
@@ -117,12 +116,14 @@ Cw_ck ck vss 27f
 * its weight, so all cells switch with the same edges after their flop and no
 * cell needs padding.
 
-* fixed current, 640 units
+* fixed current, 675 units
 * LOCK runs with every trim at mid code, where 320 units left the ring at
-* 273 MHz at code 1023 (tt) and short of 250 MHz for slow mismatch seeds; 640
-* moves the range up without changing the step, and code 0 with trims 63
-* stays under 180 MHz.
-XMSF  sum   iref  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=640 mult=640
+* 273 MHz at code 1023 (tt) and short of 250 MHz for slow mismatch seeds. A
+* larger fixed current moves the range up without changing the step, and code
+* 0 with trims 63 stays under 180 MHz. 675 units bring the full scale to
+* 114 uA at ss, -40 C and 1.71 V, where the cells, their drains at vr and not
+* at the reference diode's 0.68 V, give 6 % less than the 122 uA it sets.
+XMSF  sum   iref  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=675 mult=675
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * proportional path, Kp = 2 LSB
@@ -225,3 +226,49 @@ Cw_gspill gspill vss 0.5f
 Cw_c      c      vss {0.15f*units+0.3f}
 
 .ends dac_cell
+
+* ------------------------------------------------------------------------------
+* Regulating amplifier
+* ------------------------------------------------------------------------------
+* A PMOS pair takes inputs near 0.2 V, and the mirrors fold both halves to
+* one output that swings to within a saturation voltage of either rail, up to
+* the 1.12 V the output cascode's gate needs at full scale at ss, -40 C.
+* inn high drives out low.
+
+.subckt dac_amp inn inp nb out vdd vss
+
+* tail, 1.8 uA
+XMT   t     nb    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* input pair
+* 8 um by 1 um: by the kit's matching constants the offset between the two
+* amplifiers is about 6 mV sigma with the mirrors' share, 0.06 fC on a
+* thermometer cell's common node as it switches.
+XMIN  a     inn   t     vdd sky130_fd_pr__pfet_01v8 W=8 L=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMIP  b     inp   t     vdd sky130_fd_pr__pfet_01v8 W=8 L=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* mirrors
+* Small devices keep the mirror poles far above the loop's crossover.
+XMNA  a     a     vss   vss sky130_fd_pr__nfet_01v8 W=1 L=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNB  b     b     vss   vss sky130_fd_pr__nfet_01v8 W=1 L=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNC  c     a     vss   vss sky130_fd_pr__nfet_01v8 W=1 L=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNO  out   b     vss   vss sky130_fd_pr__nfet_01v8 W=1 L=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPC  c     c     vdd   vdd sky130_fd_pr__pfet_01v8 W=2 L=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPO  out   c     vdd   vdd sky130_fd_pr__pfet_01v8 W=2 L=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* amplifier wiring
+Cw_t    t    vss 2f
+Cw_a    a    vss 1f
+Cw_b    b    vss 1f
+Cw_c    c    vss 1f
+
+.ends dac_amp
