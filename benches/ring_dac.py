@@ -111,11 +111,11 @@ GROUP_PHASE = {"b": "ph2", "u": "ph3"}
 # First guess of the DAC's bias for the operating point.  With the flops held
 # by .ic the solver otherwise falls back to gmin stepping, which takes four
 # times as long; the guess only starts the solution.
-BIAS_GUESS = (".nodeset v(iref)=0.59 v(xdac.sum)=0.46 v(xdac.spill)=0.46 "
-              "v(xdac.go)=1.19 v(xdac.gd)=1.12 v(ictl)=0.87 v(iout)=0.87")
+BIAS_GUESS = (".nodeset v(iref)=0.61 v(xdac.sum)=0.24 v(xdac.spill)=0.24 "
+              "v(xdac.go)=1.0 v(xdac.gd)=0.93 v(xdac.vr)=0.24 v(ictl)=0.78 v(iout)=0.78")
 
 # first guess of a current cell's common node, near sum and spill
-CELL_NODE = 0.45
+CELL_NODE = 0.24
 
 # kit flop nodes that hold Q (level of Q) and its complement
 FLOP_TRUE  = ("a_891_413#", "a_634_159#")

@@ -373,6 +373,13 @@ later by a sweep of the reference's phase.
      - At ss, high passives, -40 C and 1.71 V, LOCK's fastest ring ran
        243 MHz.
      - high
-     - Wider enable switches; low-threshold DAC amplifiers.
+     - Wider enable switches.
      - Rows ``dac_f_lock_cold``, ``model_lock_cold``; lane at that
        condition, README section 6.1. Closed.
+   * - U8
+     - The DAC's amplifiers were low-threshold NMOS, outside the blocks
+       the specification allows.
+     - medium
+     - Regular-threshold PMOS-input amplifiers hold sum and spill at a
+       0.20 to 0.27 V reference.
+     - Device-rule unit test, row ``dac_f_lock_cold``. Closed.

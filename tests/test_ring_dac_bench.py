@@ -70,7 +70,7 @@ def test_cell_guess_follows_the_code():
     assert "v(xdac.gop)=1.8" in line and "v(xdac.gsp)=0" in line
     assert "v(xdac.xcu11.qx)=0" in line and "v(xdac.xcu11.qt)=1.8" in line
     assert "v(xdac.xcb5.qt)=0" in line and "v(xdac.xcb5.qc)=1.8" in line
-    assert "v(xdac.xcp.c)=0.45" in line
+    assert "v(xdac.xcp.c)=0.24" in line
     assert line.count("=") == 22 * 6
 
 

@@ -644,7 +644,7 @@ the ring as resized for matching and redrawn with 26 and 14 um enable
 switches (72 nA unit, bits 3 to 5 of each bank switched straight to vss,
 starving NMOS at L = 0.42 um). The
 ring current is the DAC's nominal current at ring_trim's code, 72 nA times
-640 fixed units plus the code.
+675 fixed units plus the code.
 
 | Figure | Source | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|
