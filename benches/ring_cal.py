@@ -29,12 +29,12 @@ NAME       = "ring_cal"
 # ------------------------------------------------------------------------------
 # DAC code for about 250 MHz with trims 32
 # The trim bench's codes for 250 MHz without mismatch on the drawn ring
-# (420, 413 and 383 at tt, ss and ff). A seed runs at this code only until
+# (391, 395 and 383 at tt, ss and ff). A seed runs at this code only until
 # the first stop, where the bench steps the DAC to the seed's own code.
-START_CODE = {"tt_25C_1v80": 420, "ss_125C_1v71": 413, "ff_n40C_1v89": 383}
+START_CODE = {"tt_25C_1v80": 391, "ss_125C_1v71": 395, "ff_n40C_1v89": 383}
 
-# ring_dac's fixed current is 675 units and each integral code adds one
-FIXED_UNITS = 675
+# ring_dac's fixed current is 690 units and each integral code adds one
+FIXED_UNITS = 690
 
 # The ring's frequency rises more slowly than the DAC's current, so the law
 # is taken as f = a (FIXED_UNITS + code)^g. Each g is the ring_dac bench's

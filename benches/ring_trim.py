@@ -33,7 +33,7 @@ CODE_MAX  = ringsim.CODE_MAX
 # ended on the schematic ring with the 50 nA DAC unit, not yet run again.
 
 TARGET_HZ   = 250e6
-START_CODES = {"tt_25C_1v80": 420, "ss_125C_1v71": 413, "ff_n40C_1v89": 383,
+START_CODES = {"tt_25C_1v80": 391, "ss_125C_1v71": 395, "ff_n40C_1v89": 383,
                "sf_25C_1v80": 1023, "fs_25C_1v80": 322, "ss_n40C_1v71": 627,
                "ff_125C_1v71": 542}
 CODE_FIRST  = 528

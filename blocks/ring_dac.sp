@@ -21,7 +21,7 @@
 XMSR  iref  iref  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=139 mult=139
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* amplifier bias, 1.8 uA a tail and in the reference
+* amplifier bias, 1.8 uA, twice into each amplifier's tail and once into vr
 XMSB  nb    iref  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=25 mult=25
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPB  nb    nb    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=2
@@ -58,8 +58,8 @@ XMCD  vdd   gd    spill vss sky130_fd_pr__nfet_01v8 W=20 L=0.15
 * loop compensation
 * Sets each loop's dominant pole at the amplifier's output, well below the
 * pole of sum's 2 pF.
-XCGO  go    vss   sky130_fd_pr__cap_mim_m3_1 W=12 L=12
-XCGD  gd    vss   sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCGO  go    vss   sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5
+XCGD  gd    vss   sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5
 
 * spill bleed
 * 20 units keep the spill cascode conducting when every cell feeds iout.
@@ -116,14 +116,14 @@ Cw_ck ck vss 27f
 * its weight, so all cells switch with the same edges after their flop and no
 * cell needs padding.
 
-* fixed current, 675 units
+* fixed current, 690 units
 * LOCK runs with every trim at mid code, where 320 units left the ring at
 * 273 MHz at code 1023 (tt) and short of 250 MHz for slow mismatch seeds. A
 * larger fixed current moves the range up without changing the step, and code
-* 0 with trims 63 stays under 180 MHz. 675 units bring the full scale to
-* 114 uA at ss, -40 C and 1.71 V, where the cells, their drains at vr and not
-* at the reference diode's 0.68 V, give 6 % less than the 122 uA it sets.
-XMSF  sum   iref  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=675 mult=675
+* 0 with trims 63 stays under 180 MHz. 690 units bring the full scale to
+* 115 uA at ss, -40 C and 1.71 V, where the cells, their drains at vr and not
+* at the reference diode's 0.68 V, give 6 % less than the 123 uA it sets.
+XMSF  sum   iref  vss   vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=690 mult=690
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * proportional path, Kp = 2 LSB
@@ -237,8 +237,8 @@ Cw_c      c      vss {0.15f*units+0.3f}
 
 .subckt dac_amp inn inp nb out vdd vss
 
-* tail, 1.8 uA
-XMT   t     nb    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=2
+* tail, 3.6 uA
+XMT   t     nb    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=2 m=2 mult=2
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * input pair

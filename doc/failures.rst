@@ -1430,42 +1430,49 @@ amplifiers, XMAO and XMAD, nfet_01v8_lvt since note 15.2.
 
 16.1 Regulating amplifiers on low-threshold devices. Each one-device
 amplifier held its node at its own Vgs. Changed back to nfet_01v8 at the
-same size, it held sum at 0.450 V at ss with high passives, -40 C and
-1.71 V, where the ring draws the full 115 uA and its ictl diode leaves ictl
-at 0.458 V (operating point at code 1023 on the DAC bench's cells). The
-output cascode had 7 mV across it, its gate railed at 1.70 V, and the DAC
-bench stopped with 0.155 LSB of drift in the last 10 ns of a code
-(``signoff sim signoff/cicada8.toml ring_dac --corner ss_125C_1v71 --at
-temp=-40`` on the tree of commit 0f24429 with nfet_01v8 amplifiers). The
-low-threshold devices had left the cascode only 12 mV. Each side now has a
-PMOS-input current-mirror amplifier that holds its node at a shared
-reference, vr, 1.8 uA into an xhigh poly resistor, 0.20 to 0.27 V over the
-corners. The cascode keeps 0.20 V at full scale in the cold condition and the
-drift there is 0.031 LSB. With their drains at vr and not near 0.45 V, the
-cells give about 3 % less current in the cold condition (112.0 against
-115.4 uA at code 1023 with 640 fixed units), so the fixed current went to
-675 units, and the fastest ring in LOCK there is 263.7 MHz against the
-262.5 MHz row (264.8 before).
+same size, it held sum at 0.450 V at ss with high passives, -40 C and 1.71
+V, where the ring draws the full 115 uA and its ictl diode leaves ictl at
+0.458 V (operating point at code 1023 on the DAC bench's cells). The output
+cascode had 7 mV across it, its gate railed at 1.70 V, and the DAC bench
+stopped with 0.155 LSB of drift in the last 10 ns of a code (``signoff sim
+signoff/cicada8.toml ring_dac --corner ss_125C_1v71 --at temp=-40`` on the
+tree of commit 0f24429 with nfet_01v8 amplifiers). The low-threshold devices
+had left the cascode only 12 mV. Each side now has a PMOS-input
+current-mirror amplifier that holds its node at a shared reference, vr, 1.8
+uA into an xhigh poly resistor, 0.20 to 0.27 V over the corners. The cascode
+keeps 0.20 V at full scale in the cold condition. With their drains at vr
+and not near 0.45 V, the cells give about 3 % less current there (112.0
+against 115.4 uA at code 1023 with 640 fixed units), so the fixed current
+went to 690 units, and the fastest ring in LOCK in the cold condition is
+264.9 MHz against the 262.5 MHz row (264.8 before).
 
-16.2 Carry phase hit and trim DNL with the new amplifiers. Both figures move
-with small changes of the ring's frequency at the code they are read at. The
-carry run's first response is read against a line fitted over edges that are
-still settling from the start, and at tt the hit read 20.9, 22.9 and 24.6 to
-27.0 ps with 675, 682 and 690 fixed units (carry at codes 383 and 384, ring
-246.5 to 249.0 MHz). Three variants were left out: vr at 0.31 V in the cold
-condition (24.0 ps at tt, within a tenth of the 21.9 ps before but with the
-least margin), 690 fixed units (27.0 ps at tt, 23 % over) and half the
-compensation capacitance, 8.5 um MIMs (20.4 ps at tt, but trim DNL of 1.014
-LSB at ss against 1). The release has 675 units, vr 0.20 to 0.27 V and the
-12 um MIMs: carry hit 20.9, 30.4 and 20.1 ps at tt, ss and ff against 21.9,
-29.8 and 21.4 before. Its trim DNL at ss is 0.999 LSB at code 413 (bank 1),
-against 0.57 at code 454 before. The trim bench reads it from one or two
-periods a segment, and the figure moves with the ring's frequency whichever
-DAC runs it: 0.75, 1.00 and 0.59 LSB at codes 410, 413 and 416 on this DAC,
-0.82, 0.69 and 0.57 at codes 450, 441 and 454 on the former one, and 1.00 at
-code 413 with compensation MIMs of 16 um or a vr capacitor of 30 um, so the
-DAC's loop does not set it. These figures come from the ring_dac bench run
-by hand on copies of the block with the sign-off corner files, and from
-``signoff sim signoff/cicada8.toml ring_trim --corner CORNER`` on the trees
-of commits 7c8cfb3 and 402c3b5 with each variant's netlist or start code in
-place.
+16.2 A slow regulation loop. The first version of the new amplifiers ran 1.8
+uA tails with the 12 um compensation MIMs of the old loop and 675 fixed
+units. Its loop settled slowly: after a 63-code step the output overshot,
+dipped and was still rising 100 ns later, and at the crossed corner
+ss_n40C_1v71 the DAC bench stopped with 0.106 LSB of drift at code 1023
+against 0.1. The carry run reads its first response against a line fitted
+over edges that were still settling, and at tt the carry phase hit read
+20.9, 22.9 and 27.0 ps with 675, 682 and 690 fixed units (carry at 383 to
+384), against 21.9 ps before. Three variants were left out: vr at 0.31 V in
+the cold condition (24.0 ps at tt), 690 fixed units (27.0 ps at tt, 23 %
+over) and 8.5 um MIMs alone (trim DNL 1.014 LSB at ss against 1). Tails of
+3.6 uA with 8.5 um MIMs bring the crossover up, and the release has them
+with 690 fixed units: the drift in the last 10 ns of a code is 0.012, 0.025
+and 0.008 LSB at tt, ss and ff, 0.046 in the cold condition and 0.005 at
+ss_n40C_1v71; the carry hit is 21.3, 28.9 and 21.4 ps against 21.9, 29.8 and
+21.4 before; the DAC draws 0.375 mW at tt against 0.353, 6 % more.
+
+16.3 Trim DNL read at one code. The trim bench reads each bit's weight from
+one or two periods a segment, and its DNL at ss moves with the ring's
+frequency and the DAC's loop whichever DAC runs it: 0.75, 1.00 and 0.59 LSB
+at codes 410, 413 and 416 on the first version of the new amplifiers, 1.003
+at code 413 with 16 um MIMs and 0.65 with 682 units and 8.5 um MIMs, and
+0.82, 0.69 and 0.57 at codes 450, 441 and 454 on the former DAC. The release
+reads 0.59, 0.66 and 0.68 LSB at codes 391, 395 and 383 at tt, ss and ff,
+where the trim bench's searches end (and where the trim and calibration
+benches now start). The figures of 16.2 and 16.3 come from the ring_dac
+bench run by hand on copies of the block with the sign-off corner files, and
+from ``signoff sim signoff/cicada8.toml ring_trim --corner CORNER`` on the
+trees of commits 7c8cfb3 and 402c3b5 with each variant's netlist or start
+code in place.

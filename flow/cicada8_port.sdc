@@ -10,17 +10,17 @@ current_design cicada8_port
 # tree, and clocks every register of the logic. The ring and the logic share
 # a die, so each Liberty is timed at the fastest ring the logic can command
 # during LOCK and RELOCK (DAC code 1023 with every trim at 32) at the sign-off
-# corner it stands for: 350.4 MHz at ff_n40C_1v89, 340.2 at tt_25C_1v80 and
-# 325.1 at ss_125C_1v71 (ring_dac bench, f_lock_max_mhz, at each corner on
+# corner it stands for: 353.1 MHz at ff_n40C_1v89, 341.5 at tt_25C_1v80 and
+# 326.7 at ss_125C_1v71 (ring_dac bench, f_lock_max_mhz, at each corner on
 # the extracted ring with 26 and 14 um enable switches). The slow Liberty,
 # at 1.60 V, is slower than the logic at any slow corner of the
 # specification's supply range. benches/flow.py names the Liberty of each
 # timing report in CICADA8_CORNER; the flow's own runs, which repair at the
 # slow and fast Liberty together, take the slow corner's period, the only one
 # with little slack.
-set ring_period_slow    3.076
-set ring_period_typical 2.939
-set ring_period_fast    2.853
+set ring_period_slow    3.061
+set ring_period_typical 2.928
+set ring_period_fast    2.832
 
 set ring_corner slow
 if {[info exists ::env(CICADA8_CORNER)]} {

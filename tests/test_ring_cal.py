@@ -148,10 +148,10 @@ def test_model_params_carry_the_response():
 def test_dac_table_follows_the_dac_law():
     codes, mhz = ring_cal.dac_table(703, 210.0, 0.5)
     assert codes == [0, 575, 607, 639, 671, 703, 735, 767, 799, 831, 1023]
-    want = [210.0 * ((675 + c) / 1378) ** 0.5 for c in codes]
+    want = [210.0 * ((690 + c) / 1393) ** 0.5 for c in codes]
     assert mhz == pytest.approx(want)
-    assert mhz[0] == pytest.approx(210.0 * (675 / 1378) ** 0.5)
-    assert ring_cal.dac_slope(703, 210.0, 0.5) == pytest.approx(0.5 * 210.0 / 1378)
+    assert mhz[0] == pytest.approx(210.0 * (690 / 1393) ** 0.5)
+    assert ring_cal.dac_slope(703, 210.0, 0.5) == pytest.approx(0.5 * 210.0 / 1393)
 
 
 def test_dac_table_near_an_end_keeps_its_points_inside():
@@ -418,9 +418,9 @@ def test_settled_period_needs_two_periods():
 
 
 @pytest.mark.parametrize("code, mhz, exponent, want", [
-    (445, 236.918, 1.0, 507), (445, 266.05, 1.0, 377), (402, 250.0, 0.63, 402),
-    (445, 236.918, 0.5, round(1120 * (250 / 236.918) ** 2 - 675)),
-    (445, 266.05, 0.5, round(1120 * (250 / 266.05) ** 2 - 675))])
+    (445, 236.918, 1.0, 508), (445, 266.05, 1.0, 377), (402, 250.0, 0.63, 402),
+    (445, 236.918, 0.5, round(1135 * (250 / 236.918) ** 2 - 690)),
+    (445, 266.05, 0.5, round(1135 * (250 / 266.05) ** 2 - 690))])
 def test_lock_code_follows_the_dac_law(code, mhz, exponent, want):
     assert ring_cal.lock_code(code, 1e-6 / mhz, exponent) == want
 

@@ -676,7 +676,7 @@ stock flow is copied or edited. The clocks are listed below.
 
 | Clock | Period | Source |
 |---|---|---|
-| clk250 | 3.104, 2.935 and 2.820 ns at the slow, typical and fast Liberty | the fastest ring the logic can command in LOCK and RELOCK (code 1023, trims 32) at the sign-off corner each Liberty stands for: 322.1 MHz at ss_125C_1v71, 340.6 at tt_25C_1v80 and 354.6 at ff_n40C_1v89 (ring_dac bench, f_lock_max_mhz) |
+| clk250 | 3.061, 2.928 and 2.832 ns at the slow, typical and fast Liberty | the fastest ring the logic can command in LOCK and RELOCK (code 1023, trims 32) at the sign-off corner each Liberty stands for: 326.7 MHz at ss_125C_1v71, 341.5 at tt_25C_1v80 and 353.1 at ff_n40C_1v89 (ring_dac bench, f_lock_max_mhz) |
 | ph2 | as clk250, a quarter period late | the pll detector's sampler |
 | mux_c | as clk250 | the dll detector's sampler |
 | ref_clk | 4.0 ns | the reference |
