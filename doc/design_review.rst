@@ -351,10 +351,10 @@ later by a sweep of the reference's phase.
        (failure note 13.7); the flow's cost was cut from 58 to 20 to 27
        CPU-minutes (11.14, 11.22); the longest benches are listed first.
      - README section 7 gives the CPU table of the final clean-clone run:
-       61.3 minutes and 398 CPU-minutes. Open: the flow is over its 10
-       CPU-minutes (pending ``flow_cost``) and the run over the hard limit
-       of 60 minutes, its budget of 235 CPU-minutes and its aim of 30
-       minutes (pending ``ci_time``).
+       28.9 minutes and 183 CPU-minutes (61.3 and 398 in the run of
+       032f211). Open: the flow and the logic benches with the planted
+       faults are over their shares (pending ``flow_cost``,
+       ``logic_cost``).
    * - U5
      - The port's energy cannot come from the lane's figures, since
        benches share no results.

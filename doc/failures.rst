@@ -1469,10 +1469,10 @@ frequency and the DAC's loop whichever DAC runs it: 0.75, 1.00 and 0.59 LSB
 at codes 410, 413 and 416 on the first version of the new amplifiers, 1.003
 at code 413 with 16 um MIMs and 0.65 with 682 units and 8.5 um MIMs, and
 0.82, 0.69 and 0.57 at codes 450, 441 and 454 on the former DAC. The release
-reads 0.59, 0.66 and 0.68 LSB at codes 391, 395 and 383 at tt, ss and ff,
-where the trim bench's searches end (and where the trim and calibration
-benches now start). The figures of 16.2 and 16.3 come from the ring_dac
-bench run by hand on copies of the block with the sign-off corner files, and
-from ``signoff sim signoff/cicada8.toml ring_trim --corner CORNER`` on the
-trees of commits 7c8cfb3 and 402c3b5 with each variant's netlist or start
-code in place.
+reads 0.58, 0.63 and 0.68 LSB at codes 391, 395 and 383 at tt, ss and ff
+(clean-clone run of commit 6ecb914), where the trim bench's searches end and
+where the trim and calibration benches now start. The figures of 16.2 and
+16.3 come from the ring_dac bench run by hand on copies of the block with
+the sign-off corner files, and from ``signoff sim signoff/cicada8.toml
+ring_trim --corner CORNER`` on the trees of commits 7c8cfb3 and 402c3b5 with
+each variant's netlist or start code in place.

@@ -45,7 +45,7 @@ on its extraction; the other blocks are simulated from their schematics
 with estimated wire loads, and the model where marked. Unless a run is
 named, the figures below come from `.ci/run` (`signoff run
 signoff/cicada8.toml` and `signoff run signoff/ring_vco.toml`) on a clean
-clone of commit 032f211. The lane figures are listed first, at the three
+clone of commit 6ecb914. The lane figures are listed first, at the three
 corners of the specification (vdrv 0.25, 0.2375 and 0.2625 V). Each lane
 run starts at the code, p and trims that the logic found on the model at
 that corner, with the model's frequency corrected on the transistor ring
@@ -55,18 +55,18 @@ first and the final setting checked once more.
 |---|---|---|---|---|---|
 | PRBS7 bits compared at the far end | extracted ring | 272 | 272 | 272 | at least 254 |
 | Bit errors | extracted ring | 0 | 0 | 0 | 0 |
-| Far-end eye width, UI | extracted ring | 0.911 | 0.925 | 0.884 | at least 0.70 at ss |
-| Far-end eye height, worst bit position at its own best phase, mV | extracted ring | 183.5 | 154.6 | 190.6 | at least 120 at ss |
-| Energy, pJ/bit (one data bit, clock, ring once) | extracted ring | 2.85 | 2.65 | 3.09 | at most 4 at tt (stretch 2.5, missed) |
-| Forwarded clock period against 4 ns, % | extracted ring | 0.032 | 0.019 | 0.093 | at most 0.25 (project) |
-| Worst spacing from T/8 during the lane run, ps | extracted ring | 2.18 | 3.61 | 1.50 | at most 25 (project) |
-| Model's PRBS7 eye width against the lane's, % | model and extracted ring | 1.59 | 6.47 | 1.82 | at most 20 |
-| Model's eye height (worst bit position at its own best phase) against the lane's, % | model and extracted ring | 0.56 | 13.50 | 0.47 | stretch 20 |
-| Logic's code on the model, and the lane's code and p | model and extracted ring | 431; 416, 1 | 455; 437, 1 | 398; 383, 1 |  |
+| Far-end eye width, UI | extracted ring | 0.910 | 0.925 | 0.878 | at least 0.70 at ss |
+| Far-end eye height, worst bit position at its own best phase, mV | extracted ring | 183.4 | 154.6 | 189.5 | at least 120 at ss |
+| Energy, pJ/bit (one data bit, clock, ring once) | extracted ring | 2.86 | 2.67 | 3.10 | at most 4 at tt (stretch 2.5, missed) |
+| Forwarded clock period against 4 ns, % | extracted ring | 0.032 | 0.011 | 0.045 | at most 0.25 (project) |
+| Worst spacing from T/8 during the lane run, ps | extracted ring | 2.67 | 3.60 | 3.35 | at most 25 (project) |
+| Model's PRBS7 eye width against the lane's, % | model and extracted ring | 1.81 | 7.45 | 1.05 | at most 20 |
+| Model's eye height (worst bit position at its own best phase) against the lane's, % | model and extracted ring | 0.62 | 13.88 | 0.31 | stretch 20 |
+| Logic's code on the model, and the lane's code and p | model and extracted ring | 405; 390, 1 | 414; 391, 1 | 383; 371, 0 |  |
 | Calibration on the model, locked | model | 1 | 1 | 1 | 1 |
-| Spread after calibration on the model, ps | model | 2.19 | 2.57 | 2.27 |  |
-| Calibration time on the model, us | model | 39.5 | 31.8 | 36.2 | at most 60 |
-| Eye width at BER 1e-12, UI (4 ps rms jitter, calibrated spacings) | model estimate | 0.769 | 0.713 | 0.740 | at least 0.40 |
+| Spread after calibration on the model, ps | model | 1.53 | 2.58 | 1.03 |  |
+| Calibration time on the model, us | model | 32.2 | 31.9 | 36.2 | at most 60 |
+| Eye width at BER 1e-12, UI (4 ps rms jitter, calibrated spacings) | model estimate | 0.770 | 0.713 | 0.741 | at least 0.40 |
 
 The eye height folds each of the eight bit positions alone, takes the
 largest opening (lowest one less highest zero) of that position over the
@@ -95,7 +95,7 @@ parked as the logic leaves it.
 | vdd_buf | phase_buf | 1.57 |
 | vdd_slice | eight data slices and their pad | 1.28 |
 | vdd_clk | clock slice and its pad | 0.31 |
-| vdd_dac | ring_dac with its 10 uA reference | 0.20 |
+| vdd_dac | ring_dac with its 10 uA reference | 0.22 |
 | vdd_ret | tx_retimer | 0.18 |
 | vdd_cal | pll detector and its buffers running, mux, dcdl and dll detector parked | 0.03 |
 | vdrv_clk | clock driver rail | 0.26 |
@@ -117,21 +117,21 @@ draws as its Nth.
 | Figure | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Limit |
 |---|---|---|---|---|
 | Seeds | 10 | 4 | 4 |  |
-| Worst spacing from T/8 before calibration, ps | 7.2 to 18.4 | 11.8 to 16.1 | 11.7 to 16.1 | printed |
-| First spatial harmonic of the spacing error before calibration, ps | 0.85 to 5.39 | 1.40 to 6.21 | 0.71 to 5.52 | printed |
-| Rms of the eight spacing errors before calibration, ps | 3.73 to 9.46 | 5.89 to 7.76 | 5.61 to 8.56 | printed |
-| Frequency at which the codes are judged, MHz | 249.54 to 250.68 | 249.24 to 250.10 | 249.95 to 250.45 | within 1 % of 250 (project) |
-| Integral code the logic found | 349 to 447 | 378 to 454 | 313 to 414 |  |
+| Worst spacing from T/8 before calibration, ps | 8.1 to 16.1 | 7.2 to 13.9 | 9.5 to 18.1 | printed |
+| First spatial harmonic of the spacing error before calibration, ps | 1.00 to 3.10 | 0.45 to 2.61 | 1.22 to 3.36 | printed |
+| Rms of the eight spacing errors before calibration, ps | 4.57 to 8.78 | 3.44 to 6.69 | 5.64 to 9.56 | printed |
+| Frequency at which the codes are judged, MHz | 249.24 to 250.61 | 249.63 to 250.80 | 249.65 to 250.90 | within 1 % of 250 (project) |
+| Integral code the logic found | 316 to 417 | 330 to 405 | 293 to 394 |  |
 | Calibration clean on the seed's model | 10 of 10 | 4 of 4 | 4 of 4 | every seed |
-| Calibration time on the corrected model, us | 36.2 to 39.9 | 35.7 to 39.6 | 41.2 to 44.9 | at most 60 |
-| Trim headroom, codes from a rail | 24 to 29 | 25 to 28 | 20 to 27 | at least 6 (project) |
-| Worst spacing from T/8 after calibration, ps | 1.46 to 6.53 | 2.46 to 6.35 | 1.72 to 4.46 | at most 25 (stretch 10) |
-| Worst slice window against T/8, ps | 21.2 to 25.4 | 26.5 to 27.9 | 24.5 to 27.1 |  |
+| Calibration time on the corrected model, us | 35.8 to 40.0 | 31.9 to 35.7 | 43.7 to 45.5 | at most 60 |
+| Trim headroom, codes from a rail | 25 to 29 | 28 to 30 | 24 to 27 | at least 6 (project) |
+| Worst spacing from T/8 after calibration, ps | 1.72 to 5.68 | 2.33 to 8.52 | 1.97 to 2.54 | at most 25 (stretch 10) |
+| Worst slice window against T/8, ps | 21.9 to 28.1 | 25.0 to 32.7 | 22.7 to 24.2 |  |
 
 All rows are on the extracted ring, from the clean-clone run of commit
-032f211. The spread before calibration is the ring as resized for matching
+6ecb914. The spread before calibration is the ring as resized for matching
 (failure note 12.1): before it, the seeds read 39 to 84 ps and seed 6 at tt
-ended with a trim at a rail. Every seed now ends clean with at least 20
+ended with a trim at a rail. Every seed now ends clean with at least 24
 codes of headroom. The frequency row checks that each seed is judged where
 it runs (the bench finds each seed's own code for 250 MHz on transistors at
 its first stop). The slice window row is each slice's pull-up gate window,
@@ -143,7 +143,10 @@ calibration and 21 to 30 codes of headroom.
 
 The block benches of the same run gave the figures below. The ring, DAC and
 trim rows run on the extracted ring, the others on schematics. Rows marked
-open are on `signoff/pending` with their reasons.
+open are on `signoff/pending` with their reasons. The DAC's LSB and carry
+are read at the unit boundary nearest 250 MHz, 383 to 384 at every corner.
+The trim DNL is read at the code where the trim bench's search ends, and
+moves by up to 0.4 LSB with a few codes either way (failure note 16.3).
 
 | Figure | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Limit | State |
 |---|---|---|---|---|---|
@@ -161,18 +164,18 @@ open are on `signoff/pending` with their reasons.
 | Mux leg skew with mismatch, sigma over 8 seeds, ps | 0.52 | | | at most 3 (project) | met |
 | dll detector sign, wrong of 16 cases | 0 | 0 | 0 | 0 (project) | met |
 | Retimer setup and hold margin, ps | 1582, 716 | 1468, 798 | 1641, 672 | at least 150 (project) | met |
-| Ring at code 0 and trims 63, MHz | 145.1 | 143.5 | 151.1 | at most 180 (project) | met |
-| Ring at code 1023 and trims 0, MHz | 428.6 | 417.9 | 432.9 | at least 340 (project) | met |
-| Fastest ring in LOCK (code 1023, trims 32), MHz | 340.6 | 322.1 | 354.6 | printed, sets the logic's period (section 9) | |
-| DAC LSB near 250 MHz (16-code step at 511), % | 0.059 | 0.046 | 0.069 | at most 0.1 (project) | met |
+| Ring at code 0 and trims 63, MHz | 151.0 | 150.7 | 155.8 | at most 180 (project) | met |
+| Ring at code 1023 and trims 0, MHz | 431.5 | 423.6 | 431.5 | at least 340 (project) | met |
+| Fastest ring in LOCK (code 1023, trims 32), MHz | 341.5 | 326.7 | 353.1 | printed, sets the logic's period (section 9) | |
+| DAC LSB near 250 MHz (16-code step below the carry), % | 0.061 | 0.052 | 0.064 | at most 0.1 (project) | met |
 | DAC monotonic, 120 ns a code | yes | yes | yes | (project) | met |
 | DAC code captured on ph0 at the fastest ring | yes | yes | yes | (project) | met |
-| DAC carry phase hit, 511 to 512 and back, ps | 21.9 | 29.8 | 21.4 | at most 5 (project) | open |
-| DAC power near 250 MHz, mW | 0.353 | | | at most 0.3 (project) | open |
-| Trim step, all banks at one code, ps | 3.18 to 3.25 | 3.53 to 3.57 | 2.78 to 2.83 | 2.5 to 4 (project) | met |
-| Trim range each way, ps | 99.0 | 110.7 | 86.1 | at least 75 (project) | met |
-| Trim DNL, worst bit of any bank, LSB | 0.43 | 0.57 | 0.86 | at most 1 (project) | met |
-| Ring node load at mid code, fF | 188.7 | 204.1 | 176.8 | printed (target withdrawn) | |
+| DAC carry phase hit, 383 to 384 and back, ps | 21.3 | 28.9 | 21.4 | at most 5 (project) | open |
+| DAC power near 250 MHz, mW | 0.375 | | | at most 0.3 (project) | open |
+| Trim step, all banks at one code, ps | 3.19 to 3.27 | 3.55 to 3.60 | 2.76 to 2.80 | 2.5 to 4 (project) | met |
+| Trim range each way, ps | 99.2 | 111.4 | 85.5 | at least 75 (project) | met |
+| Trim DNL, worst bit of any bank, LSB | 0.58 | 0.63 | 0.68 | at most 1 (project) | met |
+| Ring node load at mid code, fF | 188.3 | 204.0 | 176.7 | printed (target withdrawn) | |
 | Logic bench cases, failures, unknown outputs after reset | 25, 0, 0 | | | at least 8, 0, 0 | met |
 | Calibrations from 32 reference phases, three seed models (`logic_phases`), failures | 96, 0 | | | at least 96, 0 (project) | met |
 
@@ -442,7 +445,8 @@ with the passives at their high extreme (vdrv 0.25 V at sf and fs,
 table below gives each bench's result on the resized ring (extracted) as
 the bench reported it, failures included: ring_dac from `signoff sim
 sweeps/crossed.toml ring_dac --corner CORNER` on the circuits of commit
-032f211 (26 and 14 um enable switches, low-threshold DAC amplifiers),
+6ecb914 (26 and 14 um enable switches, the DAC's regular-threshold
+amplifiers),
 ring_trim, driver_rl, dcdl, bbpd and dll_sign at commit 0e869b5 (`make crossed JOBS=3 CROSSED_BENCHES="ring_trim driver_rl dcdl
 bbpd dll_sign"`), and retimer and model at commit 6d7ee81 with the
 single-tree port logic (`make crossed JOBS=1 CROSSED_BENCHES=retimer`, then
@@ -455,10 +459,10 @@ single-tree port logic (`make crossed JOBS=1 CROSSED_BENCHES=retimer`, then
 | dcdl: step, range, code 0, ps | 7.3, 1108, 221 | 6.8, 1055, 222 | 7.5, 1143, 281 | 6.6, 1197, 214 |
 | bbpd: offset ps, resolve ns | 0.05, 0.41 | 0.04, 0.39 | 0.09, 0.61 | 0.04, 0.34 |
 | dll_sign: wrong signs of 16 | 0 | 0 | 0 | 0 |
-| ring_dac: f at code 0 trims 63, f at 1023 trims 0, MHz | 133.8, 407.4 | 155.4, 447.4 | 125.3, 368.9 | 165.9, 483.0 |
-| ring_dac: fastest ring in LOCK (code 1023, trims 32), MHz | 321.2 | 356.6 | 303.3 | 370.8 |
-| ring_dac: LSB near 250 MHz, %; carry phase hit, ps | 0.058, 22.2 (over 5) | 0.067, 24.6 (over 5) | 0.055, 12.7 (over 5) | 0.065, 28.0 (over 5) |
-| ring_dac: power near 250 MHz, mW | 0.351 (over 0.3) | 0.350 (over 0.3) | 0.323 (over 0.3) | 0.345 (over 0.3) |
+| ring_dac: f at code 0 trims 63, f at 1023 trims 0, MHz | 139.8, 411.1 | 161.1, 448.7 | 128.2, 364.5 | 174.7, 492.9 |
+| ring_dac: fastest ring in LOCK (code 1023, trims 32), MHz | 325.0 | 358.0 | 299.5 | 378.5 |
+| ring_dac: LSB near 250 MHz, %; carry phase hit, ps | 0.055, 20.5 (over 5) | 0.065, 24.0 (over 5) | 0.054, 9.5 (over 5) | 0.066, 26.4 (over 5) |
+| ring_dac: power near 250 MHz, mW | 0.379 (over 0.3) | 0.375 (over 0.3) | 0.338 (over 0.3) | 0.373 (over 0.3) |
 | ring_trim: code for 250 MHz; step ps; range ps; DNL LSB | 643; 3.29 to 3.35; 102.2; 0.64 | 438; 3.17 to 3.23; 98.8; 0.52 | 769; 2.78 to 2.83; 86.4; 0.51 | 334; 3.63 to 3.67; 113.3; 0.54 |
 | retimer: setup, hold margin, ps | 1538, 755 | 1623, 693 | 1402, 788 | 1592, 701 |
 | model: locked, BER eye width UI | 1, 0.754 | 1, 0.790 | 1, 0.642 | 1, 0.784 |
@@ -467,12 +471,12 @@ Every block holds its rows at these corners except the known misses of
 the three corners of the specification (off-state pad load, carry phase
 hit, DAC power) and one found here. The ring_trim and model rows are of the
 ring before its enable switches were widened, and have not been run on the
-redrawn ring. At ss_n40C_1v71 the DAC's output now settles (0.072 LSB of
+redrawn ring. At ss_n40C_1v71 the DAC's output settles (0.005 LSB of
 drift in the last 10 ns of a code, against 0.1), and the DAC is monotonic.
-At ff_125C_1v71 the fastest ring the logic can command in LOCK is 370.8 MHz,
-a period of 2.697 ns, shorter than the 2.820 ns at which the fast Liberty
-is timed and the 2.935 ns of the typical one (section 9). The typical
-Liberty's setup slack (+1.328 ns) would cover the 0.238 ns shorter period,
+At ff_125C_1v71 the fastest ring the logic can command in LOCK is 378.5 MHz,
+a period of 2.642 ns, shorter than the 2.832 ns at which the fast Liberty
+is timed and the 2.928 ns of the typical one (section 9). The typical
+Liberty's setup slack (+1.333 ns) would cover the 0.286 ns shorter period,
 but no Liberty of fast transistors at 125 C and 1.71 V is timed (pending
 `crossed_corners`). Each run also ran the bench at its corner moved to
 -40 C, because `signoff sim` runs the rows' `at` settings at any corner it
@@ -487,86 +491,84 @@ ranges. CI runs the ring_dac and model benches there once more, as the
 sign-off corner ss_125C_1v71 moved to -40 C (`at = {temp = [-40]}` on rows
 `dac_f_lock_cold`, `dac_f_max_cold` and `model_lock_cold`). The lane bench
 was run there once outside CI (`signoff sim signoff/cicada8.toml lane
---corner ss_125C_1v71 --at temp=-40` at commit 51a4416, 24.6 minutes of
+--corner ss_125C_1v71 --at temp=-40` at commit 6ecb914, 22.2 minutes of
 ngspice time).
 
 | Figure | Source | ss, high passives, -40 C, 1.71 V | Limit |
 |---|---|---|---|
-| Fastest ring in LOCK (code 1023, trims 32), MHz | extracted ring | 264.8 | at least 262.5, 250 and 5 % (project) |
-| Ring at code 1023 and trims 0, MHz | extracted ring | 346.7 | at least 340 (project) |
-| Ring at code 0 and trims 63, MHz | extracted ring | 104.0 | at most 180 (project) |
-| DAC LSB near 250 MHz (16-code step at 511), % | extracted ring | 0.042 | at most 0.1 (project) |
-| DAC monotonic; output drift in the last 10 ns of a code, LSB | extracted ring | yes; 0.083 | (project); at most 0.1 |
-| DAC carry phase hit, 511 to 512 and back, ps | extracted ring | 10.2 | at most 5 (project) |
+| Fastest ring in LOCK (code 1023, trims 32), MHz | extracted ring | 264.9 | at least 262.5, 250 and 5 % (project) |
+| Ring at code 1023 and trims 0, MHz | extracted ring | 346.4 | at least 340 (project) |
+| Ring at code 0 and trims 63, MHz | extracted ring | 107.7 | at most 180 (project) |
+| DAC LSB near 250 MHz (16-code step below the carry), % | extracted ring | 0.043 | at most 0.1 (project) |
+| DAC monotonic; output drift in the last 10 ns of a code, LSB | extracted ring | yes; 0.046 | (project); at most 0.1 |
+| DAC carry phase hit, 895 to 896 and back, ps | extracted ring | 8.5 | at most 5 (project) |
 | Calibration on the model: locked; time, us | model | 1; 31.9 | 1; at most 60 |
-| Eye width at BER 1e-12, UI (4 ps rms jitter, calibrated spacings) | model estimate | 0.656 | at least 0.40 at the corners of the specification |
+| Eye width at BER 1e-12, UI (4 ps rms jitter, calibrated spacings) | model estimate | 0.664 | at least 0.40 at the corners of the specification |
 | PRBS7 bits compared at the far end, bit errors | extracted ring | 272, 0 | at least 254, 0 |
-| Far-end eye width, UI; eye height, mV | extracted ring | 0.930; 174.7 | at least 0.70; at least 120 |
-| Energy, pJ/bit | extracted ring | 2.52 | at most 4 |
-| Forwarded clock period against 4 ns, %; worst spacing from T/8, ps | extracted ring | 0.030; 2.61 | at most 0.25; at most 25 (project) |
-| Model's eye width and height against the lane's, % | model and extracted ring | 16.0, 10.1 | at most 20; stretch 20 |
-| Logic's code on the model, and the lane's code and p | model and extracted ring | 938; 885, 1 |  |
+| Far-end eye width, UI; eye height, mV | extracted ring | 0.931; 175.1 | at least 0.70; at least 120 |
+| Energy, pJ/bit | extracted ring | 2.53 | at most 4 |
+| Forwarded clock period against 4 ns, %; worst spacing from T/8, ps | extracted ring | 0.009; 2.78 | at most 0.25; at most 25 (project) |
+| Model's eye width and height against the lane's, % | model and extracted ring | 15.9, 10.4 | at most 20; stretch 20 |
+| Logic's code on the model, and the lane's code and p | model and extracted ring | 939; 884, 1 |  |
 
 The ring and model rows come from the ring_dac and model benches of the
-clean-clone run of commit 032f211. The lane runs at code 885 here, against
-416, 437 and 383 at the three corners of the specification (section 2); the
+clean-clone run of commit 6ecb914. The lane runs at code 884 here, against
+390, 391 and 371 at the three corners of the specification (section 2); the
 ring's enable switches, between the rails and its starving devices, are
 sized for this corner (`blocks/ring_vco.sp`). The carry phase hit is over
 its limit here as at every corner (pending `dac_phase_hit`).
 
 ## 7 Cost of the sign-off run
 
-`.ci/run` on a clean clone of commit 032f211 with an empty HOME, on the
-8-core machine with nothing else running, took 61.3 minutes from start
-to verdict and 398 CPU-minutes in all (user and system time of
-`.ci/run` and everything it started, measured with `/usr/bin/time`). That
-is over the plan's hard limit of 60 minutes, its aim of 30 minutes and its
-budget of 235 CPU-minutes (pending `ci_time`). The table below gives each
-bench's ngspice time at each corner in that run, summed from the `Total
-elapsed time` that `rusage all` prints at the end of every deck. Up to
-eleven processes shared the eight cores for much of the run (eight sign-off
-runs, the flow's two threads and the phase sweep's three calibrations), so
-these times are longer than each deck takes alone: a calibration seed at tt
-took 3.5 to 4.2 minutes with one other seed beside it (`signoff sim
-signoff/cicada8.toml ring_cal --corner tt_25C_1v80 --samples 2` on the tree
-of commit 51a4416, and on a copy with the start codes of 032f211), against
-4.4 to 7.3 here. The lane decks, which start first and end last, set the
-run's length. The flow's figure is its own count of CPU time. The logic
-bench and the phase sweep run Icarus, which prints no time: they took 2.6
-and 4.0 minutes from first to last output file with two and three
-simulations at once, so at most 5.2 and 12.0 CPU-minutes.
+`.ci/run` on a clean clone of commit 6ecb914 with an empty HOME, on the
+8-core machine with nothing else running, took 28.9 minutes from start to
+verdict and 183 CPU-minutes in all (user and system time of `.ci/run` and
+everything it started, measured with `/usr/bin/time`). That is within the
+plan's hard limit of 60 minutes, its aim of 30 minutes and its budget of 235
+CPU-minutes. The run of commit 032f211 took 61.3 minutes and 398
+CPU-minutes, and there the decks of blocks that this release does not touch
+(retimer, dcdl and dll_sign) took two to three times their time here, so the
+same run can take about twice as long on another day's machine of this kind.
+The table below gives each bench's ngspice time at each corner in this run,
+summed from the `Total elapsed time` that `rusage all` prints at the end of
+every deck. The sign-off runs, the flow's two threads and the phase sweep's
+calibrations share the eight cores (6.3 busy on average over the run), so
+these times are longer than each deck takes alone. The lane decks, which
+start first and end last, set the run's length. The flow's figure is its own
+count of CPU time. The logic bench and the phase sweep run Icarus, which
+prints no time: they took 1.2 and 1.4 minutes from first to last output file
+with two and three simulations at once, so at most 2.4 and 4.3 CPU-minutes.
 
 | Bench | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Total, minutes | Budget (section 7.8 of the plan) |
 |---|---|---|---|---|---|
-| lane (model part, two frequency checks, lane deck) | 41.5 | 44.5 | 54.8 | 140.8 | 75 |
-| ring_cal (10, 4 and 4 seeds) | 53.7 | 16.9 | 24.9 | 95.5 | 60 |
-| model (and at ss_125C_1v71 moved to -40 C: 7.5) | 9.1 | 8.6 | 11.4 | 36.6 | 20 |
-| ring_dac (and at ss_125C_1v71 moved to -40 C: 6.2) | 10.1 | 12.6 | 9.0 | 37.9 | |
-| retimer | 4.0 | 3.7 | 4.3 | 12.0 | |
-| ring_trim | 3.2 | 3.5 | 4.2 | 10.9 | |
-| dll_sign | 3.1 | 2.7 | 3.2 | 9.0 | |
-| dcdl | 1.5 | 1.4 | 1.6 | 4.5 | |
-| mux_mismatch (8 seeds) | 3.7 |  |  | 3.7 | |
-| driver_rl | 0.8 | 0.7 | 1.3 | 2.8 | |
-| bbpd_mismatch (8 seeds) | 2.3 |  |  | 2.3 | |
-| bbpd | 0.8 | 0.7 | 0.6 | 2.1 | |
-| ring (drawn ring alone, `signoff/ring_vco.toml`, CPU) | 0.5 | 0.5 | 0.6 | 1.6 | |
-| channel | 0.6 |  |  | 0.6 | |
-| Block benches together | | | | 87.4 | 40 |
-| flow (CPU-minutes, two threads) | | | | 21.5 | 10 |
-| logic bench and `logic_phases` (Icarus, at most 5.2 and 12.0) and planted faults (ngspice 11.7) | | | | 28.9 | 10 |
+| lane (model part, two frequency checks, lane deck) | 19.5 | 19.6 | 24.6 | 63.7 | 75 |
+| ring_cal (10, 4 and 4 seeds) | 22.5 | 7.8 | 11.3 | 41.7 | 60 |
+| model (and at ss_125C_1v71 moved to -40 C: 2.8) | 3.1 | 3.2 | 3.8 | 12.9 | 20 |
+| ring_dac (and at ss_125C_1v71 moved to -40 C: 3.0) | 4.2 | 4.8 | 5.3 | 17.3 | |
+| ring_trim | 1.6 | 1.8 | 1.9 | 5.2 | |
+| retimer | 1.3 | 1.2 | 1.5 | 4.0 | |
+| dll_sign | 1.1 | 0.9 | 1.1 | 3.1 | |
+| dcdl | 0.7 | 0.8 | 0.7 | 2.2 | |
+| driver_rl | 0.3 | 0.3 | 0.5 | 1.1 | |
+| bbpd | 0.4 | 0.3 | 0.4 | 1.1 | |
+| mux_mismatch (8 seeds) | 1.0 |  |  | 1.0 | |
+| bbpd_mismatch (8 seeds) | 1.0 |  |  | 1.0 | |
+| ring (drawn ring alone, `signoff/ring_vco.toml`) | 0.2 | 0.2 | 0.2 | 0.6 | |
+| channel | 0.2 |  |  | 0.2 | |
+| Block benches together | | | | 36.8 | 40 |
+| flow (CPU-minutes, two threads) | | | | 14.1 | 10 |
+| logic bench and `logic_phases` (Icarus, at most 2.4 and 4.3) and planted faults (ngspice 7.6) | | | | 14.3 | 10 |
 
-Every line that has a budget is over its share: the lane, the calibration
-seeds, the model, the block benches, the flow, and the logic benches with the
-planted faults. The runs at the slow corner moved to -40 C (section 6.1)
-add 13.7 minutes. The drawn ring costs no more to simulate than its
-schematic: the build merges each transistor's fingers and folds couplings
-under 0.1 fF to ground (failure note 10.9). The DAC is about 4,350 of a
-ring deck's 9,800 equations, and the eighteen seeds and the three lane
-decks are about three fifths of the run. Two cuts tried on the schematic,
-about a tenth of each calibration seed (failure note 9.10) and of the lane
-and model decks, are not in this release; the tests and the drawn ring's
-sign-off run before the lane's sign-off starts (failure note 15.4).
+Two lines are over their share: the flow (pending `flow_cost`) and the logic
+benches with the planted faults (pending `logic_cost`). The runs at the slow
+corner moved to -40 C (section 6.1) add 5.8 minutes. The drawn ring costs no
+more to simulate than its schematic: the build merges each transistor's
+fingers and folds couplings under 0.1 fF to ground (failure note 10.9). The
+eighteen seeds and the three lane decks are about three fifths of the run.
+Two cuts tried on the schematic, about a tenth of each calibration seed
+(failure note 9.10) and of the lane and model decks, are not in this
+release; the tests and the drawn ring's sign-off run before the lane's
+sign-off starts (failure note 15.4).
 
 ## 8 Ring layout
 
@@ -639,24 +641,26 @@ corner.
 The drawn ring against its schematic with estimated wire loads is listed
 below. The schematic figures are those of the release before the drawn ring
 (commit 20e3afc, 50 nA DAC unit, the previous trim bank); the extracted ones
-come from the ring_trim bench of the clean-clone run of commit 032f211 on
+come from the ring_trim bench of the clean-clone run of commit 6ecb914 on
 the ring as resized for matching and redrawn with 26 and 14 um enable
 switches (72 nA unit, bits 3 to 5 of each bank switched straight to vss,
-starving NMOS at L = 0.42 um). The
-ring current is the DAC's nominal current at ring_trim's code, 72 nA times
-675 fixed units plus the code.
+starving NMOS at L = 0.42 um). The ring current is the DAC's nominal current
+at ring_trim's code, 72 nA times 690 fixed units plus the code. With its
+cells' drains held at vr the DAC delivers 3 to 6 % less: 74.0, 75.3 and
+72.3 uA at those codes (operating points of the DAC and the drawn ring,
+trims 32, at commit 6ecb914).
 
 | Figure | Source | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|
 | Ring current at 250 MHz, trims 32 (ring_trim's code), uA | schematic | 58.1 (522) | 59.5 (549) | 56.8 (495) |
-| | extracted | 76.3 (420) | 78.8 (454) | 73.7 (383) |
+| | extracted | 77.8 (391) | 78.1 (395) | 77.2 (383) |
 | Node load at mid code, fF | schematic | 160.4 | 181.8 | 143.4 |
-| | extracted | 188.7 | 204.1 | 176.8 |
+| | extracted | 188.3 | 204.0 | 176.7 |
 | Trim step, all banks at one code, ps | schematic | 3.27 to 3.32 | 3.52 to 3.57 | 2.95 to 3.01 |
-| | extracted | 3.18 to 3.25 | 3.53 to 3.57 | 2.78 to 2.83 |
+| | extracted | 3.19 to 3.27 | 3.55 to 3.60 | 2.76 to 2.80 |
 | Trim range each way, ps | schematic | 101.8 | 109.5 | 92.1 |
-| | extracted | 99.0 | 110.7 | 86.1 |
-| Trim DNL, worst bit, LSB | extracted | 0.43 | 0.57 | 0.86 |
+| | extracted | 99.2 | 111.4 | 85.5 |
+| Trim DNL, worst bit, LSB | extracted | 0.58 | 0.63 | 0.68 |
 
 ## 9 Logic timing and flow
 
@@ -704,24 +708,22 @@ its source for those cycles.
 | detector inputs and clock crossings | max delay one period, no hold | two-flop synchronisers | |
 
 The flow's figures below come from the `flow` bench in the clean-clone
-`.ci/run` of commit 032f211 (`signoff run signoff/cicada8.toml`), on the
-routed layout with the SDC's derate; a hand run of `signoff sim
-signoff/cicada8.toml flow` on the tree of commit 302202d gave the same
-figures. The slow Liberty stands for ss_125C_1v71, the typical one for
+`.ci/run` of commit 6ecb914 (`signoff run signoff/cicada8.toml`), on the
+routed layout with the SDC's derate. The slow Liberty stands for ss_125C_1v71, the typical one for
 tt_25C_1v80 and the fast one for ff_n40C_1v89.
 
 | Figure | Slow | Typical | Fast |
 |---|---|---|---|
-| Setup slack, ns | +0.163 | +1.328 | +1.697 |
-| Hold slack, ns | +0.098 | +0.086 | +0.075 |
-| d clock-to-output, latest, ns | 2.331 | 1.302 | 0.890 |
+| Setup slack, ns | +0.051 | +1.333 | +1.699 |
+| Hold slack, ns | +0.145 | +0.120 | +0.101 |
+| d clock-to-output, latest, ns | 2.327 | 1.302 | 0.892 |
 
 | Figure | Value |
 |---|---|
-| Cells | 6,918 |
+| Cells | 6,980 |
 | Routing and antenna violations | 0, 0 |
-| Clock-to-output against `benches/cosim.py`, ps | 7.7 (at most 100, project) |
-| CPU-minutes (two threads) | 21.5, against 10 (open, `flow_cost`) |
+| Clock-to-output against `benches/cosim.py`, ps | 12.2 (at most 100, project) |
+| CPU-minutes (two threads) | 14.1, against 10 (open, `flow_cost`) |
 
 The frequency count's done flag leaves the counter's ready flop with no
 gate, and the fll takes no count while its own start is high (failure note
@@ -731,7 +733,8 @@ next values was the worst at the slow Liberty.
 The lane and retimer benches co-simulate the logic with the clock-to-output
 committed in `benches/cosim.py` from the flow run of commit e84efec. The
 flow's cost is over its budget of 10 CPU-minutes: detailed routing alone
-took 13 to 16, and one access point a pin, met1 at a fifth of its tracks for
+took 10.4 in the run of commit 6ecb914 (13 to 16 in earlier runs), and one
+access point a pin, met1 at a fifth of its tracks for
 global routing and antenna diodes with a 30 % margin were tried (failure
 note 11.22). `flow/pre_global_route.tcl` wraps two of OpenROAD's commands
 (`pin_access` and `repair_antennas`) to add those options in the stock
