@@ -42,7 +42,11 @@ XMPB  nb    nb    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=2
 * cascode keeps 0.20 V across it there.
 XMPR  vr    nb    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=2
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 42 um of xhigh poly: vr 0.31 V cold read a larger carry hit at tt than
+* 0.26 V (24.0 against 20.9 ps, failure note 16.2), and a lower vr costs the
+* cells more current.
 XRR   vr    vss   vss   sky130_fd_pr__res_xhigh_po W=0.69 L=42
+* holds vr against the two input pairs' gate kicks
 XCR   vr    vss   sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * output side
@@ -57,7 +61,9 @@ XMCD  vdd   gd    spill vss sky130_fd_pr__nfet_01v8 W=20 L=0.15
 
 * loop compensation
 * Sets each loop's dominant pole at the amplifier's output, well below the
-* pole of sum's 2 pF.
+* pole of sum's 2 pF. 12 um MIMs with 1.8 uA tails left a 63-code step still
+* moving 100 ns later (0.106 LSB of drift at ss_n40C_1v71); 8.5 um with 3.6 uA
+* tails leave 0.005.
 XCGO  go    vss   sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5
 XCGD  gd    vss   sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5
 
@@ -238,6 +244,9 @@ Cw_c      c      vss {0.15f*units+0.3f}
 .subckt dac_amp inn inp nb out vdd vss
 
 * tail, 3.6 uA
+* Twice the bias unit, for the loop's crossover (see the compensation MIMs).
+* At ss, -40 C the pair's sources sit at 1.48 V, which leaves the tail 0.23 V
+* against its 0.28 V saturation voltage, so there it carries 3.1 uA.
 XMT   t     nb    vdd   vdd sky130_fd_pr__pfet_01v8 W=0.84 L=2 m=2 mult=2
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

@@ -1476,3 +1476,21 @@ where the trim and calibration benches now start. The figures of 16.2 and
 the sign-off corner files, and from ``signoff sim signoff/cicada8.toml
 ring_trim --corner CORNER`` on the trees of commits 7c8cfb3 and 402c3b5 with
 each variant's netlist or start code in place.
+
+16.4 Amplifier tail out of saturation, cold. At ss, -40 C and 1.71 V the
+input pairs' sources sit at 1.48 V, 1.22 V above vr, and leave each tail
+0.23 V against its 0.28 V saturation voltage (operating points of the DAC
+and the drawn ring at codes 0 and 1023, commit 5ff265a), so each tail
+carries 3.1 uA instead of 3.5. The loop still settles there (0.046 LSB of
+drift) and every DAC row holds, but the tail is not a current source at that
+condition. Wider tail and bias devices are not tried yet. Pair devices with
+their bodies on their sources, in their own n-well, were tried on the first
+version of the amplifiers and drifted more at ss_n40C_1v71 (0.181 against
+0.106 LSB).
+
+16.5 Gmin stepping on the new bias. The DAC bench's first guess of the bias
+still held sum at 0.46 V, and every ring_dac deck fell back to gmin stepping
+at its operating point (the static deck at tt took 17.2 s, against 7.5 s on
+the former amplifiers). The guess now holds sum and spill at 0.24 V and each
+cell's common node near them, and the solver starts without it (8.5 s,
+commit b703966).
